@@ -1,0 +1,93 @@
+"""conv bench, after each run: readings from the sequencer's latches (product code: host/).
+
+Reads litint_pulses.txt (one line a pulse: time_ns COUNT WRAPS SIGN OVF, written by the
+co-simulated sequencer) and the segment times from the deck's '.param s2= s3= s4= tend=' line,
+both in $SIGNOFF_DIR. Prints, as 'name = number':
+  rate_err_pct       the worse untrimmed reading error of +1 nA and -1 nA (G = 1, I_0 = 0),
+                     from the period between each segment's first and second latch (the first
+                     ramp runs at ten times the current), right-sign pulses only
+  wrong_sign_pulses  wrong-sign pulses in all four segments, plus one for each 20 us without
+                     a pulse in the +/-1 uA segments
+and each reading. Exits non-zero when a file, a segment or a period is missing.
+"""
+from __future__ import annotations
+
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from host import litint_host as host  # noqa: E402
+
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+GAP_S = 20e-6
+
+
+def spice_number(text: str) -> float:
+    m = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnum]?)", text.strip().lower())
+    if not m:
+        raise ValueError(f"not a number: {text!r}")
+    return float(m.group(1)) * (1e6 if m.group(2) == "meg" else UNITS[m.group(2)])
+
+
+def segment_times(deck: str) -> list[float]:
+    m = re.search(r"^\.param\s+s2=(\S+)\s+s3=(\S+)\s+s4=(\S+)\s+tend=(\S+)", deck, re.M | re.I)
+    if not m:
+        raise ValueError("the deck has no '.param s2= s3= s4= tend=' line")
+    return [0.0] + [spice_number(g) for g in m.groups()]
+
+
+def read_pulses(text: str) -> list[tuple[float, int, int, int, int]]:
+    pulses = []
+    for k, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        f = line.split()
+        if len(f) != 5:
+            raise ValueError(f"pulse line {k} is not 'time_ns COUNT WRAPS SIGN OVF': {line!r}")
+        pulses.append((float(f[0]) * 1e-9, int(f[1]), int(f[2]), int(f[3]), int(f[4])))
+    return pulses
+
+
+def judge(pulses, bounds, currents):
+    """Figures from the pulses of each segment [bounds[k], bounds[k+1]) at currents[k]."""
+    errors, wrong, readings = [], 0, []
+    for k, i_in in enumerate(currents):
+        t0, t1 = bounds[k], bounds[k + 1]
+        seg = [p for p in pulses if t0 <= p[0] < t1]
+        right = 1 if i_in > 0 else 0
+        wrong += sum(1 for p in seg if p[3] != right)
+        good = [p for p in seg if p[3] == right and not p[4]]
+        if abs(i_in) < 1e-7:
+            if len(good) < 2:
+                raise ValueError(f"segment {k + 1} ({i_in:g} A) has {len(good)} right-sign pulses, "
+                                 "not the two that one full period needs")
+            n = host.period_clocks(good[1][1], good[0][1], good[1][2])
+            r = host.raw_reading(n, right)
+            readings.append((i_in, n, r))
+            errors.append((r - i_in) / i_in * 100.0)
+        else:
+            times = [t0] + [p[0] for p in good] + [t1]
+            wrong += sum(int((b - a) // GAP_S) for a, b in zip(times, times[1:]))
+    worst = max(errors, key=abs)
+    return worst, wrong, readings
+
+
+def main() -> int:
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    deck = (folder / "run.sp").read_text()
+    pulses = read_pulses((folder / "litint_pulses.txt").read_text())
+    bounds = segment_times(deck)
+    worst, wrong, readings = judge(pulses, bounds, [1e-9, -1e-9, 1e-6, -1e-6])
+    for i_in, n, r in readings:
+        tag = ("p" if i_in > 0 else "n") + "1n"
+        print(f"period_{tag}_clocks = {n}")
+        print(f"reading_{tag}_pa = {r * 1e12:.2f}")
+    print(f"rate_err_pct = {worst:.4f}")
+    print(f"wrong_sign_pulses = {wrong}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,66 @@
+* litint bench startup: supply ramp, RST_N release, first right-sign pulse at +10 nA and -10 nA
+* Two copies of the whole circuit (litint_afe on transistors, each with its own co-simulated
+* sequencer, one shared CLK) in one transient: VDD, VREF, VRH and IBIAS ramp from zero in 10 us,
+* RST_N is held low and released at 15 us (2 ns edge through 1 kOhm). Copy p sees +10 nA,
+* copy n -10 nA. Each sequencer logs its pulses (pulses_a.txt for p, pulses_b.txt for n, in the run folder);
+* benches/startup_post.py prints the time from the release to each copy's first right-sign pulse.
+.param vdd=1.8
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $ROOT/spice/litint_afe.spice
+.param tclk=125n
+.param trel=15u tend=90u
+Vdd vdd 0 pwl(0 0 10u {vdd})
+Vrefs vrefs 0 pwl(0 0 10u 0.9)
+Rref vrefs vref 20
+Vrhs vrhs 0 pwl(0 0 10u 1.35)
+Rrh vrhs vrh 100
+Ib vdd ibias pwl(0 0 10u 1u)
+Ib2 vdd ibias2 pwl(0 0 10u 1u)
+* sensors
+Isp vref inp dc 10n
+Cdp inp vref 20p
+Rdp inp vref 1G
+Isn vref inn dc -10n
+Cdn inn vref 20p
+Rdn inn vref 1G
+* CLK (as in benches/conv.sp) and RST_N
+Vclk clk_s 0 sin({vdd/2} {vdd/2} {1/tclk} 0 0 -90)
+Rclk clk_s clk 1k
+Cclk clk 0 50f
+Vrst rst_s 0 pwl(0 0 {trel} 0 {trel+2n} {vdd})
+Rrst rst_s rst_n 1k
+Crst rst_n 0 50f
+* trim codes 16 and 16, static, through 1 kOhm (they rise with VDD)
+Vone one_s 0 pwl(0 0 10u {vdd})
+Rone one_s one 1k
+.model abridge adc_bridge(in_low = {vdd/2} in_high = {vdd/2} rise_delay = 1n fall_delay = 1n)
+.model dbridge dac_bridge(out_low = 0 out_high = {vdd} out_undef = {vdd/2} t_rise = 2n t_fall = 2n)
+.model seq2 d_cosim simulation = "ivlng" delay = 1n
++ sim_args = [ "$ROOT/build/rtl/litint_seq_cosim2.vvp" ]
+* both sequencers in one image (ngspice loads one ivlng image a process); MSB first:
+* din[5:0] = rst_n clo_n chi_n clo_p chi_p clk
+* dout[9:0] = valid_n sign_n valid_p sign_p pint_n prst_n paz_n pint_p prst_p paz_p
+aadc [clk chip clop chin clon rst_n] [clk_d chip_d clop_d chin_d clon_d rst_n_d] abridge
+acos [rst_n_d clon_d chin_d clop_d chip_d clk_d]
++ [validn_d signn_d validp_d signp_d pintn_d prstn_d pazn_d pintp_d prstp_d pazp_d] seq2
+adac [pazp_d prstp_d pintp_d pazn_d prstn_d pintn_d] [pazp_s prstp_s pintp_s pazn_s prstn_s pintn_s] dbridge
+* copy p (channel a of the image)
+Xafep vdd 0 inp vref vrh ibias pazp prstp pintp 0 0 0 0 one 0 0 0 0 one chip clop litint_afe
+Razp pazp_s pazp 1k
+Rrsp prstp_s prstp 1k
+Rinp pintp_s pintp 1k
+Cchp chip 0 10f
+Cclp clop 0 10f
+* copy n (channel b)
+Xafen vdd 0 inn vref vrh ibias2 pazn prstn pintn 0 0 0 0 one 0 0 0 0 one chin clon litint_afe
+Razn pazn_s pazn 1k
+Rrsn prstn_s prstn 1k
+Rinn pintn_s pintn 1k
+Cchn chin 0 10f
+Ccln clon 0 10f
+.option klu
+.control
+save vdd inp inn xafep.out xafen.out
+tran 50n 90u
+.endc
+.end

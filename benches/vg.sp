@@ -1,0 +1,82 @@
+* litint bench vg: virtual-ground excursion over full ramps (DR-3, DR-4)
+* The whole analog top (litint_afe), phases from PWL sources with 2 ns edges through 1 kOhm (a
+* logic driver), the clock stopped: the bench runs the reset table's steps itself. Four ramps in
+* one transient, each after its own reset: +10 nA, -10 nA (30 us), then full ramps at +10 pA and
+* -10 pA (30 ms each). For each ramp: the largest |V(IN) - V(VREF)| from the ramp start
+* (PHI_RST falling) to the comparator's trip. The sensor is 20 pF || 1 GOhm returned to VREF.
+.param vdd=1.8
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $ROOT/spice/litint_afe.spice
+* supplies and references, with the source impedance of the chip's buffers
+Vdd vdd 0 {vdd}
+Vrefs vrefs 0 0.9
+Rref vrefs vref 20
+Vrhs vrhs 0 1.35
+Rrh vrhs vrh 100
+Ib vdd ibias 1u
+* sensor: photocurrent into IN, 20 pF and 1 GOhm to VREF. Current steps fall inside resets.
+Isen vref in pwl(0 10n 60u 10n 60.1u -10n 120u -10n 120.1u 10p 45.12m 10p 45.13m -10p)
+Cdet in vref 20p
+Rdet in vref 1G
+* Reset k starts at t_k (t_1 = 0, then 60 us, 120 us, 45.12 ms): gap 1 clock, autozero 20,
+* hold 1, preset 16 (0.125 us a clock); integrate from t_k + 4.75 us (t_1: from 4.625 us).
+.param t2=60u t3=120u t4=45.12m
+Vaz paz_s 0 pwl(0 {vdd} 2.5u {vdd} 2.502u 0
++ {t2+0.125u} 0 {t2+0.127u} {vdd} {t2+2.625u} {vdd} {t2+2.627u} 0
++ {t3+0.125u} 0 {t3+0.127u} {vdd} {t3+2.625u} {vdd} {t3+2.627u} 0
++ {t4+0.125u} 0 {t4+0.127u} {vdd} {t4+2.625u} {vdd} {t4+2.627u} 0)
+Vrs prst_s 0 pwl(0 {vdd} 4.625u {vdd} 4.627u 0
++ {t2+0.125u} 0 {t2+0.127u} {vdd} {t2+4.75u} {vdd} {t2+4.752u} 0
++ {t3+0.125u} 0 {t3+0.127u} {vdd} {t3+4.75u} {vdd} {t3+4.752u} 0
++ {t4+0.125u} 0 {t4+0.127u} {vdd} {t4+4.75u} {vdd} {t4+4.752u} 0)
+Vin pint_s 0 pwl(0 0 2.625u 0 2.627u {vdd}
++ {t2} {vdd} {t2+2n} 0 {t2+2.75u} 0 {t2+2.752u} {vdd}
++ {t3} {vdd} {t3+2n} 0 {t3+2.75u} 0 {t3+2.752u} {vdd}
++ {t4} {vdd} {t4+2n} 0 {t4+2.75u} 0 {t4+2.752u} {vdd})
+Raz paz_s paz 1k
+Rrs prst_s prst 1k
+Rin pint_s pint 1k
+* trim codes 16 and 16 (TP4 = TN4 = 1), static, through 1 kOhm
+Vone one_s 0 {vdd}
+Rone one_s one 1k
+Xafe vdd 0 in vref vrh ibias paz prst pint 0 0 0 0 one 0 0 0 0 one chi clo litint_afe
+* comparator outputs drive flop inputs: ~10 fF each
+Cchi chi 0 10f
+Cclo clo 0 10f
+.control
+tran 1u 90.2m
+let vg = abs(v(in) - v(vref))
+let half = 0.5*v(vdd)
+* ramp starts (PHI_RST falling) and trips (the right comparator rising after the start)
+meas tran ta when v(prst)=0.9 fall=1
+meas tran tb when v(prst)=0.9 fall=2
+meas tran tc when v(prst)=0.9 fall=3
+meas tran td when v(prst)=0.9 fall=4
+meas tran sa when v(clo)=0.9 rise=1 from=ta
+meas tran sb when v(chi)=0.9 rise=1 from=tb
+meas tran sc when v(clo)=0.9 rise=1 from=tc
+meas tran sd when v(chi)=0.9 rise=1 from=td
+meas tran ea max vg from=ta to=sa
+meas tran eb max vg from=tb to=sb
+meas tran ec max vg from=tc to=sc
+meas tran ed max vg from=td to=sd
+let r_a = 1e3*ea
+let r_b = 1e3*eb
+let r_c = 1e3*ec
+let r_d = 1e3*ed
+let r_max = max(max(r_a, r_b), max(r_c, r_d))
+let r_ra = 1e6*(sa - ta)
+let r_rb = 1e6*(sb - tb)
+let r_rc = 1e3*(sc - tc)
+let r_rd = 1e3*(sd - td)
+echo "exc_p10n_mv = $&r_a"
+echo "exc_n10n_mv = $&r_b"
+echo "exc_p10p_mv = $&r_c"
+echo "exc_n10p_mv = $&r_d"
+echo "ramp_p10n_us = $&r_ra"
+echo "ramp_n10n_us = $&r_rb"
+echo "ramp_p10p_ms = $&r_rc"
+echo "ramp_n10p_ms = $&r_rd"
+echo "excursion_mv = $&r_max"
+.endc
+.end

@@ -1,0 +1,53 @@
+* litint_cmp_hi: upper-threshold comparator of the litint channel (hand-written, sky130A).
+* Ports: VDD VSS INP INM VBN CMP
+*   INP  integrator output OUT (20 pF on it), rising from VREF = 0.9 V at 1 mV/us to 1 V/us.
+*   INM  VTH_HI = 1.2 V from the resistor ladder (30-60 kOhm source, 10 pF decap).
+*   VBN  gate of the bias NMOS unit (nfet_01v8 W=2 L=4 at 1 uA) in litint_bias.
+*   CMP  high when INP > INM; drives a synchroniser flop input (~10 fF).
+* Stage 1: 5-transistor OTA, low-Vt NMOS pair at 1.2 V common mode, 2 uA tail (two bias
+* units), low-Vt PMOS mirror. Output X is on the INP side: at rest (INP < INM) the mirror
+* holds X at VDD. Stage 2: an inverter whose pull-up is a copy of the mirror diode (same
+* W, L, flavour) and whose pull-down is a 1 uA bias unit. It carries 1 uA, and so trips,
+* where X equals the diode's voltage D, i.e. at stage 1's balance: the systematic offset
+* stays under 0.1 mV at every corner. Its current is bounded by the unit, and at rest its
+* PMOS is off. Two small inverters square its output: without them CMP crosses mid-supply
+* over ~0.5 mV of INP, i.e. for ~100 us at the 5 uV/us of a 100 pA ramp, at the
+* synchroniser's input; with them over less than 2 uV. At rest their inputs sit at the rails.
+* Headroom (every device saturated at balance, from the op at each corner):
+*   ss, -40 C, 1.62 V: V_DS(pair) 0.17 V vs V_DSAT 0.04 V; V_DS(tail) 0.62 V vs 0.10 V.
+*   ff, 85 C, 1.98 V:  V_DS(pair) 0.75 V; V_SD(mirror) = V_SG = 0.49 V vs 0.23 V.
+* Units are um. ad/as/pd/ps for one finger with a 0.29 um contacted diffusion:
+* ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
+.subckt litint_cmp_hi VDD VSS INP INM VBN CMP
+* Input pair: 50 um2 each (flicker, offset). W/L = 12.5 puts 1 uA in weak inversion
+* (gm ~ 25 uS), which sets the thermal noise; low Vt, whose flicker is lower than the
+* regular nfet's (15% less noise at every corner). Its V_GS (0.58 V at ss_cold) still
+* leaves the pair 0.17 V of V_DS there.
+XM1 X INP S VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XM2 D INM S VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* Tail: two bias units (separate devices, each with its own mismatch), 2 uA.
+XM3A S VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM3B S VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Mirror: low Vt, since a regular-Vt PMOS diode (V_SG ~ 1.3 V at ss_cold) would put the
+* pair's drains below their sources at 1.62 V. W/L = 1 at 1 uA: V_SG 0.82 V at ss_cold.
+* 9 um2: the kit's low-Vt PMOS mismatch (10.9 mV um) times gm(mirror)/gm(pair) ~ 0.33 gives
+* ~1.7 mV of offset (sigma), beside the pair's 1.1 mV; larger would load X more through
+* the copy in stage 2 (the delay goes as sqrt(C_X): 4 um2 gave 0.21 us, 9 um2 0.26-0.32 us).
+XM4 D D VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM5 X D VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Stage 2: pull-up equal to the mirror diode, pull-down one 1 uA bias unit (trip at balance).
+XM6 Y X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM7 Y VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Output inverters: minimum width, L = 1, so that their crossover current stays below
+* ~3.5 uA (ff_hot) while Y or Z passes mid-supply, and the last still drives 10 fF in ns.
+XM8 Z Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM9 Z Y VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM10 CMP Z VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM11 CMP Z VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* Wire loads (estimated): X runs ~20 um of met1 from the pair to the mirror and stage 2,
+* D, Y and Z ~10 um each, at ~0.1 fF/um (0.14 um met1: area plus fringe).
+CX X VSS 2f
+CD D VSS 1f
+CY Y VSS 1f
+CZ Z VSS 1f
+.ends litint_cmp_hi

@@ -1,0 +1,47 @@
+* litint_cmp_lo: lower-threshold comparator of the litint channel (hand-written, sky130A).
+* Ports: VDD VSS INP INM VBP CMP
+*   INP  integrator output OUT (20 pF on it), falling from VREF = 0.9 V at 1 mV/us to 1 V/us.
+*   INM  VTH_LO = 0.6 V from the resistor ladder (30-60 kOhm source, 10 pF decap).
+*   VBP  gate of the bias PMOS unit (pfet_01v8 W=8 L=8 at 1 uA) in litint_bias.
+*   CMP  high when INP < INM; drives a synchroniser flop input (~10 fF).
+* Stage 1: 5-transistor OTA, low-Vt PMOS pair at 0.6 V common mode, 2 uA tail (two bias
+* units), low-Vt NMOS mirror. Output X is on the INP side: at rest (INP > INM) the mirror
+* holds X at VSS. Stage 2: an inverter whose pull-down is a copy of the mirror diode (same
+* W, L, flavour) and whose pull-up is a 1 uA bias unit: it trips where X equals D, at
+* stage 1's balance (systematic offset under 0.1 mV at every corner), and its current is
+* bounded by the unit. A small inverter restores the sense. At rest stage 2's NMOS is off
+* and the last inverter's input sits at VDD.
+* Headroom (every device saturated at balance, from the op at each corner):
+*   ss, -40 C, 1.62 V: V_SD(tail) 0.27 V vs V_DSAT 0.14 V; V_SD(pair) 0.49 V.
+*   ff, 85 C, 1.98 V:  V_SD(pair) 0.28 V vs 0.09 V; V_DS(mirror) = V_GS = 0.80 V.
+* Units are um. ad/as/pd/ps for one finger with a 0.29 um contacted diffusion:
+* ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
+.subckt litint_cmp_lo VDD VSS INP INM VBP CMP
+* Input pair: low Vt, since a regular-Vt PMOS (V_SG ~ 1.15 V at ss_cold) at 0.6 V common
+* mode leaves the tail no headroom at 1.62 V. 50 um2 each (flicker, offset); W/L = 12.5
+* for weak inversion (gm ~ 17-20 uS). Bulk at VDD: the body effect raises V_SG most at
+* ff_hot (V_SB ~ 1.1 V), where the pair's V_SD is shortest, and least at ss_cold.
+XM1 X INP S VDD sky130_fd_pr__pfet_01v8_lvt w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XM2 D INM S VDD sky130_fd_pr__pfet_01v8_lvt w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* Tail: two bias units (separate devices, each with its own mismatch), 2 uA.
+XM3A S VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM3B S VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Mirror: W/L = 1/16, strong inversion (gm ~ 5 uS, a quarter of the pair's), so it adds
+* little thermal noise; low Vt, whose flicker is lower than the regular nfet's. V_GS 0.80 V
+* at ff_hot still leaves the pair 0.28 V of V_SD. Small (4 um2) so that its copy in
+* stage 2 loads X lightly.
+XM4 D D VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5 X D VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Stage 2: pull-down equal to the mirror diode, pull-up one 1 uA bias unit (trip at balance).
+XM6 Y X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM7 Y VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Output inverter: minimum width, L = 1, so that its crossover current stays below ~3.5 uA
+* (ff_hot) while Y passes mid-supply, and it still drives 10 fF in ns.
+XM8 CMP Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM9 CMP Y VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* Wire loads (estimated): X ~20 um of met1 from the pair to the mirror and stage 2, D and
+* Y ~10 um each, at ~0.1 fF/um (0.14 um met1: area plus fringe).
+CX X VSS 2f
+CD D VSS 1f
+CY Y VSS 1f
+.ends litint_cmp_lo

@@ -1,0 +1,379 @@
+// litint_seq_tb: self-checking Icarus bench of the sequencer (rtl/litint_seq.sv).
+//
+// A monitor samples the outputs 1 ns after any of them moves and checks the step
+// order and the clocks of each step, VALID (one clock, on the integrate -> gap edge),
+// PHI_RST falling 38 clocks after the latch edge, COUNT against a counter kept here,
+// and N = WRAPS*65536 + COUNT - COUNT_prev against the edges between latches. Directed
+// runs then set each case: reset, latency, sign, tie, arming and overrange, periods of
+// 2^16-1, 2^16+1 and 2^17+1 clocks, wraps on and next to the latch edge, 255 wraps
+// without OVF and 256 with it (2^24 clocks, full width), asynchronous reset.
+// Comparator stimulus changes half a clock after an edge, as an asynchronous source may.
+// Closing lines: logic.checks, logic.failures, logic.x_outputs, "N passed, M failed";
+// $fatal (non-zero exit) on any failure.
+
+`timescale 1ns/1ps
+
+module litint_seq_tb;
+
+  localparam int    N_GAP = 1, N_AZ = 20, N_HOLD = 1, N_PRESET = 16, K_ARM = 4;
+  localparam int    N_DEAD = N_GAP + N_AZ + N_HOLD + N_PRESET;   // 38
+  localparam real   TCLK = 125.0;                                // 8 MHz
+
+  // Phase codes {phi_int, phi_az, phi_rst}.
+  localparam logic [2:0] P_INT = 3'b100, P_GAP = 3'b000, P_AZ = 3'b011,
+                         P_HOLD = 3'b001, P_PRE = 3'b101;
+
+  logic        clk = 1'b0, rst_n = 1'b0, cmp_hi = 1'b0, cmp_lo = 1'b0;
+  logic        phi_az, phi_rst, phi_int, sign, valid, ovf;
+  logic [15:0] count;
+  logic [7:0]  wraps;
+
+  litint_seq #(.N_GAP(N_GAP), .N_AZ(N_AZ), .N_HOLD(N_HOLD), .N_PRESET(N_PRESET),
+               .K_ARM(K_ARM)) dut (.*);
+
+  always #(TCLK / 2) clk = ~clk;
+
+  // ---- bookkeeping
+  int     checks = 0, failures = 0;
+  longint edge_n = 0;                  // index of the latest rising edge
+  event   tick;                        // after edge_n has moved: wait on this, not on clk
+  always @(posedge clk) begin edge_n++; -> tick; end
+
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      failures++;
+      $display("FAIL t=%0t edge %0d: %s", $time, edge_n, what);
+    end
+  endtask
+
+  // ---- monitor
+  logic [2:0] p_prev = P_AZ;
+  longint     p_since = 0;             // edge at which the current step began
+  bit         valid_prev = 0;
+  bit         resync = 1;              // a reset moved the phases without an edge
+  longint     rel_edge = -1;           // first edge after the latest rst_n release
+  longint     lat_edge = -1, lat_n = 0;  // latest latch edge, number of latches
+  logic [15:0] lat_count;
+  logic [7:0]  lat_wraps;
+  bit         lat_sign, lat_ovf;
+  bit         have_prev = 0;           // a latch since the latest reset
+  longint     ovf_rise_edge = -1;
+  bit         ovf_prev = 0;
+  bit [7:0]   x_seen = '0;             // outputs found X or Z after a reset release
+  bit         released = 0;
+
+  always @(negedge rst_n) begin
+    resync = 1; have_prev = 0; released = 0;
+  end
+  always @(posedge rst_n) begin
+    @(tick); rel_edge = edge_n; released = 1;
+  end
+
+  function automatic logic [15:0] model_count(input longint e);
+    // The counter leaves reset at the second edge after release and counts from the third.
+    return 16'((e - rel_edge - 2) & 64'hFFFF);
+  endfunction
+
+  // The monitor runs 1 ns after any output or rst_n moves (outputs move only on
+  // edges and at reset), so the 2^24-clock periods cost it nothing.
+  always @(phi_az, phi_rst, phi_int, sign, valid, ovf, count, wraps, rst_n) begin
+    #1 monitor_step();
+  end
+
+  task automatic monitor_step();
+    logic [2:0] p;
+    longint dur, n_meas;
+    if (released && $isunknown({phi_az, phi_rst, phi_int, sign, valid, ovf, count, wraps}))
+      x_seen |= {$isunknown(phi_az), $isunknown(phi_rst), $isunknown(phi_int),
+                 $isunknown(sign), $isunknown(valid), $isunknown(ovf),
+                 $isunknown(count), $isunknown(wraps)};
+    p = {phi_int, phi_az, phi_rst};
+    if (!rst_n || resync) begin
+      resync = !rst_n;
+      p_prev = p; p_since = edge_n; valid_prev = valid; ovf_prev = ovf;
+      return;
+    end
+    if (p != p_prev) begin
+      dur = edge_n - p_since;
+      case (p_prev)
+        P_INT: begin
+          check(p == P_GAP, $sformatf("integrate -> %b, want gap", p));
+          check(valid, "integrate ended without VALID");
+        end
+        P_GAP: begin
+          check(p == P_AZ, $sformatf("gap -> %b, want autozero", p));
+          check(dur == N_GAP, $sformatf("gap %0d clocks, want %0d", dur, N_GAP));
+        end
+        P_AZ: begin
+          check(p == P_HOLD, $sformatf("autozero -> %b, want hold", p));
+          if (have_prev)
+            check(dur == N_AZ, $sformatf("autozero %0d clocks, want %0d", dur, N_AZ));
+          else   // first autozero: N_AZ clocks from the internal release (2nd edge)
+            check(edge_n == rel_edge + 1 + N_AZ,
+                  $sformatf("autozero after reset ends at edge %0d, want %0d",
+                            edge_n, rel_edge + 1 + N_AZ));
+        end
+        P_HOLD: begin
+          check(p == P_PRE, $sformatf("hold -> %b, want preset", p));
+          check(dur == N_HOLD, $sformatf("hold %0d clocks, want %0d", dur, N_HOLD));
+        end
+        P_PRE: begin
+          check(p == P_INT, $sformatf("preset -> %b, want integrate", p));
+          check(dur == N_PRESET, $sformatf("preset %0d clocks, want %0d", dur, N_PRESET));
+          if (have_prev)
+            check(edge_n - lat_edge == N_DEAD,
+                  $sformatf("PHI_RST fell %0d clocks after the latch edge, want %0d",
+                            edge_n - lat_edge, N_DEAD));
+        end
+        default: check(0, $sformatf("illegal phase code %b", p_prev));
+      endcase
+      p_since = edge_n;
+    end
+    if (valid && !valid_prev) begin
+      check(p_prev == P_INT && p == P_GAP, "VALID away from the integrate -> gap edge");
+      check(count == model_count(edge_n),
+            $sformatf("COUNT %0d, counter was %0d", count, model_count(edge_n)));
+      if (have_prev && !ovf) begin
+        n_meas = longint'(wraps) * 65536 + longint'(count) - longint'(lat_count);
+        check(n_meas == edge_n - lat_edge,
+              $sformatf("N = %0d from WRAPS/COUNT, %0d edges", n_meas, edge_n - lat_edge));
+      end
+      lat_edge = edge_n; lat_count = count; lat_wraps = wraps;
+      lat_sign = sign; lat_ovf = ovf; have_prev = 1; lat_n++;
+    end
+    if (!valid && valid_prev)
+      check(edge_n == lat_edge + 1,
+            $sformatf("VALID high for %0d clocks, want 1", edge_n - lat_edge));
+    if (ovf && !ovf_prev) ovf_rise_edge = edge_n;
+    if (!ovf && ovf_prev)
+      check(edge_n == lat_edge + 1, "OVF fell other than one clock after the latch edge");
+    p_prev = p; valid_prev = valid; ovf_prev = ovf;
+  endtask
+
+  // ---- stimulus helpers
+  task automatic wait_edge(input longint e);     // returns at edge e
+    if (e - edge_n > 4) #((e - edge_n - 2) * TCLK);   // skip most of a long wait
+    while (edge_n < e) @(tick);
+  endtask
+
+  task automatic set_cmp(input bit lo, input bit v);
+    if (lo) cmp_lo = v; else cmp_hi = v;
+  endtask
+
+  // Wait for the next latch (VALID), at most 'limit' clocks; returns its edge or -1.
+  task automatic next_latch(input longint limit, output longint e);
+    longint n0, e0;
+    n0 = lat_n; e0 = edge_n;
+    while (lat_n == n0 && edge_n - e0 < limit) begin @(tick); #2; end
+    e = (lat_n == n0) ? -1 : lat_edge;
+  endtask
+
+  // Make a pulse whose latch edge is L: the comparator rises half a clock after
+  // edge L-3 (the first flop takes it at L-2, the second at L-1, the detect at L)
+  // and falls half a clock after L. Checks the edge and the sign.
+  task automatic pulse_at(input bit lo, input longint L, input string what);
+    longint e, n0;
+    n0 = lat_n;
+    check(edge_n <= L - 3, $sformatf("%s: latch edge %0d already too close", what, L));
+    wait_edge(L - 3); @(negedge clk); set_cmp(lo, 1);
+    next_latch(L - edge_n + 8, e);
+    check(e == L && lat_n == n0 + 1,
+          $sformatf("%s: latch at edge %0d, want %0d, %0d latches", what, e, L, lat_n - n0));
+    check(lat_sign == lo, $sformatf("%s: SIGN %0d, want %0d", what, lat_sign, lo));
+    @(negedge clk); set_cmp(lo, 0);
+  endtask
+
+  // Integrate starts (PHI_RST falls) N_DEAD edges after a latch.
+  function automatic longint int_start(input longint L);
+    return L + N_DEAD;
+  endfunction
+
+  // Period P after the latest latch; checks N from the latched words.
+  task automatic period(input bit lo, input longint P, input string what);
+    longint L0; logic [15:0] c0; longint n_meas;
+    L0 = lat_edge; c0 = lat_count;
+    pulse_at(lo, L0 + P, what);
+    n_meas = longint'(lat_wraps) * 65536 + longint'(lat_count) - longint'(c0);
+    check(n_meas == P, $sformatf("%s: N = %0d, want %0d (WRAPS %0d COUNT %0d prev %0d)",
+                                 what, n_meas, P, lat_wraps, lat_count, c0));
+  endtask
+
+  // ---- directed runs
+  longint e, L, L0, P;
+  int k;
+
+  initial begin
+    // Reset at power-up: rst_n low from time 0, inputs quiet.
+    repeat (3) @(tick);
+    #1;
+    check({phi_int, phi_az, phi_rst} == P_AZ, "reset: phases not autozero");
+    check(valid === 1'b0 && ovf === 1'b0, "reset: VALID or OVF not 0");
+    check(count === 16'd0 && wraps === 8'd0 && sign === 1'b0, "reset: words not 0");
+    check(dut.cnt_q === 16'd0, "reset: counter not 0");
+    repeat (5) @(tick);
+    #40 rst_n = 1'b1;                          // released between edges
+    @(tick); #0.5;                             // rel_edge is this edge
+    // Release: autozero runs N_AZ clocks from the internal release, then hold,
+    // preset, integrate (the monitor checks each step's clocks).
+    wait_edge(rel_edge + 1);
+    check({phi_int, phi_az, phi_rst} == P_AZ, "release: autozero not held");
+    wait_edge(rel_edge + 1 + N_AZ + N_HOLD + N_PRESET + 1);
+    #1;
+    check({phi_int, phi_az, phi_rst} == P_INT, "release: not integrating after the sequence");
+    check(!$isunknown({phi_az, phi_rst, phi_int, sign, valid, ovf, count, wraps}),
+          "release: an output is X or Z");
+
+    // First pulse, cmp_lo: positive current, SIGN = 1. Then cmp_hi, SIGN = 0.
+    L = rel_edge + 1 + N_AZ + N_HOLD + N_PRESET + 200;
+    pulse_at(1, L, "first pulse, cmp_lo");
+    period(0, 300, "cmp_hi pulse");
+    period(1, 301, "cmp_lo pulse");
+
+    // Latency: the latch edge is the third edge after the comparator edge, for a
+    // comparator edge just after a clock edge and just before one.
+    L0 = lat_edge;
+    wait_edge(L0 + 120); #1 cmp_hi = 1;
+    next_latch(10, e);
+    check(e == L0 + 123, $sformatf("latency, edge+1 ns: latch at %0d, want %0d", e, L0 + 123));
+    $display("latency: comparator edge 1 ns after a clock edge -> latch after %0.1f ns",
+             (e - L0 - 120) * TCLK - 1.0);
+    @(negedge clk) cmp_hi = 0;
+    L0 = lat_edge;
+    wait_edge(L0 + 120); #124 cmp_lo = 1;
+    next_latch(10, e);
+    check(e == L0 + 123, $sformatf("latency, edge-1 ns: latch at %0d, want %0d", e, L0 + 123));
+    $display("latency: comparator edge 1 ns before a clock edge -> latch after %0.1f ns",
+             (e - L0 - 121) * TCLK + 1.0);
+    @(negedge clk) cmp_lo = 0;
+
+    // Tie: both rise together while armed; cmp_lo wins.
+    L0 = lat_edge;
+    wait_edge(L0 + 97); @(negedge clk); cmp_hi = 1; cmp_lo = 1;
+    next_latch(10, e);
+    check(e == L0 + 100, $sformatf("tie: latch at %0d, want %0d", e, L0 + 100));
+    check(lat_sign == 1'b1, "tie: SIGN 0, cmp_lo should win");
+    @(negedge clk); cmp_hi = 0; cmp_lo = 0;
+
+    // Arming is cleared by the pulse and set by a 0 read in integrate.
+    L0 = lat_edge;
+    wait_edge(L0 + 1); #1;
+    check(!dut.armed_hi_q && !dut.armed_lo_q, "arming not cleared by the pulse");
+    wait_edge(int_start(L0) + 1); #1;
+    check(dut.armed_hi_q && dut.armed_lo_q, "arming not set by a 0 read in integrate");
+
+    // A comparator high only inside the reset sequence makes no pulse; the next
+    // real crossing latches on time.
+    wait_edge(lat_edge + 50);
+    L0 = lat_edge;
+    period(1, 80, "after a low read");
+    L0 = lat_edge;
+    wait_edge(L0 + 3); @(negedge clk) cmp_hi = 1;
+    wait_edge(L0 + 25); @(negedge clk) cmp_hi = 0;
+    period(0, 150, "after a high inside the reset sequence");
+    check(lat_edge == L0 + 150, "a high inside the reset sequence made a pulse");
+
+    // High at integrate start (risen in autozero): counts at the first read of
+    // integrate, one clock after PHI_RST falls, SIGN of its own comparator.
+    L0 = lat_edge;
+    wait_edge(L0 + 5); @(negedge clk) cmp_hi = 1;
+    next_latch(100, e);
+    check(e == int_start(L0) + 1, $sformatf("high at integrate start: latch at %0d, want %0d",
+                                            e, int_start(L0) + 1));
+    check(lat_sign == 1'b0, "high at integrate start: SIGN should be 0 (cmp_hi)");
+    // Stays high, never reading 0: one pulse per sequence (overrange keeps pulsing,
+    // shortest period 39 clocks), and no second pulse inside any sequence.
+    for (k = 0; k < 3; k++) begin
+      L0 = lat_edge;
+      next_latch(200, e);
+      check(e == L0 + N_DEAD + 1, $sformatf("overrange %0d: period %0d, want %0d",
+                                            k, e - L0, N_DEAD + 1));
+      check(lat_sign == 1'b0, "overrange: SIGN should be 0");
+    end
+    @(negedge clk) cmp_hi = 0;
+    // A rise read on the last read of the K_ARM window also counts.
+    L0 = lat_edge;
+    period(1, N_DEAD + 1 + K_ARM, "rise on the last window read");
+    // The same for cmp_lo held high through a sequence.
+    L0 = lat_edge;
+    wait_edge(L0 + 10); @(negedge clk) cmp_lo = 1;
+    next_latch(100, e);
+    check(e == int_start(L0) + 1, "cmp_lo high at integrate start: latch not on the first read");
+    check(lat_sign == 1'b1, "cmp_lo high at integrate start: SIGN should be 1");
+    L0 = lat_edge;
+    next_latch(200, e);
+    check(e == L0 + N_DEAD + 1, "cmp_lo overrange: period not 39 clocks");
+    @(negedge clk) cmp_lo = 0;
+    // After overrange ends, a normal crossing.
+    period(0, 500, "after overrange");
+
+    // Periods across counter wraps (the signed difference).
+    period(1, 65535, "2^16-1");
+    period(0, 65537, "2^16+1");
+    period(1, 131073, "2^17+1");
+    // A wrap exactly on the latch edge: COUNT = 0xFFFF, the wrap is the next period's.
+    P = (65535 - longint'(lat_count)) & 64'hFFFF; if (P < 100) P += 65536;
+    period(1, P, "latch on the wrap edge");
+    check(lat_count == 16'hFFFF, $sformatf("wrap on latch: COUNT %h, want FFFF", lat_count));
+    period(0, 1000, "period after the wrap on its latch edge");
+    check(lat_wraps == 8'd1, $sformatf("wrap on latch: next WRAPS %0d, want 1", lat_wraps));
+    // A wrap one edge before the latch edge: COUNT = 0, the wrap is this period's.
+    P = (65536 - longint'(lat_count)) & 64'hFFFF; if (P < 100) P += 65536;
+    period(1, P, "latch one edge after the wrap");
+    check(lat_count == 16'h0000, $sformatf("wrap before latch: COUNT %h, want 0000", lat_count));
+
+    // 255 wraps and one more on the latch edge: no OVF. Then 256 wraps: OVF.
+    P = 255 * 65536 + 65535 - longint'(lat_count);   // COUNT = 0xFFFF, 255 wraps before L
+    period(0, P, "255 wraps");
+    check(lat_wraps == 8'd255 && !lat_ovf, $sformatf("255 wraps: WRAPS %0d OVF %0d", lat_wraps, lat_ovf));
+    // The wrap on that latch edge starts the next period's count at 1, so 255 more
+    // wraps reach 256 and overflow at the 255th edge with the counter at 0xFFFF.
+    L0 = lat_edge;
+    ovf_rise_edge = -1;
+    P = 255 * 65536 + 300;
+    check(ovf === 1'b0, "OVF high before the long period");
+    pulse_at(1, L0 + P, "256 wraps");
+    check(lat_ovf && lat_wraps == 8'd255, $sformatf("256 wraps: WRAPS %0d OVF %0d", lat_wraps, lat_ovf));
+    check(ovf_rise_edge == L0 + 255 * 65536, $sformatf("OVF rose at edge %0d, want %0d",
+                                                        ovf_rise_edge, L0 + 255 * 65536));
+    wait_edge(lat_edge + 1); #1;
+    check(ovf === 1'b0, "OVF not cleared one clock after the latch edge");
+    period(1, 700, "period after OVF");
+    check(!lat_ovf && lat_wraps == 8'd0, "period after OVF: OVF or WRAPS not clear");
+
+    // Asynchronous reset in integrate: autozero at once, words and counter 0.
+    L0 = lat_edge;
+    wait_edge(L0 + 60); #30 rst_n = 1'b0;
+    #1;
+    check({phi_int, phi_az, phi_rst} == P_AZ, "async reset: phases not autozero at once");
+    check(valid === 0 && ovf === 0 && count === 0 && wraps === 0 && sign === 0,
+          "async reset: outputs not cleared");
+    check(dut.cnt_q === 16'd0, "async reset: counter not 0");
+    repeat (4) @(tick);
+    #40 rst_n = 1'b1;
+    @(tick); #0.5;
+    wait_edge(rel_edge + 1 + N_AZ + N_HOLD + N_PRESET + 1);
+    #1;
+    check({phi_int, phi_az, phi_rst} == P_INT, "after async reset: not integrating");
+    L = edge_n + 150;
+    pulse_at(0, L, "first pulse after async reset");
+    period(1, 400, "second pulse after async reset");
+
+    // Close.
+    for (k = 0; k < 8; k++) check(!x_seen[k], $sformatf("output %0d was X or Z after reset", k));
+    $display("logic.checks = %0d", checks);
+    $display("logic.failures = %0d", failures);
+    $display("logic.x_outputs = %0d", $countones(x_seen));
+    $display("%0d passed, %0d failed", checks - failures, failures);
+    if (failures != 0) $fatal(1, "litint_seq_tb: %0d checks failed", failures);
+    $finish;
+  end
+
+  // Watchdog: 2^24 + 2^24 + the short runs, with margin.
+  initial begin
+    #(64'd40_000_000 * 125);
+    $display("FAIL: watchdog");
+    $fatal(1, "litint_seq_tb: watchdog");
+  end
+
+endmodule
