@@ -2,7 +2,8 @@
 * The whole analog top (litint_afe), phases from PWL sources with 2 ns edges through 1 kOhm (a
 * logic driver), the clock stopped: the bench runs the reset table's steps itself. Four ramps in
 * one transient, each after its own reset: +10 nA, -10 nA (30 us), then full ramps at +10 pA and
-* -10 pA (30 ms each). For each ramp: the largest |V(IN) - V(VREF)| from the ramp start
+* -10 pA (30 ms each at zero offset; a +10 pA ramp against ff_hot's -5.7 pA takes 70 ms, so
+* each 10 pA ramp has 100 ms, and a trip that does not come before the next reset fails the run). For each ramp: the largest |V(IN) - V(VREF)| from the ramp start
 * (PHI_RST falling) to the comparator's trip. The sensor is 20 pF || 1 GOhm returned to VREF.
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -15,12 +16,12 @@ Vrhs vrhs 0 1.35
 Rrh vrhs vrh 100
 Ib vdd ibias 1u
 * sensor: photocurrent into IN, 20 pF and 1 GOhm to VREF. Current steps fall inside resets.
-Isen vref in pwl(0 10n 60u 10n 60.1u -10n 120u -10n 120.1u 10p 45.12m 10p 45.13m -10p)
+Isen vref in pwl(0 10n 60u 10n 60.1u -10n 120u -10n 120.1u 10p 100.12m 10p 100.13m -10p)
 Cdet in vref 20p
 Rdet in vref 1G
-* Reset k starts at t_k (t_1 = 0, then 60 us, 120 us, 45.12 ms): gap 1 clock, autozero 20,
+* Reset k starts at t_k (t_1 = 0, then 60 us, 120 us, 100.12 ms): gap 1 clock, autozero 20,
 * hold 1, preset 16 (0.125 us a clock); integrate from t_k + 4.75 us (t_1: from 4.625 us).
-.param t2=60u t3=120u t4=45.12m
+.param t2=60u t3=120u t4=100.12m
 Vaz paz_s 0 pwl(0 {vdd} 2.5u {vdd} 2.502u 0
 + {t2+0.125u} 0 {t2+0.127u} {vdd} {t2+2.625u} {vdd} {t2+2.627u} 0
 + {t3+0.125u} 0 {t3+0.127u} {vdd} {t3+2.625u} {vdd} {t3+2.627u} 0
@@ -44,7 +45,7 @@ Xafe vdd 0 in vref vrh ibias paz prst pint 0 0 0 0 one 0 0 0 0 one chi clo litin
 Cchi chi 0 10f
 Cclo clo 0 10f
 .control
-tran 1u 90.2m
+tran 1u 160m
 let vg = abs(v(in) - v(vref))
 let half = 0.5*v(vdd)
 * ramp starts (PHI_RST falling) and trips (the right comparator rising after the start)
@@ -52,10 +53,10 @@ meas tran ta when v(prst)=0.9 fall=1
 meas tran tb when v(prst)=0.9 fall=2
 meas tran tc when v(prst)=0.9 fall=3
 meas tran td when v(prst)=0.9 fall=4
-meas tran sa when v(clo)=0.9 rise=1 from=ta
-meas tran sb when v(chi)=0.9 rise=1 from=tb
-meas tran sc when v(clo)=0.9 rise=1 from=tc
-meas tran sd when v(chi)=0.9 rise=1 from=td
+meas tran sa when v(clo)=0.9 rise=1 from=ta to=59u
+meas tran sb when v(chi)=0.9 rise=1 from=tb to=119u
+meas tran sc when v(clo)=0.9 rise=1 from=tc to=100.1m
+meas tran sd when v(chi)=0.9 rise=1 from=td to=160m
 meas tran ea max vg from=ta to=sa
 meas tran eb max vg from=tb to=sb
 meas tran ec max vg from=tc to=sc

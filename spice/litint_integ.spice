@@ -95,19 +95,21 @@ XRID1 IN RSB IN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 XRID2 IN RST IN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------- S_rf: F - VREF, low-Vt transmission gate ----------------
-* Clears Cf with both plates at VREF and holds F and OUT at VREF during preset: with C_L it
-* must move OUT by ~0.4 V in 16 clocks. Same devices as S_rin at half width.
-XRF1 F RST VREF VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRF2 F RSB VREF VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRFD1 F RSB F VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRFD2 F RST F VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Clears Cf with both plates at VREF and holds F and OUT at VREF during preset: with S_fb in
+* series and C_L it must move OUT from V_trip to VREF (~0.3 V) in 16 clocks (2 us). At W = 2
+* the pair left 6.4 mV at ss_cold (tau ~ 0.5 us); W = 8 leaves 0.05 mV (offset bench).
+XRF1 F RST VREF VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRF2 F RSB VREF VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRFD1 F RSB F VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRFD2 F RST F VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---------------- S_fb: F - OUT, low-Vt transmission gate ----------------
 * Closes the loop through Cf; passes OUT from 0.55 to 1.25 V, so both devices are needed.
-XFB1 F INT OUT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XFB2 F INB OUT VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XFBD1 F INB F VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFBD2 F INT F VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* In series with S_rf during preset: the same width, W = 8.
+XFB1 F INT OUT VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XFB2 F INB OUT VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XFBD1 F INB F VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFBD2 F INT F VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---------------- estimated wire loads ----------------
 * IN: the pad-side net across the Cs/Cf arrays, ~300 um of met4 at ~0.1 fF/um: 30 fF.

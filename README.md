@@ -41,7 +41,36 @@ CLK 8 MHz, RST_N -> litint_seq (SystemVerilog) <--------------------------------
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from `signoff run signoff/litint.toml` of this tree, on the schematic
+(litint_afe's transistors as written, with estimated wire loads; no layout is drawn yet), at the
+corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C,
+low R and C). The noise is an estimate from .noise (ngspice has no periodic noise analysis).
+Rows not met stand on `signoff/pending` with their reasons.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| convert_tt: untrimmed reading error at +/-1 nA, mid codes | +/-5 % at tt | -2.07 % | | | met |
+| convert: the same at every corner | +/-20 % | -2.07 % | -13.8 % | +11.1 % | met |
+| convert_sign: wrong-sign pulses, +/-1 nA and +/-1 uA | 0 | 0 | 0 | 0 | met |
+| gain_p1n / gain_n1n after trim | +/-2 % | 0.87 / -0.30 % | 1.54 / **-2.94 %** | 0.21 / -0.05 % | n1n missed at ss_cold |
+| gain_p10n / gain_n10n after trim | +/-2 % | 0.68 / 0.27 % | 1.94 / **-2.006 %** | -0.15 / -0.16 % | n10n missed at ss_cold |
+| gain_pn_mismatch after trim | +/-1 % | **1.17 %** | **4.48 %** | 0.25 % | missed at tt and ss_cold |
+| gain_trim_mismatch, 5 mismatch samples at tt | 2 % | 0.86 to 1.05 % | | | met |
+| offset at zero input | +/-10 pA | -0.017 pA | 0.038 pA | -5.68 pA | met (stretch 3 pA at 85 C: missed) |
+| offset_mismatch, 10 samples at tt | +/-10 pA | -0.018 to 0.014 pA | | | met |
+| vg_excursion over full ramps | 2 mV | 0.63 mV | 0.56 mV | 1.35 mV | met |
+| noise of a one-period reading at 100 pA (estimate) | 150 fA | **343 fA** | | | missed |
+| power, one period at +1 nA | 120 uW | 65.2 uW | | | met |
+| stability_integrate, phase margin | 60 deg | 89.8 deg | 89.8 deg | 89.8 deg | met |
+| stability_autozero, phase margin (estimate, see benches/stab.sp) | 45 deg | 79.5 deg | 64.6 deg | 98.9 deg | met |
+| startup, reset release to first right-sign pulse at +/-10 nA | 60 us | 37.7 us | 41.4 us | 34.3 us | met |
+| model_agreement, nonlinearity, logic_*, flow_* | | | | | not built yet |
+
+Other figures of the same run: gain stage A (X to OUT) 81.2, 79.8 and 76.7 dB at tt, ss_cold and
+ff_hot (`stab`, the lower of the two halves of the swing); integrating loop unity gain at 153,
+179 and 133 kHz; OUT - VREF at the end of the preset -0.06, -0.05 and -0.05 mV (`offset`). The
+comparator deck (`make cmp-corners`): no wrong-sense state or extra edge at any corner, delay at
+1 mV/us 0.25 to 0.42 us.
 
 ## Use
 

@@ -78,3 +78,23 @@ made them (`signoff sim signoff/litint.toml BENCH --corner C`, schematic, unless
     expression: `+pulses+FILE`. A second `tran` after `reset` does not restart the Verilog: each
     co-simulated run is its own ngspice process, and a bench that needs several conditions runs
     them as segments of one transient, each after RST_N low.
+
+## From the first whole runs (`signoff run`, all corners)
+
+14. **Preset residue at ss_cold (DR-11).** S_rf and S_fb at W = 2 left OUT 6.4 mV below VREF at
+    the end of the preset at ss_cold (tau ~ 0.5 us through both gates into C_L), and the ramp
+    started 4.2 mV low; the trim at 27 C, 1.8 V cannot see it, so the readings at -40 C split by
+    polarity: P-N 9.2 % at ss_cold (gain attempt 1). Fix: both gates at W = 8 (dummies W = 4):
+    residue -0.05 mV, P-N 4.5 % (attempt 2). The rest of the ss_cold split is not yet placed; it is
+    on the pending list with gain_n1n (-2.94 %) and gain_n10n (-2.006 %).
+15. **A reading rises about 1 % from +5 nA to +1 nA at tt.** After the trim at 5 nA, +1 nA reads
+    +0.87 % and -1 nA -0.30 % (P-N 1.17 %). A quick run without the bench's ten-times first ramp
+    gave a period 6 clocks (0.25 %) longer than with it: the bench's short first ramp moves the
+    figure by that much, not by 1 %; the rest is the circuit's, not yet placed.
+16. **vg read a reset as a trip.** At ff_hot the +10 pA ramp, against -5.7 pA of offset, had not
+    reached VTH_LO when the next reset began, and CMP_LO rising in autozero was taken as the trip:
+    9.9 mV of "excursion". Fix: 100 ms for each 10 pA ramp, and each trip is searched only before
+    the next reset, so a missing trip fails the run (1.35 mV at ff_hot after the fix).
+17. **The first ramp of a 1 nA reading cost 300 us.** Every reading needs two latches. The
+    sensor now gives ten times the current until the first VALID (a bench flip-flop on VALID,
+    cleared by RST_N): conv from 1570 to 980 us, the trim's 1 nA readings from 750 to 425 us.
