@@ -3,8 +3,9 @@
 * logic driver), the clock stopped: the bench runs the reset table's steps itself. Four ramps in
 * one transient, each after its own reset: +10 nA, -10 nA (30 us), then full ramps at +10 pA and
 * -10 pA (30 ms each at zero offset; a +10 pA ramp against ff_hot's -5.7 pA takes 70 ms, so
-* each 10 pA ramp has 100 ms, and a trip that does not come before the next reset fails the run). For each ramp: the largest |V(IN) - V(VREF)| from the ramp start
-* (PHI_RST falling) to the comparator's trip. The sensor is 20 pF || 1 GOhm returned to VREF.
+* each 10 pA ramp has 100 ms, and a trip that does not come before the next reset fails the
+* run). For each ramp: the largest |V(IN) - V(VREF)| from the ramp start (PHI_RST falling) to
+* the comparator's trip. The sensor is 20 pF || 1 GOhm returned to VREF.
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/spice/litint_afe.spice
@@ -47,7 +48,6 @@ Cclo clo 0 10f
 .control
 tran 1u 160m
 let vg = abs(v(in) - v(vref))
-let half = 0.5*v(vdd)
 * ramp starts (PHI_RST falling) and trips (the right comparator rising after the start)
 meas tran ta when v(prst)=0.9 fall=1
 meas tran tb when v(prst)=0.9 fall=2
