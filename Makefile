@@ -7,8 +7,12 @@ CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
 include rtl/rtl.mk
+include layout/layout.mk
 
-.PHONY: all setup conv test host-test rtl-test cmp-corners signoff ladder clean
+# The included files bring their own targets: the main job stays the default.
+.DEFAULT_GOAL := all
+
+.PHONY: all setup conv test host-test rtl-test cmp-corners signoff ladder clean trim characterise staircase crossings
 
 all: conv
 
@@ -19,7 +23,7 @@ setup:
 	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install -q pytest
 
 # The main job: the whole circuit (litint_afe on transistors + litint_seq co-simulated) at tt.
-conv: setup cosim
+conv: setup cosim layout
 	$(SIGNOFF) sim signoff/litint.toml conv --corner tt
 
 host-test: setup
@@ -30,7 +34,7 @@ rtl-test: tb cosim-smoke
 # The comparator deck at each corner (DR-10): OUT swept both ways; no row of the specification
 # holds its figures, so signoff run does not run it. Fails on a wrong-sense state or a missed edge.
 CORNERS := tt ss_cold ff_hot
-cmp-corners: setup
+cmp-corners: setup layout
 	@mkdir -p build
 	@for c in $(CORNERS); do \
 	  $(SIGNOFF) sim signoff/litint.toml cmp --corner $$c --out build/cmp/$$c > build/cmp-$$c.log 2>&1 || \
@@ -42,8 +46,51 @@ cmp-corners: setup
 	    { echo "cmp-corners: wrong sense or extra edges at $$c"; exit 1; }; \
 	done
 
+# The production trim on transistors at each process corner: the codes and constants each part
+# would store, and the reading errors at the corner's supply and temperature (outside CI's run,
+# which judges the same bench through signoff run).
+trim: setup cosim layout
+	@mkdir -p build
+	@for c in $(CORNERS); do \
+	  $(SIGNOFF) sim signoff/litint.toml trim --corner $$c --samples 0 --out build/trim/$$c > build/trim-$$c.log 2>&1 || \
+	    { echo "trim: the trim bench failed at $$c (build/trim-$$c.log)"; exit 1; }; \
+	  grep -E '^(code_[pn]|g_[pn]|i0_pa|ioff_trim_pa|gain_err_[pn]1?0?n_pct|gain_mismatch_pct) ' \
+	    build/trim/$$c/spec/trim/$$c/command.log | sed "s/^/trim $$c: /"; \
+	done
+
+# Dead time and effective swing of each polarity at the trim's and each corner's conditions
+# (scripts/characterise.py); no row holds these figures.
+characterise: setup cosim layout
+	@mkdir -p build
+	@for c in $(CORNERS); do \
+	  $(SIGNOFF) sim signoff/litint.toml characterise --corner $$c --out build/characterise/$$c \
+	    > build/characterise-$$c.log 2>&1 || \
+	    { echo "characterise: failed at $$c (build/characterise-$$c.log)"; exit 1; }; \
+	  grep -E '_(td_[pn]_us|td_minus_nom_[pn]_us|veff_[pn]_mv) ' \
+	    build/characterise/$$c/spec/characterise/$$c/command.log | sed "s/^/$$c: /"; \
+	done
+
+# The count staircase at 10 nA (DR-12): periods at currents a tenth of a clock of ramp apart.
+staircase: setup cosim layout
+	@mkdir -p build
+	$(SIGNOFF) sim signoff/litint.toml staircase --corner tt --out build/staircase > build/staircase.log 2>&1 || \
+	  { echo "staircase: failed (build/staircase.log)"; exit 1; }
+	@grep -E '^(period_|step_pct|spread_pct)' build/staircase/spec/staircase/tt/command.log
+
+# Each block's shortest bench at the crossings of the specification's ranges (outside CI; the
+# results are recorded in docs/design-notes.md).
+CROSSINGS := ss_cold ff_hot_low ss_low_rc ff_high_rc
+crossings: setup layout
+	@mkdir -p build
+	@for c in $(CROSSINGS); do \
+	  $(SIGNOFF) sim benches/crossings/crossings.toml bias ladder cmp offset vg stab --corner $$c \
+	    --out build/crossings/$$c > build/crossings-$$c.log 2>&1 || \
+	    { echo "crossings: a bench failed at $$c (build/crossings-$$c.log)"; exit 1; }; \
+	  grep -E '^(bias|ladder|cmp|offset|vg|stab) ' build/crossings-$$c.log; \
+	done
+
 # Every configuration in signoff/, whole; the verdict is the last line.
-signoff: setup cosim
+signoff: setup cosim layout
 	@for c in $(CONFIGS); do echo "== $(SIGNOFF) run $$c"; $(SIGNOFF) run $$c || exit 1; done
 
 test: host-test rtl-test cmp-corners signoff

@@ -35,7 +35,7 @@ Vdd vdd 0 {vdd}
 * Ammeter of the two comparators under test (the bias and the noise copies are fed apart).
 Vic vdd vddc 0
 Ib vdd ibias 1u
-Xb vdd 0 ibias vbn vbp vcn vcp vtr litint_bias
+Xb vdd 0 ibias vbn vbp vcn vcp vtr vbpc litint_bias
 
 * OUT: the ramp source, 1 kOhm of integrator output resistance, the 20 pF on OUT.
 Vramp pin 0 dc 0.9 pwl(0 0.9 5u 0.9 45u 1.3 125u 0.5 165u 0.9 175u 0.9

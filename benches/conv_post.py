@@ -4,14 +4,15 @@ Reads litint_pulses.txt (one line a pulse: time_ns COUNT WRAPS SIGN OVF, written
 co-simulated sequencer) and the segment times from the deck's '.param s2= s3= s4= tend=' line,
 both in $SIGNOFF_DIR. Prints, as 'name = number':
   rate_err_pct       the worse untrimmed reading error of +1 nA and -1 nA (G = 1, I_0 = 0),
-                     from the period between each segment's first and second latch (the first
-                     ramp runs at ten times the current), right-sign pulses only
+                     from the first period between two successive right-sign latches of each
+                     segment (the first ramp runs at ten times the current)
   wrong_sign_pulses  wrong-sign pulses in all four segments, plus one for each 20 us without
                      a pulse in the +/-1 uA segments
 and each reading. Exits non-zero when a file, a segment or a period is missing.
 """
 from __future__ import annotations
 
+import math
 import os
 import re
 import sys
@@ -46,8 +47,21 @@ def read_pulses(text: str) -> list[tuple[float, int, int, int, int]]:
         f = line.split()
         if len(f) != 5:
             raise ValueError(f"pulse line {k} is not 'time_ns COUNT WRAPS SIGN OVF': {line!r}")
-        pulses.append((float(f[0]) * 1e-9, int(f[1]), int(f[2]), int(f[3]), int(f[4])))
+        pulse = (float(f[0]) * 1e-9, int(f[1]), int(f[2]), int(f[3]), int(f[4]))
+        if not math.isfinite(pulse[0]) or min(pulse[1:]) < 0 or max(pulse[3:]) > 1:
+            raise ValueError(f"pulse line {k} holds a value out of range: {line!r}")
+        pulses.append(pulse)
     return pulses
+
+
+def first_period(seg, right: int) -> int:
+    """Clocks of the first period that two successive latches of the segment, both of the right
+    sign, enclose. A pulse of the other sign between two right ones ends a period of its own,
+    so the pair must be adjacent; an OVF on the second latch leaves no count."""
+    for a, b in zip(seg, seg[1:]):
+        if a[3] == right and b[3] == right and not b[4]:
+            return host.period_clocks(b[1], a[1], b[2])
+    raise ValueError(f"no two successive right-sign pulses among {len(seg)} pulses")
 
 
 def judge(pulses, bounds, currents):
@@ -58,34 +72,41 @@ def judge(pulses, bounds, currents):
         seg = [p for p in pulses if t0 <= p[0] < t1]
         right = 1 if i_in > 0 else 0
         wrong += sum(1 for p in seg if p[3] != right)
-        good = [p for p in seg if p[3] == right and not p[4]]
         if abs(i_in) < 1e-7:
-            if len(good) < 2:
-                raise ValueError(f"segment {k + 1} ({i_in:g} A) has {len(good)} right-sign pulses, "
-                                 "not the two that one full period needs")
-            n = host.period_clocks(good[1][1], good[0][1], good[1][2])
+            try:
+                n = first_period(seg, right)
+            except ValueError as err:
+                raise ValueError(f"segment {k + 1} ({i_in:g} A): {err}, "
+                                 "so it holds no full period") from None
             r = host.raw_reading(n, right)
             readings.append((i_in, n, r))
             errors.append((r - i_in) / i_in * 100.0)
         else:
+            good = [p for p in seg if p[3] == right and not p[4]]
             times = [t0] + [p[0] for p in good] + [t1]
             wrong += sum(int((b - a) // GAP_S) for a, b in zip(times, times[1:]))
     worst = max(errors, key=abs)
     return worst, wrong, readings
 
 
-def main() -> int:
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    deck = (folder / "run.sp").read_text()
-    pulses = read_pulses((folder / "litint_pulses.txt").read_text())
-    bounds = segment_times(deck)
-    worst, wrong, readings = judge(pulses, bounds, [1e-9, -1e-9, 1e-6, -1e-6])
+def report(deck: str, pulse_log: str) -> list[str]:
+    """The printed figures, as 'name = value' lines, from the deck's text and the pulse log's."""
+    worst, wrong, readings = judge(read_pulses(pulse_log), segment_times(deck),
+                                   [1e-9, -1e-9, 1e-6, -1e-6])
+    lines = []
     for i_in, n, r in readings:
         tag = ("p" if i_in > 0 else "n") + "1n"
-        print(f"period_{tag}_clocks = {n}")
-        print(f"reading_{tag}_pa = {r * 1e12:.2f}")
-    print(f"rate_err_pct = {worst:.4f}")
-    print(f"wrong_sign_pulses = {wrong}")
+        lines.append(f"period_{tag}_clocks = {n}")
+        lines.append(f"reading_{tag}_pa = {r * 1e12:.2f}")
+    lines.append(f"rate_err_pct = {worst:.4f}")
+    lines.append(f"wrong_sign_pulses = {wrong}")
+    return lines
+
+
+def main() -> int:
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    for line in report((folder / "run.sp").read_text(), (folder / "litint_pulses.txt").read_text()):
+        print(line)
     return 0
 
 

@@ -54,7 +54,7 @@ alter @ib[acmag] = 1e-6
 ac dec 20 1k 300meg
 wrdata stab_ac_bias.txt v(xafe.out) v(xafe.xint.x)
 * 2. and 3. integrate: tones, then ramps
-tran 5n 300u
+tran 10n 300u
 meas tran tl1 when v(xafe.out)=0.85 fall=1 from=165u
 meas tran tl2 when v(xafe.out)=0.6 fall=1 from=165u
 meas tran th1 when v(xafe.out)=0.95 rise=1 from=205u

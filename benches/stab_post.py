@@ -30,32 +30,40 @@ def rows(path: Path) -> list[list[float]]:
 
 
 def crossing(freqs, loop):
-    """Frequency and phase margin where |T| first falls through 1 (log-interpolated)."""
-    for (f0, t0), (f1, t1) in zip(zip(freqs, loop), zip(freqs[1:], loop[1:])):
-        m0, m1 = abs(t0), abs(t1)
+    """Frequency and phase margin where |T| first falls through 1 (log-interpolated).
+
+    The phase is unwrapped from the lowest frequency, so a loop that lags by more than 180
+    degrees at the crossing gets a negative margin, not the principal value's large one."""
+    phases = [math.degrees(cmath.phase(loop[0]))]
+    for t0, t1 in zip(loop, loop[1:]):
+        phases.append(phases[-1] + math.degrees(cmath.phase(t1 / t0)))
+    for k in range(len(loop) - 1):
+        (f0, f1), (m0, m1) = freqs[k:k + 2], (abs(loop[k]), abs(loop[k + 1]))
         if m0 >= 1.0 > m1:
             a = math.log(m0) / (math.log(m0) - math.log(m1))
             fc = math.exp(math.log(f0) + a * (math.log(f1) - math.log(f0)))
-            ph0 = math.degrees(cmath.phase(t0))
-            ph1 = ph0 + math.degrees(cmath.phase(t1 / t0))
-            phase = ph0 + a * (ph1 - ph0)
+            phase = phases[k] + a * (phases[k + 1] - phases[k])
             return fc, 180.0 + phase
     raise ValueError("the loop gain does not cross unity in the data")
 
 
-def pm_autozero(folder: Path):
-    ref = rows(folder / "stab_ac_ref.txt")
-    bias = rows(folder / "stab_ac_bias.txt")
-    if len(ref) != len(bias) or len(ref[0]) < 6:
+def autozero_loop(ref, bias):
+    """Crossing and margin of T = -(OUT/X)(X/OUT) from the rows of the two .ac runs."""
+    if len(ref) != len(bias) or min(len(r) for r in ref + bias) < 6:
         raise ValueError("the two .ac files do not match or lack columns")
     freqs, loop = [], []
     for r, b in zip(ref, bias):
+        if abs(r[0] - b[0]) > 1e-9 * abs(r[0]):
+            raise ValueError(f"the two .ac files differ in frequency ({r[0]:g} and {b[0]:g} Hz)")
         out_r, x_r = complex(r[1], r[2]), complex(r[4], r[5])
         out_b, x_b = complex(b[1], b[2]), complex(b[4], b[5])
         freqs.append(r[0])
         loop.append(-(out_r / x_r) * (x_b / out_b))
-    # unwrap the phase from the lowest frequency, where T is real and positive
     return crossing(freqs, loop)
+
+
+def pm_autozero(folder: Path):
+    return autozero_loop(rows(folder / "stab_ac_ref.txt"), rows(folder / "stab_ac_bias.txt"))
 
 
 def tone_phasors(t, v, freqs):
@@ -72,8 +80,9 @@ def tone_phasors(t, v, freqs):
     return [complex(coef[3 + 2 * k], -coef[2 + 2 * k]) for k in range(len(freqs))]
 
 
-def pm_integrate(folder: Path):
-    data = rows(folder / "stab_tones.txt")
+def integrate_loop(data):
+    """Crossing and margin of the integrating loop, and Cf, from the rows (time, V(OUT)) of
+    the tone transient."""
     pts = [(r[0], r[1]) for r in data if WINDOW_S[0] <= r[0] < WINDOW_S[1]]
     if len(pts) < 1000:
         raise ValueError("too few points in the tone window")
@@ -99,15 +108,26 @@ def pm_integrate(folder: Path):
     return crossing(TONES_HZ, loop), cf
 
 
-def main() -> int:
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def pm_integrate(folder: Path):
+    return integrate_loop(rows(folder / "stab_tones.txt"))
+
+
+def report(folder: Path) -> list[str]:
+    """The printed figures, as 'name = value' lines."""
     f_az, pm_az = pm_autozero(folder)
     (f_int, pm_int), cf = pm_integrate(folder)
-    print(f"cf_loop_pf = {cf * 1e12:.4f}")
-    print(f"f_az_hz = {f_az:.4g}")
-    print(f"pm_az_deg = {pm_az:.2f}")
-    print(f"f_int_hz = {f_int:.4g}")
-    print(f"pm_int_deg = {pm_int:.2f}")
+    return [
+        f"cf_loop_pf = {cf * 1e12:.4f}",
+        f"f_az_hz = {f_az:.4g}",
+        f"pm_az_deg = {pm_az:.2f}",
+        f"f_int_hz = {f_int:.4g}",
+        f"pm_int_deg = {pm_int:.2f}",
+    ]
+
+
+def main() -> int:
+    for line in report(Path(os.environ.get("SIGNOFF_DIR", "."))):
+        print(line)
     return 0
 
 

@@ -7,7 +7,6 @@
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/spice/litint_afe.spice
-.param tclk=125n
 .param trel=15u tend=90u
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vrefs vrefs 0 pwl(0 0 10u 0.9)
@@ -23,10 +22,12 @@ Rdp inp vref 1G
 Isn vref inn dc -10n
 Cdn inn vref 20p
 Rdn inn vref 1G
-* CLK (as in benches/conv.sp) and RST_N
-Vclk clk_s 0 sin({vdd/2} {vdd/2} {1/tclk} 0 0 -90)
-Rclk clk_s clk 1k
-Cclk clk 0 50f
+* CLK: a digital clock into the co-simulation, and RST_N; output delay as in benches/channel.inc
+.param fclk=32meg cosim_delay=30n
+Vclkc clk_ctl 0 0
+.model clkosc d_osc(cntl_array = [-1 1] freq_array = [{fclk} {fclk}] duty_cycle = 0.5
++ init_phase = 0 rise_delay = 1e-11 fall_delay = 1e-11)
+aclk clk_ctl clk_d clkosc
 Vrst rst_s 0 pwl(0 0 {trel} 0 {trel+2n} {vdd})
 Rrst rst_s rst_n 1k
 Crst rst_n 0 50f
@@ -35,12 +36,12 @@ Vone one_s 0 pwl(0 0 10u {vdd})
 Rone one_s one 1k
 .model abridge adc_bridge(in_low = {vdd/2} in_high = {vdd/2} rise_delay = 1n fall_delay = 1n)
 .model dbridge dac_bridge(out_low = 0 out_high = {vdd} out_undef = {vdd/2} t_rise = 2n t_fall = 2n)
-.model seq2 d_cosim simulation = "ivlng" delay = 1n
+.model seq2 d_cosim simulation = "ivlng" delay = {cosim_delay}
 + sim_args = [ "$ROOT/build/rtl/litint_seq_cosim2.vvp" ]
 * both sequencers in one image (ngspice loads one ivlng image a process); MSB first:
 * din[5:0] = rst_n clo_n chi_n clo_p chi_p clk
 * dout[9:0] = valid_n sign_n valid_p sign_p pint_n prst_n paz_n pint_p prst_p paz_p
-aadc [clk chip clop chin clon rst_n] [clk_d chip_d clop_d chin_d clon_d rst_n_d] abridge
+aadc [chip clop chin clon rst_n] [chip_d clop_d chin_d clon_d rst_n_d] abridge
 acos [rst_n_d clon_d chin_d clop_d chip_d clk_d]
 + [validn_d signn_d validp_d signp_d pintn_d prstn_d pazn_d pintp_d prstp_d pazp_d] seq2
 adac [pazp_d prstp_d pintp_d pazn_d prstn_d pintn_d] [pazp_s prstp_s pintp_s pazn_s prstn_s pintn_s] dbridge
@@ -61,6 +62,6 @@ Ccln clon 0 10f
 .option klu
 .control
 save vdd inp inn xafep.out xafen.out
-tran 50n 90u
+tran 25n 90u
 .endc
 .end

@@ -29,18 +29,31 @@ def first_right(pulses, sign, t_rel):
     raise ValueError(f"no pulse of sign {sign} after the release")
 
 
-def main() -> int:
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    m = re.search(r"^\.param\s+trel=(\S+)", (folder / "run.sp").read_text(), re.M | re.I)
+def release_time(deck: str) -> float:
+    m = re.search(r"^\.param\s+trel=(\S+)", deck, re.M | re.I)
     if not m:
         raise ValueError("the deck has no '.param trel=' line")
-    t_rel = spice_number(m.group(1))
-    tp, wp = first_right(read_pulses((folder / "pulses_a.txt").read_text()), 1, t_rel)
-    tn, wn = first_right(read_pulses((folder / "pulses_b.txt").read_text()), 0, t_rel)
-    print(f"first_pulse_p_us = {tp * 1e6:.3f}")
-    print(f"first_pulse_n_us = {tn * 1e6:.3f}")
-    print(f"first_pulse_us = {max(tp, tn) * 1e6:.3f}")
-    print(f"wrong_sign_first = {wp + wn}")
+    return spice_number(m.group(1))
+
+
+def report(deck: str, log_p: str, log_n: str) -> list[str]:
+    """The printed figures, as 'name = value' lines, from the deck's text and the two pulse logs."""
+    t_rel = release_time(deck)
+    tp, wp = first_right(read_pulses(log_p), 1, t_rel)
+    tn, wn = first_right(read_pulses(log_n), 0, t_rel)
+    return [
+        f"first_pulse_p_us = {tp * 1e6:.3f}",
+        f"first_pulse_n_us = {tn * 1e6:.3f}",
+        f"first_pulse_us = {max(tp, tn) * 1e6:.3f}",
+        f"wrong_sign_first = {wp + wn}",
+    ]
+
+
+def main() -> int:
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    for line in report((folder / "run.sp").read_text(), (folder / "pulses_a.txt").read_text(),
+                       (folder / "pulses_b.txt").read_text()):
+        print(line)
     return 0
 
 

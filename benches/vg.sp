@@ -6,6 +6,9 @@
 * each 10 pA ramp has 100 ms, and a trip that does not come before the next reset fails the
 * run). For each ramp: the largest |V(IN) - V(VREF)| from the ramp start (PHI_RST falling) to
 * the comparator's trip. The sensor is 20 pF || 1 GOhm returned to VREF.
+* The 10 pA ramps move a few uV a microsecond, so the step may grow to 20 us there. Around each
+* reset and ramp start, and over the 10 nA ramps, a step shaper holds it near 50 ns, where the
+* excursion peaks and the trip times are read.
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/spice/litint_afe.spice
@@ -35,6 +38,12 @@ Vin pint_s 0 pwl(0 0 2.625u 0 2.627u {vdd}
 + {t2} {vdd} {t2+2n} 0 {t2+2.75u} 0 {t2+2.752u} {vdd}
 + {t3} {vdd} {t3+2n} 0 {t3+2.75u} 0 {t3+2.752u} {vdd}
 + {t4} {vdd} {t4+2n} 0 {t4+2.75u} 0 {t4+2.752u} {vdd})
+* step shaper: a 3 MHz sine into 1 nF, switched on in the windows, whose own truncation error
+* holds the step near 50 ns there; it is coupled to nothing
+Bsh sh 0 V = ((time < 45u) || (time > {t2} && time < {t2+45u}) || (time > {t3} && time < {t3+20u})
++ || (time > {t4} && time < {t4+20u})) ? sin(6.2832*3meg*time) : 0
+Rsh sh shc 1
+Csh shc 0 1n
 Raz paz_s paz 1k
 Rrs prst_s prst 1k
 Rin pint_s pint 1k
@@ -46,7 +55,7 @@ Xafe vdd 0 in vref vrh ibias paz prst pint 0 0 0 0 one 0 0 0 0 one chi clo litin
 Cchi chi 0 10f
 Cclo clo 0 10f
 .control
-tran 1u 160m
+tran 1u 160m 0 20u
 let vg = abs(v(in) - v(vref))
 * ramp starts (PHI_RST falling) and trips (the right comparator rising after the start)
 meas tran ta when v(prst)=0.9 fall=1

@@ -8,8 +8,9 @@ The host turns two successive latches into a current:
                                                      is normal when the counter wrapped)
     I = sign * G(sign) * Cf_nom * V_swing_nom / (N * T_clk - t_d,nom) - I_0
 
-t_d,nom is the one dead-time constant (DR-1): the time from the threshold crossing to the end of
-the reset, during which photocurrent is lost; it lives here and nowhere else.
+t_d,nom is the one dead-time constant: the time from the threshold crossing to the end of the
+reset, during which photocurrent is lost. Its clock counts are the sequencer's own parameter
+defaults (litint_seq_params, generated from the RTL); it lives here and nowhere else.
 G+ and G- are the stored gain constants, I_0 the stored zero-input reading. All values are SI.
 """
 from __future__ import annotations
@@ -17,20 +18,29 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 
+from . import litint_seq_params as seq
+
 # ---- the clock and the nominal front end ----
-F_CLK = 8e6                      # Hz, the sequencer's clock
+F_CLK = 32e6                     # Hz, the sequencer's clock
 T_CLK = 1.0 / F_CLK              # s
 CF_NOM = 1e-12                   # F, Cf as drawn
 SWING_NOM = 0.3                  # V, |VTH - VREF| at the nominal code
 K_NOM = CF_NOM * SWING_NOM       # C, charge of one nominal ramp
-COUNT_BITS = 16
-WRAPS_MAX = 255
 
-# ---- dead time t_d,nom (DR-1) ----
-# From the latch edge to PHI_RST falling: gap 1 + autozero 20 + hold 1 + preset 16 clocks.
-RESET_CLOCKS = 1 + 20 + 1 + 16
+# ---- latch words ----
+COUNT_BITS = seq.COUNT_WIDTH
+WRAPS_BITS = seq.WRAPS_WIDTH
+WRAPS_MAX = 2 ** WRAPS_BITS - 1
+# OVF rises at the wrap that WRAPS cannot hold. Whether a period of N clocks gets there depends
+# on where the counter stood at its start: N <= WRAPS_MAX 2^16 never does, N >= 2^26 always does.
+PERIOD_SAFE = WRAPS_MAX * 2 ** COUNT_BITS
+OVF_CLOCKS = 2 ** (COUNT_BITS + WRAPS_BITS)
+
+# ---- dead time t_d,nom ----
+# From the latch edge to PHI_RST falling: gap + autozero + hold + preset.
+RESET_CLOCKS = seq.N_GAP + seq.N_AZ + seq.N_HOLD + seq.N_PRESET
 # From a comparator's edge to the latch edge: the two-flop synchroniser and the detect register,
-# 2.5 clocks on average over the edge's phase (rtl/litint_seq.sv gives the count).
+# 2 to 3 clocks with the edge's phase, 2.5 on average.
 SYNC_CLOCKS_MEAN = 2.5
 # Nominal analog delays at tt, from the block benches (schematic): the comparator's, threshold
 # crossing to CMP edge (cmp: 0.22 to 0.36 us at 10 and 1 mV/us), and the integrating loop's lag
@@ -61,6 +71,11 @@ def _check_word(name: str, value, top: int) -> None:
         raise ValueError(f"{name} = {value!r} is not an integer from 0 to {top}")
 
 
+def _check_sign(sign) -> None:
+    if sign not in (0, 1):
+        raise ValueError(f"SIGN = {sign!r} is not 0 or 1")
+
+
 def period_clocks(count: int, count_prev: int, wraps: int) -> int:
     """Clocks between two latches: WRAPS * 2^16 + COUNT - COUNT_prev, a signed difference.
 
@@ -76,14 +91,15 @@ def period_clocks(count: int, count_prev: int, wraps: int) -> int:
 
 
 def raw_reading(n_clocks: int, sign: int, t_dead: float = T_DEAD_NOM) -> float:
-    """sign * Cf_nom * 0.3 V / (N T_clk - t_d): the reading before the stored constants."""
-    if sign not in (0, 1):
-        raise ValueError(f"SIGN = {sign!r} is not 0 or 1")
-    if not isinstance(n_clocks, int) or n_clocks <= 0:
+    """sign * Cf_nom * 0.3 V / (N T_clk - t_d): the reading before the stored constants.
+
+    A period no longer than the dead time is overrange: it reads as an infinity of its sign."""
+    _check_sign(sign)
+    if not isinstance(n_clocks, int) or isinstance(n_clocks, bool) or n_clocks <= 0:
         raise ValueError(f"period {n_clocks!r} is not a positive count of clocks")
     t_int = n_clocks * T_CLK - t_dead
     if t_int <= 0:
-        raise ValueError(f"period of {n_clocks} clocks is shorter than the dead time")
+        return math.inf if sign else -math.inf
     return (1 if sign else -1) * K_NOM / t_int
 
 
@@ -97,20 +113,73 @@ class Trim:
     i_0: float
 
     def reading(self, n_clocks: int, sign: int) -> float:
-        """I = sign G(sign) Cf_nom 0.3 V / (N T_clk - t_d,nom) - I_0."""
+        """I = sign G(sign) Cf_nom 0.3 V / (N T_clk - t_d,nom) - I_0 (an infinity when overrange)."""
+        raw = raw_reading(n_clocks, sign)
+        if math.isinf(raw):
+            return raw
         g = self.g_p if sign else self.g_n
-        return g * raw_reading(n_clocks, sign) - self.i_0
+        return g * raw - self.i_0
+
+
+@dataclass(frozen=True)
+class Reading:
+    """One period's reading. An overrange period carries an infinite current of its sign; an
+    OVF period (underrange) a current of 0, since the input is below the floor."""
+    current: float
+    sign: int
+    n_clocks: int | None
+    overrange: bool = False
+    underrange: bool = False
+
+
+def read_period(n_clocks: int, sign: int, trim: Trim | None = None) -> Reading:
+    """The reading of one period, flagged overrange when it is no longer than the dead time."""
+    raw = raw_reading(n_clocks, sign)
+    if math.isinf(raw):
+        return Reading(raw, sign, n_clocks, overrange=True)
+    return Reading(trim.reading(n_clocks, sign) if trim else raw, sign, n_clocks)
+
+
+class Reader:
+    """Readings from one channel's latches, fed in the order they come.
+
+    The first latch after RST_N only starts a period. Its own period began at the reset
+    release, where the counter starts from 0 a few clocks later than a regular period's ramp
+    would, so it reads high (0.5 % at 10 nA); call reset() whenever RST_N has been low."""
+
+    def __init__(self, trim: Trim | None = None):
+        self.trim = trim
+        self._count_prev: int | None = None
+
+    def reset(self) -> None:
+        self._count_prev = None
+
+    def latch(self, count: int, wraps: int, sign: int, ovf: int = 0) -> Reading | None:
+        """The reading of the period that this latch ends, or None for the first latch."""
+        _check_word("COUNT", count, 2 ** COUNT_BITS - 1)
+        _check_word("WRAPS", wraps, WRAPS_MAX)
+        _check_sign(sign)
+        _check_word("OVF", ovf, 1)
+        prev, self._count_prev = self._count_prev, count
+        if prev is None:
+            return None
+        if ovf:
+            return Reading(0.0, sign, None, underrange=True)
+        return read_period(period_clocks(count, prev, wraps), sign, self.trim)
 
 
 def read_latches(latches, trim: Trim | None = None):
-    """Readings from a list of latches (count, wraps, sign): one reading per pair of latches.
+    """Currents from a list of latches (count, wraps, sign) or (count, wraps, sign, ovf) that
+    follow a reset: one reading per pair of latches, none from the first latch.
 
-    Without a trim the raw reading (G = 1, I_0 = 0) is returned."""
+    Without a trim the raw reading (G = 1, I_0 = 0) is returned; overrange reads as an infinity
+    of its sign and an OVF period as 0."""
+    reader = Reader(trim)
     out = []
-    for prev, cur in zip(latches, latches[1:]):
-        count, wraps, sign = cur
-        n = period_clocks(count, prev[0], wraps)
-        out.append(trim.reading(n, sign) if trim else raw_reading(n, sign))
+    for latch in latches:
+        reading = reader.latch(*latch)
+        if reading is not None:
+            out.append(reading.current)
     return out
 
 
@@ -136,28 +205,42 @@ def choose_code(swing_measured: float, code_measured: int) -> int:
                key=lambda c: (abs(scale * swing_of_code(c) - SWING_NOM), c))
 
 
-def zero_count(i_off: float, q_ramp: float) -> int:
-    """Clocks of the period that a zero-input reading would latch (DR-9).
+def zero_count(i_off: float, q_ramp: float) -> int | None:
+    """Clocks of the period that a zero-input reading would latch, or None when it overflows.
 
     A zero-input period (0.3 s or more) is not simulated: the offset current from the clock-stopped
-    slope of OUT, with the ramp charge of its polarity, gives the period the tester would count."""
-    if not (math.isfinite(i_off) and i_off != 0 and q_ramp > 0):
+    slope of OUT, with the ramp charge of its polarity, gives the period the tester would count.
+    A period that can reach OVF (longer than PERIOD_SAFE, 2.1 s, an offset under 0.14 pA) latches
+    no count, so the tester has none to store and solve_trim takes I_0 = 0."""
+    if not (math.isfinite(i_off) and i_off != 0 and math.isfinite(q_ramp) and q_ramp > 0):
         raise ValueError(f"offset {i_off!r} and ramp charge {q_ramp!r} give no zero-input period")
-    return int(round((q_ramp / abs(i_off) + T_DEAD_NOM) / T_CLK))
+    n = int(round((q_ramp / abs(i_off) + T_DEAD_NOM) / T_CLK))
+    return None if n > PERIOD_SAFE else n
 
 
-def solve_trim(i_trim: float, n_p: int, n_n: int, n_0: int, sign_0: int,
+def solve_trim(i_trim: float, n_p: int, n_n: int, n_0: int | None, sign_0: int,
                code_p: int, code_n: int) -> Trim:
     """Gains and I_0 from the trim's three readings, so that the full host formula, with its I_0
     subtraction, reads exactly +i_trim, -i_trim and 0 (the zero reading is taken first, so that
     an offset does not turn into a polarity mismatch).
 
         G+ r+ - I_0 = +i_trim,   G- r- - I_0 = -i_trim,   G(s0) r0 - I_0 = 0
+
+    n_0 = None is a zero-input period that overflowed: I_0 = 0 and sign_0 is not used.
     """
     if not i_trim > 0:
         raise ValueError("the trim current must be positive")
     r_p, r_n = raw_reading(n_p, 1), raw_reading(n_n, 0)
+    if math.isinf(r_p) or math.isinf(r_n):
+        raise ValueError(f"trim periods of {n_p} and {n_n} clocks are overrange")
+    if n_0 is None:
+        return Trim(code_p, code_n, i_trim / r_p, -i_trim / r_n, 0.0)
+    if isinstance(n_0, int) and n_0 >= OVF_CLOCKS:
+        raise ValueError(f"a zero-input period of {n_0} clocks sets OVF and latches no count: "
+                         "pass None")
     r_0 = raw_reading(n_0, sign_0)
+    if math.isinf(r_0):
+        raise ValueError(f"a zero-input period of {n_0} clocks is overrange")
     if sign_0:
         g_p = i_trim / (r_p - r_0)
         i_0 = g_p * r_0

@@ -1,8 +1,9 @@
 # rtl.mk: the sequencer's builds, included from the top Makefile (paths from the repo root).
 #
 #   make cosim        build/rtl/litint_seq_cosim.vvp, the image that d_cosim's ivlng loads
-#   make tb           the self-checking Icarus bench of litint_seq (34 M clocks, about 2 min)
+#   make tb           the self-checking Icarus testbench of litint_seq (a few seconds)
 #   make cosim-smoke  benches/cosim_smoke.sp in its own run folder, build/cosim/
+#   make seq-params   host/litint_seq_params.py from litint_seq's parameter defaults
 #
 # Decks name the image as "$ROOT/build/rtl/litint_seq_cosim.vvp". signoff puts the
 # project's root in place of $ROOT (or ${ROOT}); ngspice itself expands no environment
@@ -20,7 +21,7 @@ COSIM2_VVP   := $(RTL_BUILD)/litint_seq_cosim2.vvp
 SEQ_TB_VVP   := $(RTL_BUILD)/litint_seq_tb.vvp
 COSIM_RUN    := build/cosim
 
-.PHONY: cosim tb cosim-smoke
+.PHONY: cosim tb cosim-smoke seq-params
 
 cosim: $(COSIM_VVP) $(COSIM2_VVP)
 
@@ -42,6 +43,10 @@ $(SEQ_TB_VVP): tb/litint_seq_tb.sv $(RTL_SRC)
 
 tb: $(SEQ_TB_VVP)
 	$(VVP) -n $(SEQ_TB_VVP)
+
+# The host's dead time and word widths come from this module; a test fails when it is stale.
+seq-params:
+	$(PYTHON) scripts/gen_seq_params.py
 
 # A deck with $ROOT filled in, as signoff does it.
 $(COSIM_RUN)/%.sp: benches/%.sp

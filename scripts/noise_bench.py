@@ -16,7 +16,7 @@ credit for autozeroing (DR-7). T is the 100 pA period, Cf_nom 0.3 V / 100 pA = 3
   cmp      comparator and threshold:           Cf sqrt(2) v_n / T, v_n^2 = the comparator's
            output noise from 1/T to 1 GHz over its DC gain squared (input held at its trip by a
            slow servo) plus the threshold line's noise; the worse comparator
-  quant    the 8 MHz count:                    I T_clk / (sqrt(6) T)
+  quant    the 32 MHz count:                   I T_clk / (sqrt(6) T)
 C_IN = 20 pF + Cf + Cs in series with the input device's gate + 30 fF of wiring.
 Prints each term in fA, the capacitances and densities it used, and irms_fa (rss).
 Exits non-zero when a simulation fails or prints no data.
@@ -31,17 +31,20 @@ from pathlib import Path
 
 import numpy as np
 
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from host import litint_host as host  # noqa: E402
+
 K_B = 1.380649e-23
 I_READ = 100e-12
 CF_NOM = 1e-12
 T_READ = CF_NOM * 0.3 / I_READ          # 3.0 ms
-T_CLK = 125e-9
+T_CLK = host.T_CLK
 C_SENSOR = 20e-12
 R_SENSOR = 1e9
 CS_NOM = 50e-12
 CL_NOM = 20e-12
 C_WIRE_IN = 30e-15
-ROOT = Path(__file__).resolve().parent.parent
 
 
 def run(folder: Path, name: str, body: str) -> str:
@@ -116,7 +119,7 @@ wrdata noise_x.txt onoise_spectrum
 def comparator(folder: Path, which: str):
     """Comparator's input noise (output noise over its DC gain) and its threshold's noise."""
     cell, bias, thr = ("litint_cmp_lo", "vbp", "vthl") if which == "lo" else ("litint_cmp_hi", "vbn", "vthh")
-    body = SUPPLIES + f"""Xb vdd 0 ibias vbn vbp vcn vcp vtr litint_bias
+    body = SUPPLIES + f"""Xb vdd 0 ibias vbn vbp vcn vcp vtr vbpc litint_bias
 Xl vdd 0 vrh 0 0 0 0 one 0 0 0 0 one vthh vthl litint_ladder
 Xc vdd 0 inp {thr} {bias} cmp {cell}
 Ccmp cmp 0 10f
@@ -140,13 +143,22 @@ setplot noise3
 wrdata {which}_thr.txt onoise_spectrum
 .endc"""
     run(folder, f"noise_cmp_{which}", body)
-    gain = spectrum(folder / f"{which}_gain.txt")
+    return comparator_noise(spectrum(folder / f"{which}_gain.txt"), spectrum(folder / f"{which}_out.txt"),
+                            spectrum(folder / f"{which}_thr.txt"))
+
+
+def comparator_noise(gain, out, thr):
+    """Comparator's input noise (its output noise from 1/T to 1 GHz over the DC gain from the
+    first .ac row) and the threshold's, in V rms, with that DC gain."""
     a0 = math.hypot(gain[0, 1], gain[0, 2])
-    out = spectrum(folder / f"{which}_out.txt")
-    thr_n = spectrum(folder / f"{which}_thr.txt")
     v_cmp2 = band(out[:, 0], out[:, 1] ** 2, 1 / T_READ, 1e9) / a0 ** 2
-    v_thr2 = band(thr_n[:, 0], thr_n[:, 1] ** 2, 1 / T_READ, 1e9)
+    v_thr2 = band(thr[:, 0], thr[:, 1] ** 2, 1 / T_READ, 1e9)
     return math.sqrt(v_cmp2), math.sqrt(v_thr2), a0
+
+
+def worst_comparator(results):
+    """The comparator whose input and threshold noise together are the larger."""
+    return max(results, key=lambda c: math.hypot(c[0], c[1]))
 
 
 def ramp_term(f, s_x, c_in, f_c):
@@ -165,17 +177,21 @@ def ramp_term(f, s_x, c_in, f_c):
     return math.sqrt(low + high)
 
 
-def main() -> int:
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    temp_k = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
-    kt = K_B * temp_k
-    gm, cgg, f, s_x = autozero(folder)
-    c_in = C_SENSOR + CF_NOM + CS_NOM * cgg / (CS_NOM + cgg) + C_WIRE_IN
-    f_c = gm * CF_NOM / (2 * math.pi * CL_NOM * c_in)
+def input_capacitance(cgg):
+    """C_IN: the sensor, Cf, Cs in series with the input device's gate, and IN's wiring."""
+    return C_SENSOR + CF_NOM + CS_NOM * cgg / (CS_NOM + cgg) + C_WIRE_IN
+
+
+def loop_corner(gm, c_in):
+    """The integrating loop's bandwidth, gm Cf / (2 pi C_L C_IN)."""
+    return gm * CF_NOM / (2 * math.pi * CL_NOM * c_in)
+
+
+def noise_terms(kt, c_in, f, s_x, f_c, v_n):
+    """Each term of a one-period reading's noise, in A rms, from the spectrum at X (f, s_x in
+    V^2/Hz), the loop's corner and the worse comparator's input and threshold noise v_n."""
     v_az = math.sqrt(band(f, s_x, 1 / T_READ, 1e9))
-    worst = max((comparator(folder, w) for w in ("lo", "hi")), key=lambda c: math.hypot(c[0], c[1]))
-    v_n = math.hypot(worst[0], worst[1])
-    terms = {
+    return {
         "r1g": math.sqrt(4 * kt / R_SENSOR / (2 * T_READ)),
         "in_reset": math.sqrt(kt * c_in) / T_READ,
         "az": c_in * v_az / T_READ,
@@ -183,16 +199,40 @@ def main() -> int:
         "cmp": CF_NOM * math.sqrt(2) * v_n / T_READ,
         "quant": I_READ * T_CLK / (math.sqrt(6) * T_READ),
     }
-    print(f"c_in_pf = {c_in * 1e12:.3f}")
-    print(f"gm_in_us = {gm * 1e6:.1f}")
-    print(f"f_c_khz = {f_c / 1e3:.1f}")
-    print(f"v_az_uv = {v_az * 1e6:.2f}")
-    print(f"en_1khz_nv = {math.sqrt(np.interp(1e3, f, s_x)) * 1e9:.2f}")
-    print(f"v_cmp_uv = {worst[0] * 1e6:.2f}")
-    print(f"v_thr_uv = {worst[1] * 1e6:.2f}")
-    for name, v in terms.items():
-        print(f"{name}_fa = {v * 1e15:.2f}")
-    print(f"irms_fa = {math.sqrt(sum(v * v for v in terms.values())) * 1e15:.2f}")
+
+
+def rss(terms):
+    return math.sqrt(sum(v * v for v in terms.values()))
+
+
+def report(kt, gm, cgg, f, s_x, comparators):
+    """The printed figures, as 'name = value' lines."""
+    c_in = input_capacitance(cgg)
+    f_c = loop_corner(gm, c_in)
+    v_az = math.sqrt(band(f, s_x, 1 / T_READ, 1e9))
+    worst = worst_comparator(comparators)
+    terms = noise_terms(kt, c_in, f, s_x, f_c, math.hypot(worst[0], worst[1]))
+    lines = [
+        f"c_in_pf = {c_in * 1e12:.3f}",
+        f"gm_in_us = {gm * 1e6:.1f}",
+        f"f_c_khz = {f_c / 1e3:.1f}",
+        f"v_az_uv = {v_az * 1e6:.2f}",
+        f"en_1khz_nv = {math.sqrt(np.interp(1e3, f, s_x)) * 1e9:.2f}",
+        f"v_cmp_uv = {worst[0] * 1e6:.2f}",
+        f"v_thr_uv = {worst[1] * 1e6:.2f}",
+    ]
+    lines += [f"{name}_fa = {v * 1e15:.2f}" for name, v in terms.items()]
+    lines.append(f"irms_fa = {rss(terms) * 1e15:.2f}")
+    return lines
+
+
+def main() -> int:
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    temp_k = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    gm, cgg, f, s_x = autozero(folder)
+    comparators = [comparator(folder, w) for w in ("lo", "hi")]
+    for line in report(K_B * temp_k, gm, cgg, f, s_x, comparators):
+        print(line)
     return 0
 
 

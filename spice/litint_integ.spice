@@ -20,9 +20,11 @@
 * Local drivers: each phase goes through two inverters in this block, giving the switch gate
 * (true) and the dummy and PMOS gate (complement) from edges made here, next to the switches.
 *
-* Units are um (the kit's scale). Diffusions: a single finger with 0.29 um contacted
-* diffusion on each side: ad = as = 0.29 W, pd = ps = 2 (W + 0.29). Switch devices on IN and
-* X keep the same minimal form; their junctions are what the offset bench measures.
+* Units are um (the kit's scale). Diffusions as drawn (layout/litint_integ.py): 0.29 um of
+* contacted diffusion on each side of a finger; a single finger has ad = as = 0.29 W and
+* pd = ps = 2 (W + 0.29). The gain stage is drawn in fingers of W = 10 (nf), whose inner
+* strips are shared, so their ad/as/pd/ps count each strip once. Switch devices on IN and X
+* keep the single-finger form; their junctions are what the offset bench measures.
 * Capacitors are cap_mim_m3_1 (2 fF/um2 plus a 0.15 um edge term): c0 is the top plate.
 .subckt litint_integ VDD VSS IN OUT VREF VBP VCP VCN VTR PHI_AZ PHI_RST PHI_INT
 
@@ -30,21 +32,22 @@
 * Input device on X: NMOS, so that the virtual ground refers to VSS as VREF does (a PMOS input
 * refers it to VDD: 1 mV of VDD during a ramp is 7% of a full ramp). W/L = 80 puts 25 uA in
 * weak inversion (gm/Id ~ 20/V, gm ~ 0.5 mS) and 320 um2 of gate holds the kit's flicker down.
-XM1 D1 X VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.6 ps=320.6
+XM1 D1 X VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=2 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
 * NMOS cascode: W/L = 40, weak inversion (V_DSsat ~ 0.1 V) so OUT can fall to ~0.35 V with
 * gain (VCN puts D1 at ~0.2 V); its
 * gm ro (~50) multiplies the input device's ro.
-XM2 OUT VCN D1 VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XM2 OUT VCN D1 VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * PMOS cascode: weak inversion, V_DSsat ~ 0.1 V, keeps OUT up to 1.25 V at 1.62 V with gain.
-XM3 OUT VCP D4 VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XM3 OUT VCP D4 VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * PMOS load: 25 units of the bias's pfet W=8 L=8 (25 uA), strong inversion (Vov ~ 0.15 V), so
 * that its gm is well below the input device's and adds little noise; one device, not m=25, so
 * that its mismatch is that of its whole area.
-XM4 D4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=8 ad=58 as=58 pd=400.6 ps=400.6
+XM4 D4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=8 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
 
 * ---------------- capacitors ----------------
-* Cf = 1.000 pF: (22.21 + 0.15)^2 um2 x 2 fF/um2. Bottom plate (c1) on F, the driven side.
-XCF IN F sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+* Cf = 1.00 pF as drawn: 0.954 pF of plate, (21.69 + 0.15)^2 um2 x 2 fF/um2, and ~47 fF of edge
+* that the extraction adds (0.53 fF/um). Bottom plate (c1) on F, the driven side.
+XCF IN F sky130_fd_pr__cap_mim_m3_1 w=21.69 l=21.69
 * Cs = 50 pF (40 units of 25 x 25 um2): >= 50 pF so that leakage into X walks IN slowly
 * (I_x T / Cs) and the gate capacitance of XM1 (~2 pF) costs little of the autozero transfer.
 * Top plate (c0) on X, the high-impedance side; bottom plate on IN.
@@ -70,29 +73,27 @@ XDI3 INT INB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 XDI4 INT INB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------- S_az: T-switch X - M - OUT, M held at VTR when off ----------------
-* X side: L = 0.5 to cut subthreshold leakage into X (<= 0.15 pA at ff_hot); when off its
-* V_DS = X - VTR is only the replica error, and its gate sits at VSS, the rail that turns an
-* NMOS off hardest. W = 1: R_on ~ 2 kOhm at ss_cold, so with C_L and Cs the autozero loop's
-* second pole stays well above its unity gain.
-XSA1 X AZT M VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* OUT side: its leakage goes into OUT, which the loop drives; W = 1 for R_on.
+* XSA1, XSA3 and the dummy sit in an isolated p-well at VTR (deep n-well to VDD): their
+* junctions on X then see only the replica error. At the substrate they leaked 1.2 pA into X at
+* ff_hot, eight times the budget (DR-4). L = 0.5 for subthreshold leakage; W = 1 for R_on.
+XSA1 X AZT M VTR sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* OUT side: leaks into OUT, which the loop drives
 XSA2 M AZT OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Shunt: holds M at VTR while S_az is off; small, it only fights leakage.
-XSA3 M AZB VTR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* Dummy on X: half of XSA1's channel (W = 0.5 with L = 0.5), drain and source on X, driven by
-* the complement, so it takes back half of XSA1's channel charge as S_az opens.
-XSAD X AZB X VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* shunt to VTR while off; small, it only fights leakage
+XSA3 M AZB VTR VTR sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* half-size dummy on X, opposite phase
+XSAD X AZB X VTR sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---------------- S_rin: IN - VREF, low-Vt transmission gate ----------------
-* Low Vt (DR-11): at ss_cold and 1.62 V a regular-Vt gate passing 0.9 V has both devices near
-* threshold. NMOS lvt W=4 L=0.15 (~0.7 kOhm) with PMOS lvt W=4 L=0.35 (~4 kOhm): R_on ~ 0.6 kOhm,
-* R_on (C_IN + Cs) ~ 45 ns, well under 0.25 us.
-XRI1 IN RST VREF VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRI2 IN RSB VREF VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Half-size dummies on IN, driven by the opposite phase (their channel charge cancels half of
-* each switch's as it opens; the other half goes to VREF, a low impedance).
-XRID1 IN RSB IN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRID2 IN RST IN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Wells at VREF: the PMOS in its own n-well, the NMOS in an isolated p-well (deep n-well tied
+* to VDD), so that every junction on IN sees only the virtual-ground error and leaks nothing
+* (at ff_hot the first cut's wells at the rails leaked -5.7 pA into IN, DR-15). Low Vt for
+* ss_cold (DR-11); W = 2: R_on ~ 1.2 kOhm, R_on (C_IN + Cs) ~ 90 ns against 0.25 us.
+XRI1 IN RST VREF VREF sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRI2 IN RSB VREF VREF sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* half-size dummies on IN, opposite phase
+XRID1 IN RSB IN VREF sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRID2 IN RST IN VREF sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------- S_rf: F - VREF, low-Vt transmission gate ----------------
 * Clears Cf with both plates at VREF and holds F and OUT at VREF during preset: with S_fb in
@@ -111,13 +112,4 @@ XFB2 F INB OUT VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.
 XFBD1 F INB F VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XFBD2 F INT F VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ---------------- estimated wire loads ----------------
-* IN: the pad-side net across the Cs/Cf arrays, ~300 um of met4 at ~0.1 fF/um: 30 fF.
-CWIN IN VSS 30f
-* X: ~100 um of met4 from the Cs array to XM1's gate: 10 fF.
-CWX X VSS 10f
-* OUT: ~400 um of met3 to the comparators and the C_L array: 40 fF.
-CWOUT OUT VSS 40f
-* F: ~100 um from the Cf array to S_fb and S_rf: 10 fF.
-CWF F VSS 10f
 .ends litint_integ

@@ -21,7 +21,7 @@ module litint_seq_cosim (din, dout);
 
   wire        phi_az, phi_rst, phi_int, sign, valid, ovf;
   wire [15:0] count;
-  wire [7:0]  wraps;
+  wire [9:0]  wraps;
 
   litint_seq u_seq (
     .clk(din[0]), .rst_n(din[3]), .cmp_hi(din[1]), .cmp_lo(din[2]),

@@ -19,7 +19,7 @@ module litint_seq_cosim2 (din, dout);
   wire        az_a, rst_a, int_a, sign_a, valid_a, ovf_a;
   wire        az_b, rst_b, int_b, sign_b, valid_b, ovf_b;
   wire [15:0] count_a, count_b;
-  wire [7:0]  wraps_a, wraps_b;
+  wire [9:0]  wraps_a, wraps_b;
 
   litint_seq u_a (
     .clk(din[0]), .rst_n(din[5]), .cmp_hi(din[1]), .cmp_lo(din[2]),

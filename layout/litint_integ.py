@@ -1,0 +1,634 @@
+#!/usr/bin/env python3
+# litint_integ layout (sky130A), drawn with klayout.db
+import math
+import os
+import sys
+
+import klayout.db as db
+
+# ---- device sizes, equal to spice/litint_integ.spice (um)
+XM1_W, XM1_L, XM1_NF = 160, 2, 16       # input device
+XM2_W, XM2_L, XM2_NF = 40, 1, 4         # NMOS cascode
+XM3_W, XM3_L, XM3_NF = 40, 1, 4         # PMOS cascode
+XM4_W, XM4_L, XM4_NF = 200, 8, 20       # PMOS load
+DRV_WN, DRV_WP, DRV_L = 0.42, 1, 0.15   # phase driver inverters
+SA_W, SA_L = 1, 0.5                     # XSA1, XSA2
+SA3_W, SA3_L = 0.42, 0.5                # XSA3
+SAD_W = 0.5                             # XSAD
+RI_WN, RI_LN, RI_WP, RI_LP = 2, 0.15, 2, 0.35     # S_rin
+RID_WN, RID_WP = 1, 1
+RF_WN, RF_LN, RF_WP, RF_LP = 8, 0.15, 8, 0.35     # S_rf
+RFD_WN, RFD_WP = 4, 4
+FB_WN, FB_LN, FB_WP, FB_LP = 8, 0.15, 8, 0.35     # S_fb
+FBD_WN, FBD_WP = 4, 4
+
+# ---- capacitors (cap_mim_m3_1 units)
+CF_SIDE = 21.69
+CS_SIDE, CS_UNITS, CS_COLS = 24.85, 40, 8
+CL_SIDE, CL_UNITS, CL_COLS = 24.85, 16, 4
+
+# ---- process geometry
+SD = 0.29          # contacted source/drain length
+ENDCAP = 0.15      # poly past diffusion
+GB = 0.2           # diffusion to gate contact bar
+GBH = 0.33         # gate contact bar height
+DG = 0.8           # diffusion to diffusion inside a row
+CAP_GAP = 1.2      # capm to capm
+TAP = 0.5          # tap strip width
+GRID = 0.005
+
+LAYERS = {
+    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44),
+    "psdm": (94, 20), "lvtn": (125, 44), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PINS = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("litint_integ")
+LY = {name: layout.layer(*ld) for name, ld in LAYERS.items()}
+
+
+def snap(v):
+    return round(v / GRID) * GRID
+
+
+def box(layer, x1, y1, x2, y2):
+    x1, x2 = sorted((snap(x1), snap(x2)))
+    y1, y2 = sorted((snap(y1), snap(y2)))
+    top.shapes(LY[layer]).insert(db.DBox(x1, y1, x2, y2))
+
+
+def wire(layer, x1, y1, x2, y2, w):
+    # straight segment, square ends half a width past each point
+    h = w / 2
+    box(layer, min(x1, x2) - h, min(y1, y2) - h, max(x1, x2) + h, max(y1, y2) + h)
+
+
+def label(layer, x, y, text):
+    top.shapes(layout.layer(*LABELS[layer])).insert(db.DText(text, snap(x), snap(y)))
+    pin = layout.layer(*PINS[layer])
+    top.shapes(pin).insert(db.DBox(snap(x) - 0.07, snap(y) - 0.07, snap(x) + 0.07, snap(y) + 0.07))
+
+
+def cut(layer, x, y, size):
+    # a square cut centred on the grid point nearest (x, y)
+    x, y, h = snap(x), snap(y), size / 2
+    top.shapes(LY[layer]).insert(db.DBox(x - h, y - h, x + h, y + h))
+
+
+# ---- contacts and vias (centred on x, y)
+def via1(x, y):
+    x, y = snap(x), snap(y)
+    cut("via1", x, y, 0.15)
+    box("met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    box("met2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+
+def via2(x, y):
+    x, y = snap(x), snap(y)
+    cut("via2", x, y, 0.2)
+    box("met2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def via3(x, y):
+    x, y = snap(x), snap(y)
+    cut("via3", x, y, 0.2)
+    box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    box("met4", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def stack(x, y, low, high):
+    # vias from metal `low` up to metal `high` (1..4) at one point
+    for level in range(low, high):
+        (via1, via2, via3)[level - 1](x, y)
+
+
+def contact_rows(length, pitch=0.36, margin=0.06, size=0.17):
+    # centres of a row of contacts along `length`
+    n = max(1, int((length - 2 * margin - size) / pitch + 1e-9) + 1)
+    span = (n - 1) * pitch
+    return [length / 2 - span / 2 + i * pitch for i in range(n)]
+
+
+class Mos:
+    """One device, fingers side by side; (x, y) is the diffusion's lower left corner.
+
+    The gate contact bar sits above the diffusion (below it when flip is set). contact picks
+    where the bar is contacted: over the left strip ("l"), the right strip ("r") or each finger ("c").
+    """
+
+    def __init__(self, x, y, kind, w, l, nf=1, lvt=False, flip=False, contact="c"):
+        self.x, self.y, self.w, self.l, self.nf, self.flip = x, y, w, l, nf, flip
+        self.length = nf * l + (nf + 1) * SD
+        shapes = []
+        add = lambda layer, *b: shapes.append((layer, b))
+        add("diff", 0, 0, self.length, w)
+        add("nsdm" if kind == "n" else "psdm", -0.125, -0.125, self.length + 0.125, w + 0.125)
+        if lvt:
+            add("lvtn", -0.18, -0.18, self.length + 0.18, w + 0.18)
+        by = w + GB
+        fingers = [SD + i * (l + SD) for i in range(nf)]
+        for gx in fingers:
+            add("poly", gx, -ENDCAP, gx + l, by + GBH)
+        if contact == "c":
+            centres = [gx + l / 2 for gx in fingers]
+            bx1, bx2 = min(fingers[0], centres[0] - 0.165), max(fingers[-1] + l, centres[-1] + 0.165)
+        elif contact == "l":
+            centres = [SD / 2]
+            bx1, bx2 = SD / 2 - 0.165, fingers[-1] + l
+        else:
+            centres = [self.length - SD / 2]
+            bx1, bx2 = fingers[0], self.length - SD / 2 + 0.165
+        add("poly", bx1, by, bx2, by + GBH)
+        cy = by + GBH / 2
+        for cx in centres:
+            add("licon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+            add("mcon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+        add("npc", centres[0] - 0.185, cy - 0.185, centres[-1] + 0.185, cy + 0.185)
+        add("li", centres[0] - 0.165, cy - 0.085, centres[-1] + 0.165, cy + 0.085)
+        add("met1", centres[0] - 0.145, cy - 0.115, centres[-1] + 0.145, cy + 0.115)
+        self.gate_local = (centres[0], centres[-1], cy)
+        rows = contact_rows(w)
+        self.strips_local = []
+        for i in range(nf + 1):
+            sx = i * (l + SD) + SD / 2
+            for ry in rows:
+                add("licon", sx - 0.085, ry - 0.085, sx + 0.085, ry + 0.085)
+                add("mcon", sx - 0.085, ry - 0.085, sx + 0.085, ry + 0.085)
+            add("li", sx - 0.085, rows[0] - 0.165, sx + 0.085, rows[-1] + 0.165)
+            add("met1", sx - 0.13, min(0, rows[0] - 0.145), sx + 0.13, max(w, rows[-1] + 0.145))
+            self.strips_local.append(sx)
+        for layer, (x1, y1, x2, y2) in shapes:
+            if layer in ("licon", "mcon"):
+                cut(layer, x + (x1 + x2) / 2, self.gy((y1 + y2) / 2), 0.17)
+            else:
+                box(layer, x + x1, self.gy(y1), x + x2, self.gy(y2))
+
+    def gy(self, ly):
+        return self.y + (self.w - ly if self.flip else ly)
+
+    def sx(self, i):
+        # x of strip i (0 = left)
+        return self.x + self.strips_local[i]
+
+    def at(self, fraction):
+        # y at a fraction of the width, 0 at the gate-bar-far edge
+        return self.gy(self.w * fraction)
+
+    @property
+    def gate(self):
+        # (x_left, x_right, y) of the gate contact row
+        a, b, cy = self.gate_local
+        return self.x + a, self.x + b, self.gy(cy)
+
+    @property
+    def gate_edge(self):
+        # outer edge of the gate bar (poly)
+        return self.gy(self.w + GB + GBH)
+
+    @property
+    def right(self):
+        return self.x + self.length
+
+    def strip(self, i, y_to, w=0.26):
+        # extends strip i in met1 to y_to
+        x = self.sx(i)
+        y_from = self.gy(self.w / 2)
+        wire("met1", x, y_from, x, y_to, w)
+
+
+def tap_strip(x1, y1, x2, y2, kind, inset=0.0):
+    # one tap rectangle with its contacts and met1; kind "p" (psdm) or "n" (nsdm)
+    box("tap", x1, y1, x2, y2)
+    box("psdm" if kind == "p" else "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    horizontal = (x2 - x1) >= (y2 - y1)
+    if horizontal:
+        cy = (y1 + y2) / 2
+        xs = [x1 + inset + c for c in contact_rows(x2 - x1 - 2 * inset, margin=0.25)]
+        for cx in xs:
+            cut("licon", cx, cy, 0.17)
+            cut("mcon", cx, cy, 0.17)
+        box("li", xs[0] - 0.165, cy - 0.085, xs[-1] + 0.165, cy + 0.085)
+        box("met1", x1, cy - 0.16, x2, cy + 0.16)
+    else:
+        cx = (x1 + x2) / 2
+        ys = [y1 + inset + c for c in contact_rows(y2 - y1 - 2 * inset, margin=0.25)]
+        for cy in ys:
+            cut("licon", cx, cy, 0.17)
+            cut("mcon", cx, cy, 0.17)
+        box("li", cx - 0.085, ys[0] - 0.165, cx + 0.085, ys[-1] + 0.165)
+        box("met1", cx - 0.16, y1, cx + 0.16, y2)
+
+
+def tap_ring(x1, y1, x2, y2, kind):
+    # guard ring; (x1, y1, x2, y2) is its outer edge
+    t = TAP
+    tap_strip(x1, y1, x2, y1 + t, kind)
+    tap_strip(x1, y2 - t, x2, y2, kind)
+    tap_strip(x1, y1, x1 + t, y2, kind, inset=t + 0.2)
+    tap_strip(x2 - t, y1, x2, y2, kind, inset=t + 0.2)
+
+
+def mim(x, y, side):
+    # one cap_mim_m3_1 unit: capm with via3 to met4 (met3 and met4 sheets drawn by the caller)
+    box("capm", x, y, x + side, y + side)
+    n = 5
+    step = (side - 2.0) / (n - 1)
+    for i in range(n):
+        for j in range(n):
+            cx, cy = x + 1.0 + i * step, y + 1.0 + j * step
+            cut("via3", cx, cy, 0.2)
+
+
+def mim_array(x0, y0, side, units, cols):
+    # units in rows of `cols`; returns the capm bounding box
+    rows = math.ceil(units / cols)
+    pitch = side + CAP_GAP
+    for k in range(units):
+        i, j = k % cols, k // cols
+        mim(x0 + i * pitch, y0 + j * pitch, side)
+    width = min(units, cols) * pitch - CAP_GAP
+    return x0, y0, x0 + width, y0 + rows * pitch - CAP_GAP
+
+
+# ======================================================================================
+# floorplan: a bus of port lines at the bottom, the VSS rail, a row of NMOS, a channel of
+# phase lines, a row of PMOS hanging from the VDD rail, and the capacitors above
+# The phase lines are kept apart from the bias lines by a VSS line: at 0.8 um pitch over 350 um,
+# neighbouring port lines couple by 25 fF, and PHI_AZ next to VBP moved the 10 pA ramps' start.
+BUS = ["PHI_INT", "PHI_RST", "PHI_AZ", "SHIELD", "VBP", "VCP", "VCN", "VTR", "VREF", "OUT"]
+BUS_Y = {name: 0.5 + 1.0 * k for k, name in enumerate(BUS)}
+YS = BUS_Y[BUS[-1]] + 1.4                 # VSS tap strip
+YN = YS + 2.5                             # NMOS row, diffusion bottom
+HN = max(XM1_W / XM1_NF, XM2_W / XM2_NF, RF_WN, FB_WN)
+TRACK0 = YN + HN + GB + GBH + 1.1 + 0.6   # above the guard rings' top strips
+TRACKS = ["RSB", "RST", "INB", "INT"]
+TRACK_Y = {name: TRACK0 + 0.7 * k for k, name in enumerate(TRACKS)}
+TRACK_Y.update({"AZB": TRACK_Y["RSB"], "AZT": TRACK_Y["RST"]})
+HP = max(XM3_W / XM3_NF, XM4_W / XM4_NF, RF_WP, FB_WP)
+YPT = TRACK_Y[TRACKS[-1]] + 0.55 + GB + GBH + HP   # PMOS row, diffusion top
+YVD = YPT + 0.6                           # VDD tap strip
+BAND_TOP = YVD + 0.9
+
+track_span = {}                           # net -> [x_min, x_max] of the vias on it
+bus_end = {}                              # port line -> x of its last via
+
+
+def on_track(net, x):
+    via1(x, TRACK_Y[net])
+    span = track_span.setdefault(net, [x, x])
+    span[0], span[1] = min(span[0], x), max(span[1], x)
+
+
+def to_bus(net, x, y_top):
+    # met3 from a via2 at (x, y_top) down to the port line
+    via2(x, y_top)
+    via2(x, BUS_Y[net])
+    wire("met3", x, BUS_Y[net], x, y_top, 0.3)
+    bus_end[net] = max(bus_end.get(net, 0), x)
+
+
+def up_to_track(net, x, y):
+    # from a met1 point inside a ring up to a phase line, through met3
+    stack(x, y, 1, 3)
+    wire("met3", x, y, x, TRACK_Y[net], 0.3)
+    via2(x, TRACK_Y[net])
+    span = track_span.setdefault(net, [x, x])
+    span[0], span[1] = min(span[0], x), max(span[1], x)
+
+
+def inverter(x, net_in, net_out):
+    # NMOS in the NMOS row, PMOS above it, gate and drain joined by met1 across the channel
+    n = Mos(x, YN, "n", DRV_WN, DRV_L, contact="l")
+    p = Mos(x, YPT - DRV_WP, "p", DRV_WP, DRV_L, flip=True, contact="l")
+    n.strip(0, YS + 0.25)
+    p.strip(0, YVD + 0.25)
+    wire("met1", n.gate[0], n.gate[2], p.gate[0], p.gate[2], 0.26)
+    wire("met1", n.sx(1), n.at(0.5), p.sx(1), p.at(0.5), 0.26)
+    if net_in in TRACK_Y:
+        on_track(net_in, n.gate[0])
+    on_track(net_out, n.sx(1))
+    return n, p
+
+
+def dummy_pair(m, y):
+    # joins both strips of a dummy: via1 on each (staggered when the strips are close)
+    y2 = y + (0.5 if m.l < 0.45 else 0)
+    via1(m.sx(0), y)
+    via1(m.sx(1), y2)
+    box("met2", m.sx(0) - 0.16, min(y, y2) - 0.16, m.sx(1) + 0.16, max(y, y2) + 0.16)
+
+
+ring_margin = 0.6
+yi = YN + 1.6                              # devices in wells and rings
+
+
+def pwell_island(x, specs):
+    """NMOS devices side by side in an isolated p-well: a p-tap ring (the well's net) inside a
+    deep n-well whose n-well ring is tapped to VDD; x is the n-well's outer left edge.
+    specs: (w, l, lvt) for each device, left to right. Returns devices, p-ring, n-ring, outer edge."""
+    xi = x + 0.4 + 1.1 + 0.4 + TAP + ring_margin
+    devices = []
+    for w, l, lvt in specs:
+        devices.append(Mos(xi, yi, "n", w, l, lvt=lvt, contact="l"))
+        xi = devices[-1].right + DG
+    ring = (devices[0].x - ring_margin - TAP, yi - ring_margin - TAP,
+            devices[-1].right + ring_margin + TAP,
+            max(m.gate_edge for m in devices) + ring_margin + TAP)
+    tap_ring(*ring, "p")
+    hole = (ring[0] - 0.4, ring[1] - 0.4, ring[2] + 0.4, ring[3] + 0.4)
+    dnw = (hole[0] - 1.1, hole[1] - 1.1, hole[2] + 1.1, hole[3] + 1.1)
+    box("dnwell", *dnw)
+    outer = (dnw[0] - 0.4, dnw[1] - 0.4, dnw[2] + 0.4, dnw[3] + 0.4)
+    box("nwell", outer[0], outer[1], hole[0], outer[3])
+    box("nwell", hole[2], outer[1], outer[2], outer[3])
+    box("nwell", outer[0], outer[1], outer[2], hole[1])
+    box("nwell", outer[0], hole[3], outer[2], outer[3])
+    nring = (hole[0] - 0.45 - TAP, hole[1] - 0.45 - TAP, hole[2] + 0.45 + TAP, hole[3] + 0.45 + TAP)
+    tap_ring(*nring, "n")
+    # the n-well ring's VDD: met3 up to the rail
+    xv = nring[0] + TAP / 2
+    stack(xv, nring[3] - TAP / 2, 1, 3)
+    wire("met3", xv, nring[3] - TAP / 2, xv, YVD + 0.25, 0.3)
+    stack(xv, YVD + 0.25, 1, 3)
+    return devices, ring, outer
+
+
+# ---- S_rin NMOS: isolated p-well tied to VREF
+(ri1, rid1), ring, outer = pwell_island(1.0, [(RI_WN, RI_LN, True), (RID_WN, RI_LN, True)])
+dnw = (outer[0] + 0.4, outer[1] + 0.4, outer[2] - 0.4, outer[3] - 0.4)
+ri1.strip(0, ring[1] + TAP / 2)
+y_in_bar = yi + 0.25
+via1(ri1.sx(1), y_in_bar)
+dummy_pair(rid1, y_in_bar)
+up_to_track("RST", ri1.gate[0], ri1.gate[2])
+up_to_track("RSB", rid1.gate[0], rid1.gate[2])
+x_in = outer[2] + 2.2                      # IN riser between the two wells
+wire("met2", ri1.sx(1), y_in_bar, x_in, y_in_bar, 0.32)
+via2(x_in, y_in_bar)
+# VREF from the ring's lower left corner
+x_vref_island = ring[0] + TAP / 2
+stack(x_vref_island, ring[1] + TAP / 2, 1, 2)
+to_bus("VREF", x_vref_island, ring[1] + TAP / 2)
+
+# ---- S_rin PMOS: its own n-well tied to VREF
+xw = dnw[2] + 4.6 + 0.4 + TAP + ring_margin
+ri2 = Mos(xw, yi, "p", RI_WP, RI_LP, lvt=True, contact="l")
+rid2 = Mos(ri2.right + DG, yi, "p", RID_WP, RI_LP, lvt=True, contact="l")
+pring = (xw - ring_margin - TAP, yi - ring_margin - TAP,
+         rid2.right + ring_margin + TAP, ri2.gate_edge + ring_margin + TAP)
+tap_ring(*pring, "n")
+box("nwell", pring[0] - 0.4, pring[1] - 0.4, pring[2] + 0.4, pring[3] + 0.4)
+ri2.strip(0, pring[1] + TAP / 2)
+via1(ri2.sx(1), y_in_bar)
+dummy_pair(rid2, y_in_bar)
+wire("met2", x_in, y_in_bar, rid2.sx(1), y_in_bar, 0.32)
+up_to_track("RSB", ri2.gate[0], ri2.gate[2])
+up_to_track("RST", rid2.gate[0], rid2.gate[2])
+x_vref_well = pring[2] - TAP / 2
+stack(x_vref_well, pring[1] + TAP / 2, 1, 2)
+to_bus("VREF", x_vref_well, pring[1] + TAP / 2)
+x_left_end = pring[2] + 0.4
+
+# ---- RST driver
+x = x_left_end + 1.6
+inverter(x, "PHI_RST", "RSB")
+x_phi_rst = x + SD / 2
+stack(x_phi_rst, YN + 2.0, 1, 2)
+to_bus("PHI_RST", x_phi_rst, YN + 2.0)
+inverter(x + 1.6, "RSB", "RST")
+nwell_left = x - 0.8
+
+# ---- S_rf and S_fb with their dummies; F in the middle
+x = x + 1.6 + 1.6 + 1.4
+y_f_n, y_side_n = YN + 2.0, YN + 6.0
+y_f_p, y_side_p = YPT - 2.0, YPT - 6.0
+rf1 = Mos(x, YN, "n", RF_WN, RF_LN, lvt=True, contact="l")
+rf2 = Mos(x, YPT - RF_WP, "p", RF_WP, RF_LP, lvt=True, flip=True, contact="r")
+x = max(rf1.right, rf2.right) + DG
+rfd1 = Mos(x, YN, "n", RFD_WN, RF_LN, lvt=True, contact="l")
+rfd2 = Mos(x, YPT - RFD_WP, "p", RFD_WP, RF_LP, lvt=True, flip=True, contact="r")
+x = max(rfd1.right, rfd2.right) + 1.6
+fbd1 = Mos(x, YN, "n", FBD_WN, FB_LN, lvt=True, contact="l")
+fbd2 = Mos(x, YPT - FBD_WP, "p", FBD_WP, FB_LP, lvt=True, flip=True, contact="r")
+x = max(fbd1.right, fbd2.right) + DG
+fb1 = Mos(x, YN, "n", FB_WN, FB_LN, lvt=True, contact="l")
+fb2 = Mos(x, YPT - FB_WP, "p", FB_WP, FB_LP, lvt=True, flip=True, contact="r")
+for n, p, gn, gp in ((rf1, rf2, "RST", "RSB"), (rfd1, rfd2, "RSB", "RST"),
+                     (fbd1, fbd2, "INB", "INT"), (fb1, fb2, "INT", "INB")):
+    wire("met1", n.gate[0], n.gate[2], n.gate[0], TRACK_Y[gn], 0.26)
+    on_track(gn, n.gate[0])
+    wire("met1", p.gate[1], p.gate[2], p.gate[1], TRACK_Y[gp], 0.26)
+    on_track(gp, p.gate[1])
+# F bars
+via1(rf1.sx(1), y_f_n)
+via1(rf2.sx(1), y_f_p)
+dummy_pair(rfd1, y_f_n)
+dummy_pair(rfd2, y_f_p - 0.5)
+dummy_pair(fbd1, y_f_n)
+dummy_pair(fbd2, y_f_p - 0.5)
+via1(fb1.sx(0), y_f_n)
+via1(fb2.sx(0), y_f_p)
+wire("met2", rf1.sx(1), y_f_n, fb1.sx(0), y_f_n, 0.32)
+wire("met2", rf2.sx(1), y_f_p, fb2.sx(0), y_f_p, 0.32)
+x_f = (max(rfd1.right, rfd2.right) + fbd1.x) / 2
+via2(x_f, y_f_n)
+via2(x_f, y_f_p)
+wire("met3", x_f, y_f_n, x_f, BAND_TOP + 1.0, 0.3)
+# VREF and OUT sides
+x_vref_rf = rf1.x - 0.8
+for m, y in ((rf1, y_side_n), (rf2, y_side_p)):
+    via1(m.sx(0), y)
+    wire("met2", x_vref_rf, y, m.sx(0), y, 0.32)
+    via2(x_vref_rf, y)
+to_bus("VREF", x_vref_rf, y_side_p)
+x_out_fb = max(fb1.right, fb2.right) + 0.8
+for m, y in ((fb1, y_side_n), (fb2, y_side_p)):
+    via1(m.sx(1), y)
+    wire("met2", m.sx(1), y, x_out_fb, y, 0.32)
+    via2(x_out_fb, y)
+to_bus("OUT", x_out_fb, y_side_p)
+
+# ---- INT driver
+x = x_out_fb + 1.4
+inverter(x, "PHI_INT", "INB")
+x_phi_int = x + SD / 2
+stack(x_phi_int, YN + 2.0, 1, 2)
+to_bus("PHI_INT", x_phi_int, YN + 2.0)
+inverter(x + 1.6, "INB", "INT")
+x = x + 1.6 + 1.6 + 2.0
+
+# ---- AZ driver
+inverter(x, "PHI_AZ", "AZB")
+x_phi_az = x + SD / 2
+stack(x_phi_az, YN + 2.0, 1, 2)
+to_bus("PHI_AZ", x_phi_az, YN + 2.0)
+inverter(x + 1.6, "AZB", "AZT")
+nwell_mid_right = x + 1.6 + 1.5
+x = x + 1.6 + 1.6 + 1.4
+
+# ---- S_az: OUT-side switch, then shunt, X-side switch and dummy in an isolated p-well at VTR
+sa2 = Mos(x, yi, "n", SA_W, SA_L, contact="r")
+y_m, y_x, y_out_sa = yi + 0.21, yi + 0.25, yi + 0.75
+x_out_sa = sa2.x - 0.8
+via1(sa2.sx(0), y_out_sa)
+wire("met2", x_out_sa, y_out_sa, sa2.sx(0), y_out_sa, 0.32)
+to_bus("OUT", x_out_sa, y_out_sa)
+wire("met1", sa2.gate[1], sa2.gate[2], sa2.gate[1], TRACK_Y["AZT"], 0.26)
+on_track("AZT", sa2.gate[1])
+(sa3, sa1, sad), aring, az_outer = pwell_island(
+    sa2.right + 1.0, [(SA3_W, SA3_L, False), (SA_W, SA_L, False), (SAD_W, SA_L, False)])
+sa3.strip(0, aring[1] + TAP / 2)
+x_vtr = aring[0] + TAP / 2
+stack(x_vtr, aring[1] + TAP / 2, 1, 2)
+to_bus("VTR", x_vtr, aring[1] + TAP / 2)
+for m in (sa2, sa3):
+    via1(m.sx(1), y_m)
+via1(sa1.sx(0), y_m)
+wire("met2", sa2.sx(1), y_m, sa1.sx(0), y_m, 0.32)
+via1(sa1.sx(1), y_x)
+via1(sad.sx(0), y_x)
+via1(sad.sx(1), y_x)
+up_to_track("AZB", sa3.gate[0], sa3.gate[2])
+up_to_track("AZT", sa1.gate[0], sa1.gate[2])
+up_to_track("AZB", sad.gate[0], sad.gate[2])
+
+# ---- X: one riser between the two guard rings, met4 above
+x_x = az_outer[2] + 0.9
+wire("met2", sa1.sx(1), y_x, x_x, y_x, 0.32)
+via2(x_x, y_x)
+
+# ---- input device in its guard ring
+xm1 = Mos(x_x + 0.9 + TAP + ring_margin, YN, "n", XM1_W / XM1_NF, XM1_L, nf=XM1_NF)
+mring = (x_x + 0.9, YN - ring_margin - TAP, xm1.right + ring_margin + TAP,
+         xm1.gate_edge + ring_margin + TAP)
+tap_ring(*mring, "p")
+for i in range(0, XM1_NF + 1, 2):
+    xm1.strip(i, mring[1] + TAP / 2)
+for i in range(0, XM1_NF + 1, 4):
+    wire("met1", xm1.sx(i), mring[1] + TAP / 2, xm1.sx(i), YS + TAP / 2, 0.5)
+y_d1 = YN + 2.0
+for i in range(1, XM1_NF + 1, 2):
+    via1(xm1.sx(i), y_d1)
+via1(xm1.gate[0], xm1.gate[2])
+via2(x_x, xm1.gate[2])
+wire("met2", x_x, xm1.gate[2], xm1.gate[0], xm1.gate[2], 0.32)
+y_x_top = BAND_TOP + 1.0
+wire("met3", x_x, y_x, x_x, y_x_top, 0.3)
+via3(x_x, y_x_top)
+
+# ---- NMOS cascode
+xm2 = Mos(mring[2] + 1.0, YN, "n", XM2_W / XM2_NF, XM2_L, nf=XM2_NF)
+for i in range(0, XM2_NF + 1, 2):
+    via1(xm2.sx(i), y_d1)
+wire("met2", xm1.sx(1), y_d1, xm2.sx(XM2_NF), y_d1, 0.32)
+y_out_n = YN + 8.0
+for i in range(1, XM2_NF + 1, 2):
+    via1(xm2.sx(i), y_out_n)
+x_out_g = xm2.right + 0.8
+wire("met2", xm2.sx(1), y_out_n, x_out_g, y_out_n, 0.32)
+via2(x_out_g, y_out_n)
+x_vcn = xm2.gate[1]
+stack(x_vcn, xm2.gate[2], 1, 2)
+to_bus("VCN", x_vcn, xm2.gate[2])
+
+# ---- PMOS cascode and load, hanging from the VDD rail
+xm3 = Mos(mring[2] + 0.4, YPT - XM3_W / XM3_NF, "p", XM3_W / XM3_NF, XM3_L, nf=XM3_NF, flip=True)
+xm4 = Mos(xm3.right + 1.2, YPT - XM4_W / XM4_NF, "p", XM4_W / XM4_NF, XM4_L, nf=XM4_NF, flip=True)
+y_d4 = YPT - 2.0
+y_out_p = YPT - 8.0
+for i in range(0, XM3_NF + 1, 2):
+    via1(xm3.sx(i), y_d4)
+for i in range(1, XM3_NF + 1, 2):
+    via1(xm3.sx(i), y_out_p)
+for i in range(1, XM4_NF + 1, 2):
+    via1(xm4.sx(i), y_d4)
+for i in range(0, XM4_NF + 1, 2):
+    xm4.strip(i, YVD + 0.25)
+wire("met2", xm3.sx(0), y_d4, xm4.sx(XM4_NF - 1), y_d4, 0.32)
+wire("met2", xm3.sx(1), y_out_p, x_out_g, y_out_p, 0.32)
+via2(x_out_g, y_out_p)
+to_bus("OUT", x_out_g, y_out_p)
+x_vcp = xm3.gate[0]
+stack(x_vcp, xm3.gate[2], 1, 2)
+to_bus("VCP", x_vcp, xm3.gate[2])
+x_vbp = xm4.gate[1]
+stack(x_vbp, xm4.gate[2], 1, 2)
+to_bus("VBP", x_vbp, xm4.gate[2])
+band_right = xm4.right + 4.0
+
+# ---- wells of the PMOS row, joined with the VDD rail's
+box("nwell", nwell_left, YPT - HP - 0.5, nwell_mid_right, YVD + 0.9)
+box("nwell", xm3.x - 0.6, YPT - HP - 0.5, xm4.right + 0.6, YVD + 0.9)
+
+# ---- phase lines and port labels
+for net, (xa, xb) in track_span.items():
+    wire("met2", xa, TRACK_Y[net], xb, TRACK_Y[net], 0.3)
+for net in BUS:
+    if net != "SHIELD":
+        label("met2", 1.2, BUS_Y[net], net)
+label("met1", 1.0, YS + 0.25, "VSS")
+label("met1", 1.0, YVD + 0.25, "VDD")
+
+# ---- capacitors: Cf (bottom plate on F), Cs (top plate on X), C_L (top plate on OUT)
+y_cap = BAND_TOP + 4.0
+y_riser = BAND_TOP + 1.0
+pitch = CS_SIDE + CAP_GAP
+x_cf = x_in - 3.3
+cf = mim_array(x_cf, y_cap, CF_SIDE, 1, 1)
+box("met3", cf[0] - 1.0, cf[1] - 1.0, cf[2] + 1.0, cf[3] + 1.0)
+x_cs = cf[2] + 1.0 + 2.5 + 2.5
+cs = mim_array(x_cs, y_cap, CS_SIDE, CS_UNITS, CS_COLS)
+box("met3", cs[0] - 2.5, cs[1] - 1.0, cs[2] + 1.0, cs[3] + 1.0)
+box("met4", cs[0] - 0.5, cs[1] - 0.5, cs[2] + 0.5, cs[3] + 0.5)
+x_in_via = cs[0] - 1.8
+box("met4", cf[0] - 0.5, cf[1] - 0.5, x_in_via + 0.3, cf[3] + 0.5)
+for k in range(int((cf[3] - cf[1]) / 2.0) + 1):
+    via3(x_in_via, cf[1] + k * 2.0)
+x_cl = cs[2] + 1.0 + 2.5 + 1.0
+cl = mim_array(x_cl, y_cap, CL_SIDE, CL_UNITS, CL_COLS)
+box("met3", cl[0] - 1.0, cl[1] - 1.0, cl[2] + 1.0, cl[3] + 1.0)
+box("met4", cl[0] - 0.5, cl[1] - 0.5, cl[2] + 0.5, cl[3] + 0.5)
+width = cl[2] + 1.5
+
+# IN and F from the S_rin and S_rf rows; X from the input device's ring
+wire("met3", x_in, y_in_bar, x_in, y_riser, 0.3)
+via3(x_in, y_riser)
+wire("met4", x_in, y_riser, x_in, cf[1], 0.6)
+wire("met3", x_f, y_riser, x_f, cf[1], 0.6)
+wire("met4", x_x, y_riser, x_x, cs[1], 0.6)
+label("met3", x_in, y_riser - 0.6, "IN")
+# OUT and VSS of C_L at the right edge
+x_out_cl = cl[0] + 4.0
+to_bus("OUT", x_out_cl, y_riser)
+via3(x_out_cl, y_riser)
+wire("met4", x_out_cl, y_riser, x_out_cl, cl[1], 0.6)
+x_vss_cl = cl[0] + 8.0
+stack(x_vss_cl, YS + 0.25, 1, 3)
+wire("met3", x_vss_cl, YS + 0.25, x_vss_cl, cl[1], 0.6)
+
+# rails and port lines across the whole width
+band_right = max(band_right, width)
+tap_strip(0.3, YS, band_right - 0.3, YS + TAP, "p")
+box("met1", 0.3, YS - 0.2, band_right - 0.3, YS + 0.7)
+tap_strip(0.3, YVD, band_right - 0.3, YVD + TAP, "n")
+box("met1", 0.3, YVD - 0.2, band_right - 0.3, YVD + 0.7)
+box("nwell", 0, YVD - 0.4, band_right, YVD + 0.9)
+bus_end["SHIELD"] = max(bus_end.values())
+x_shield = 0.7
+stack(x_shield, YS + TAP / 2, 1, 3)
+to_bus("SHIELD", x_shield, YS + TAP / 2)
+for net in BUS:
+    wire("met2", 0.5, BUS_Y[net], bus_end[net], BUS_Y[net], 0.4)
+
+if __name__ == "__main__":
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/litint_integ.gds"
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    layout.write(out)
+    print(f"{out}: {width:.1f} x {max(cf[3], cs[3], cl[3]) + 1.0:.1f} um")

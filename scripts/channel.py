@@ -1,0 +1,110 @@
+"""Whole-channel transients for the command benches: decks around benches/channel.inc, one ngspice
+process at a time, and the periods that the co-simulated sequencer latched."""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from host import litint_host as host  # noqa: E402
+from conv_post import read_pulses  # noqa: E402
+
+T_RESET = 3e-6           # RST_N low at each segment's start
+BOOST_BELOW = 2e-9       # segments below this current start at ten times it
+
+
+def bits(code: int) -> list[str]:
+    """Trim code as the five tap pins, LSB first ("one" is the deck's high net)."""
+    if not 0 <= code <= 31:
+        raise ValueError(f"tap code {code} is not 0 to 31")
+    return ["one" if code >> k & 1 else "0" for k in range(5)]
+
+
+def segment_length(i_in: float, ramps: int = 2) -> float:
+    """RST_N low, then `ramps` ramps and resets, with 20 % margin for Cf and swing at the corners."""
+    first = abs(i_in) * (10 if abs(i_in) < BOOST_BELOW else 1)
+    charge = host.K_NOM / first + (ramps - 1) * host.K_NOM / abs(i_in)
+    return T_RESET + 1.2 * (charge + ramps * host.T_DEAD_NOM) + 10e-6
+
+
+def deck(title: str, segments, code_p: int, code_n: int, *, temp=None, vdd=None,
+         save: str = "vdd xafe.out") -> tuple[str, list]:
+    """A deck of segments (current A, length s), each starting with RST_N low for T_RESET.
+
+    Below BOOST_BELOW the sensor gives ten times the current until the segment's first VALID, so
+    the first ramp is short and the period from the first latch to the second is a whole period at
+    the segment's current. temp and vdd override the corner's (the trim runs at 27 C, 1.8 V).
+    Returns the deck and the windows (start, end, current) of the segments."""
+    t, cur, bst, rst, windows = 0.0, [], [], [], []
+    for i_in, length in segments:
+        boost = 1 if abs(i_in) < BOOST_BELOW else 0
+        end = t + length - 2e-9
+        cur += [f"{t:.9g} {i_in * 1e9:.6g}", f"{end:.9g} {i_in * 1e9:.6g}"]
+        bst += [f"{t:.9g} {boost}", f"{end:.9g} {boost}"]
+        rst += [f"{t:.9g} 0", f"{t + T_RESET:.9g} 0", f"{t + T_RESET + 2e-9:.9g} {{vdd}}",
+                f"{end:.9g} {{vdd}}"]
+        windows.append((t, t + length, i_in))
+        t += length
+    over = ""
+    if temp is not None:
+        over += f"\n.temp {temp:g}"
+    if vdd is not None:
+        over += f"\n.param vdd={vdd:g}"
+    text = f"""* litint channel run: {title}
+.include {os.environ['SIGNOFF_HEADER']}{over}
+.include {os.environ['SIGNOFF_NETLIST']}
+.include {ROOT}/spice/litint_afe.spice
+.include {ROOT}/benches/channel.inc
+.model seq d_cosim simulation = "ivlng" delay = {{cosim_delay}}
++ sim_args = [ "{ROOT}/build/rtl/litint_seq_cosim.vvp" ]
+* sensor current in nA, times ten until the first VALID in a boosted segment
+Vseg nseg 0 pwl({' '.join(cur)})
+Vbst nbst 0 pwl({' '.join(bst)})
+Bsen vref in I = 1e-9 * v(nseg) * ((v(nbst) > 0.5 && v(first) < 0.5 * v(vdd)) ? 10 : 1)
+Vrst rst_n_s 0 pwl({' '.join(rst)})
+Xafe vdd 0 in vref vrh ibias paz prst pint {' '.join(bits(code_p))} {' '.join(bits(code_n))} chi clo litint_afe
+.option klu
+.control
+save {save}
+tran 25n {t:.9g}
+.endc
+.end
+"""
+    return text, windows
+
+
+def ngspice(folder: Path, name: str, text: str) -> str:
+    """Runs one deck in its own folder; fails on a non-zero exit or any error line."""
+    sub = folder / name
+    sub.mkdir(parents=True, exist_ok=True)
+    (sub / "run.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=sub, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (sub / "run.log").write_text(log)
+    if done.returncode != 0 or re.search(r"(?im)^\s*error|error:|time reversal", log):
+        raise RuntimeError(f"ngspice failed in {sub} (see run.log)")
+    return log
+
+
+def first_period(pulses, window) -> int:
+    """Clocks of the segment's first whole period: two adjacent latches in the window (start,
+    end, current), both of the current's sign, the second without OVF."""
+    t0, t1, i_in = window
+    sign = 1 if i_in > 0 else 0
+    inside = [p for p in pulses if t0 <= p[0] < t1]
+    for a, b in zip(inside, inside[1:]):
+        if a[3] == sign and b[3] == sign and not b[4]:
+            return host.period_clocks(b[1], a[1], b[2])
+    raise RuntimeError(f"no two adjacent right-sign latches at {i_in:g} A in {t0:g} to {t1:g} s")
+
+
+def periods(folder: Path, name: str, text: str, windows) -> list[int]:
+    """Runs a channel deck and returns each segment's first whole period in clocks."""
+    ngspice(folder, name, text)
+    pulses = read_pulses((folder / name / "litint_pulses.txt").read_text())
+    return [first_period(pulses, w) for w in windows]

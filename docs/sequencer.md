@@ -1,0 +1,148 @@
+# litint sequencer
+
+litint_seq (`rtl/litint_seq.sv`) runs the reset of the integrator and measures the time between
+pulses. While the integrator ramps, the sequencer watches the two comparators through two-flop
+synchronisers. When an armed comparator reads 1, it latches a free-running 16-bit clock counter
+(COUNT), the number of counter wraps since the previous pulse (WRAPS) and the sign, raises VALID
+for one clock, and steps through gap, autozero, hold and preset before the next ramp starts. The
+host turns two successive latches into a period and then into a current.
+
+The count clock is 32 MHz (31.25 ns). Every step is a parameter in clocks, and the defaults below
+keep the lengths in microseconds that the design was built around at 8 MHz.
+
+## Ports
+
+| port | direction | width | meaning |
+|---|---|---|---|
+| clk | in | 1 | count clock, 32 MHz |
+| rst_n | in | 1 | reset, low active, asserted asynchronously and released through two flops |
+| cmp_hi | in | 1 | litint_cmp_hi, high when OUT is above VTH_HI (negative input current) |
+| cmp_lo | in | 1 | litint_cmp_lo, high when OUT is below VTH_LO (positive input current) |
+| phi_az | out | 1 | S_az closed (X tied to OUT) |
+| phi_rst | out | 1 | S_rin and S_rf closed (IN and F held at VREF) |
+| phi_int | out | 1 | S_fb closed (Cf in the loop) |
+| sign | out | 1 | 1 for a cmp_lo pulse, 0 for a cmp_hi pulse |
+| valid | out | 1 | high for exactly one clock after each latch edge |
+| ovf | out | 1 | the period in progress has overflowed WRAPS |
+| count | out | 16 | the counter as it stood at the latch edge |
+| wraps | out | 10 | counter wraps in the period that the latch ends |
+
+SIGN, COUNT and WRAPS hold from one latch edge to the next, and the host reads them with OVF
+while VALID is high. Every output is a flop, so no decode glitch reaches the switches.
+
+| parameter | default | meaning |
+|---|---|---|
+| N_GAP | 4 | gap, clocks |
+| N_AZ | 80 | autozero, clocks |
+| N_HOLD | 4 | hold, clocks |
+| N_PRESET | 64 | preset, clocks |
+| K_ARM | 16 | reads after integrate starts in which a 1 counts without arming |
+| COUNT_WIDTH | 16 | counter and COUNT width |
+| WRAPS_WIDTH | 10 | WRAPS width |
+
+## Reset sequence
+
+| step | clocks | at 32 MHz | PHI_INT | PHI_AZ | PHI_RST | what happens |
+|---|---|---|---|---|---|---|
+| integrate | to a pulse | | 1 | 0 | 0 | OUT ramps from VREF |
+| gap | 4 | 0.125 us | 0 | 0 | 0 | S_fb opens before anything else closes |
+| autozero | 80 | 2.5 us | 0 | 1 | 1 | X settles at the trip point, Cf is cleared with both plates at VREF |
+| hold | 4 | 0.125 us | 0 | 0 | 1 | S_az opens first, IN still held |
+| preset | 64 | 2 us | 1 | 0 | 1 | S_fb closes, so F = OUT = VREF before the ramp |
+
+The latch edge is the clock edge on which the integrate step ends. PHI_RST falls 152 clocks
+(4.75 us) after it, and the next ramp starts there.
+
+## Latencies
+
+A comparator edge reaches the latch on the third rising clock edge after it: two synchroniser
+flops, then the registered detect. That is 2 to 3 clocks (62.5 to 93.75 ns) with the edge's
+phase, 2.5 clocks on average, and one clock more when the edge falls in the first flop's
+aperture. From a comparator edge to the start of the next ramp we therefore lose 154.5 clocks
+(4.83 us) on average.
+
+A comparator that is still high when integrate starts pulses at the first read of integrate, one
+clock after PHI_RST falls. The shortest period is therefore 153 clocks (4.78 us), and an input
+that keeps a comparator high through the whole reset (overrange) pulses at that period.
+
+## Period identity
+
+COUNT is the counter's value before the latch edge's own increment. WRAPS counts the wraps
+(0xFFFF to 0) made on the edges from the previous latch edge up to, but not including, this
+one, so a wrap made on a latch edge belongs to the next period. The period in clocks is then
+
+    N = WRAPS * 65536 + COUNT - COUNT_prev
+
+with COUNT - COUNT_prev a signed difference. For example COUNT_prev = 5, WRAPS = 1 and
+COUNT = 4 give N = 65535, and COUNT_prev = 65000, WRAPS = 1 and COUNT = 1904 give N = 2440.
+
+## Dead time
+
+The host reads I = sign G Cf 0.3 V / (N T_clk - t_d,nom) - I_0. Photocurrent is lost from the
+threshold crossing until PHI_RST falls, so
+
+    t_d,nom = (N_GAP + N_AZ + N_HOLD + N_PRESET + 2.5) T_clk + T_CMP_NOM + T_LOOP_NOM
+            = 154.5 x 31.25 ns + 0.30 us + 1.17 us = 6.298 us
+
+where T_CMP_NOM and T_LOOP_NOM are the comparator's and the integrating loop's nominal delays at
+tt. The host, the model and the trim all take this one value from `host/litint_host.py`. Its
+clock counts come from `host/litint_seq_params.py`, which `scripts/gen_seq_params.py` writes from
+the parameter defaults in the RTL. We chose a committed, generated module over reading the RTL at
+run time because the host maths also runs on the production tester, where the RTL is not
+installed. After a parameter change, run `make seq-params`; a test fails while the module is
+stale, and the generator stops on a parameter that is missing or not a plain decimal.
+
+A period no longer than t_d,nom (201 clocks or fewer) has no integrating time left. The host
+then returns an overrange reading of the pulse's sign instead of a current. At +/-1 uA the
+period is only some 20 clocks longer than the reset, so it reads as overrange.
+
+## OVF
+
+A period overflows when it needs a 1024th wrap. On the edge that would make it, WRAPS of the
+period in progress stays at 1023 and OVF rises. OVF stays high through the VALID that ends that
+period and falls one clock after the latch edge, together with VALID. Whether a period overflows
+depends on where the counter stood when it began (it does when N > 2^26 - 1 - COUNT_prev). Every
+period of 2^26 clocks (2.097 s) or more overflows, and none of 1023 x 65536 clocks (2.095 s) or
+fewer does. With one nominal ramp of 0.3 pC, OVF marks an input below 0.14 pA.
+
+The host reads a period that ended with OVF = 1 as underrange. Its COUNT is still valid and
+starts the next period. At 27 C the zero-input period is usually far past OVF (about 15 s at an
+offset of 0.02 pA), so the tester stores no zero-input count and the trim takes I_0 = 0.
+
+## Arming
+
+A comparator is armed once it has read 0 in integrate, and every pulse disarms both. A pulse is
+a synchronised 1 in integrate from an armed comparator, or any 1 during the first K_ARM + 1
+reads of integrate (the read at integrate start and 16 more, 0.53 us). This is what lets a
+comparator that stays high through the reset pulse once per sequence with its own sign. Note
+that the first read of integrate already arms a comparator that reads 0, so only that first
+read depends on the window.
+
+The first read of integrate is taken on the edge one clock after PHI_RST falls and, through the
+synchroniser, sees the comparator as it was about one clock before PHI_RST fell. If both
+comparators make a pulse on the same clock, cmp_lo wins (SIGN = 1). OUT cannot be above VTH_HI
+and below VTH_LO at once, so in a tie one comparator is stale, and the fixed choice keeps the
+outcome defined.
+
+## Reset behaviour
+
+While rst_n is low the outputs hold autozero (PHI_AZ = PHI_RST = 1, PHI_INT = 0), and VALID,
+OVF, SIGN, COUNT, WRAPS and the counter are 0. rst_n is released through two flops. The counter
+leaves reset on the second clock edge after rst_n rises and counts from the third. Autozero then
+runs its 80 clocks, followed by hold and preset, and PHI_RST falls on the 150th edge after rst_n
+rises (149 to 150 clocks, 4.66 to 4.69 us).
+
+The first period after a release is special. COUNT_prev is the counter's 0, which sits 147
+clocks before PHI_RST falls instead of the 152 of a regular period, so the first period is 5
+clocks short and would read 0.5 % high at 10 nA. The host therefore takes no reading from the
+first latch after RST_N and only uses its COUNT to start the next period.
+
+## Verification
+
+`make tb` runs the self-checking testbench in Icarus. It checks every step's length and order,
+VALID and OVF timing, COUNT against its own counter and N against the edges between latches,
+the latencies, arming, overrange and sign, periods of 2^16 - 1, 2^16 + 1 and 2^17 + 1 clocks,
+and wraps on and one edge before the latch edge. A second sequencer with a 4-bit counter and the
+full 10-bit WRAPS shows 1023 wraps without OVF and 1024 with it in 16 k clocks, since 2^26
+clocks would take Icarus several minutes. `make cosim-smoke` runs the sequencer inside ngspice
+through d_cosim and checks that PHI_RST falls 4750 ns after VALID.
