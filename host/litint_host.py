@@ -42,11 +42,12 @@ RESET_CLOCKS = seq.N_GAP + seq.N_AZ + seq.N_HOLD + seq.N_PRESET
 # From a comparator's edge to the latch edge: the two-flop synchroniser and the detect register,
 # 2 to 3 clocks with the edge's phase, 2.5 on average.
 SYNC_CLOCKS_MEAN = 2.5
-# Nominal analog delays at tt, from the block benches (schematic): the comparator's, threshold
-# crossing to CMP edge (cmp: 0.22 to 0.36 us at 10 and 1 mV/us), and the integrating loop's lag
-# for a ramp, 1/(2 pi f_int) with f_int = 136 kHz (stab), about C_IN C_L / (Cf gm).
+# Nominal analog delays at tt: the comparator's, threshold crossing to CMP edge (0.24 to 0.33 us
+# at 10 and 2 nA), and the integrating loop's lag. Their sum is the dead time that the
+# characterisation run fits at tt on the extracted core (6.12 us), less the bench's 30 ns
+# co-simulation delay and the clocks above.
 T_CMP_NOM = 0.30e-6
-T_LOOP_NOM = 1.17e-6
+T_LOOP_NOM = 0.96e-6
 T_DEAD_NOM = (RESET_CLOCKS + SYNC_CLOCKS_MEAN) * T_CLK + T_CMP_NOM + T_LOOP_NOM
 
 # ---- ladder (litint_ladder): nominal swing of a tap code ----

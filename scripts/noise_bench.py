@@ -92,9 +92,32 @@ Vone one 0 {vdd}
 """
 
 
+def input_fingers(netlist: str) -> list[str]:
+    """Instance names, in litint_integ, of the input device's fingers: nfet_01v8 with gate X and
+    drain D1. The extracted core numbers its devices anew and draws XM1 as fingers."""
+    names, inside = [], False
+    for line in netlist.splitlines():
+        f = line.split()
+        if not f:
+            continue
+        if f[0].lower() == ".subckt":
+            inside = len(f) > 1 and f[1].lower() == "litint_integ"
+        elif f[0].lower() == ".ends":
+            inside = False
+        elif inside and f[0][0] in "Xx" and len(f) > 5 and f[5].lower() == "sky130_fd_pr__nfet_01v8" \
+                and f[1].lower() == "d1" and f[2].lower() == "x":
+            names.append(f[0].lower())
+    if not names:
+        raise RuntimeError("no input-device finger (gate X, drain D1) in litint_integ")
+    return names
+
+
 def autozero(folder: Path):
     """Noise at X with the phases held at autozero; the input device's gm and gate capacitance."""
-    m1 = "m.xafe.xint.xm1.msky130_fd_pr__nfet_01v8"
+    fingers = input_fingers(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    probe = [f"m.xafe.xint.{n}.msky130_fd_pr__nfet_01v8" for n in fingers]
+    gm_sum = " + ".join(f"@{m}[gm]" for m in probe)
+    cgg_sum = " + ".join(f"@{m}[cgg]" for m in probe)
     body = SUPPLIES + f"""Cdet in vref 20p
 Rdet in vref 1G
 Vaz paz 0 {{vdd}}
@@ -103,8 +126,8 @@ Vin pint 0 0
 Xafe vdd 0 in vref vrh ibias paz prst pint 0 0 0 0 one 0 0 0 0 one chi clo litint_afe
 .control
 op
-let r_gm = @{m1}[gm]
-let r_cgg = @{m1}[cgg]
+let r_gm = {gm_sum}
+let r_cgg = {cgg_sum}
 echo "gm = $&r_gm"
 echo "cgg = $&r_cgg"
 noise v(xafe.xint.x) vrefs dec 40 1 1e9

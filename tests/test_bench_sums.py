@@ -154,3 +154,24 @@ def test_spread_both_orders_and_too_few():
     assert staircase.spread([0.04, 0.02, -0.05]) == pytest.approx(0.09, abs=1e-12)
     with pytest.raises(ValueError):
         staircase.spread([0.1])
+
+
+# ---- noise bench: the input device's fingers in either netlist ----
+
+def test_input_fingers_schematic_and_extracted():
+    import noise_bench
+    sch = (ROOT / "spice" / "litint_integ.spice").read_text()
+    assert noise_bench.input_fingers(sch) == ["xm1"]
+    ext = """.subckt litint_integ VDD VSS IN OUT
+X19 d1 x VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2
+X20 azb PHI_AZ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X23 d1 x VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2
+X58 x azb x VTR sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+.ends litint_integ
+.subckt other A B
+X1 d1 x VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends other
+"""
+    assert noise_bench.input_fingers(ext) == ["x19", "x23"]
+    with pytest.raises(RuntimeError):
+        noise_bench.input_fingers(".subckt litint_integ A\n.ends\n")

@@ -171,10 +171,10 @@ def test_inl_garbled_fails(pts):
 # ---- dead time from the sequencer's parameters ----
 
 def test_dead_time_known_answer():
-    # (4 + 80 + 4 + 64) clocks + 2.5 clocks of sync at 31.25 ns, + 0.30 us + 1.17 us
+    # (4 + 80 + 4 + 64) clocks + 2.5 clocks of sync at 31.25 ns, + 0.30 us + 0.96 us
     assert h.T_CLK == approx(31.25e-9, rel=1e-12)
     assert h.RESET_CLOCKS == 152
-    assert h.T_DEAD_NOM == approx(4.828125e-6 + 1.47e-6, rel=1e-9)
+    assert h.T_DEAD_NOM == approx(4.828125e-6 + 1.26e-6, rel=1e-9)
 
 
 def test_dead_time_follows_the_rtl_parameters():
@@ -206,15 +206,15 @@ def test_one_microamp_reads_overrange_of_its_sign(sign, want):
 
 @pytest.mark.parametrize("sign", [1, 0])
 def test_overrange_edge_is_the_dead_time(sign):
-    last = int(h.T_DEAD_NOM // h.T_CLK)            # 201 clocks: 6.281 us against 6.298 us
+    last = int(h.T_DEAD_NOM // h.T_CLK)            # 194 clocks: 6.0625 us against 6.088 us
     assert h.read_period(h.RESET_CLOCKS + 1, sign).overrange   # comparator high through reset
     assert h.read_period(last, sign).overrange
     first = h.read_period(last + 1, sign)
     assert not first.overrange
-    # one clock past the dead time: 0.3 pC over 14.4 ns
+    # one clock past the dead time: 0.3 pC over 5.6 ns
     want = h.K_NOM / ((last + 1) * h.T_CLK - h.T_DEAD_NOM)
     assert first.current == approx(want if sign else -want, rel=1e-9)
-    assert 15e-6 < abs(first.current) < 30e-6
+    assert 40e-6 < abs(first.current) < 70e-6
 
 
 def test_overrange_through_a_trim_and_the_reader():

@@ -5,6 +5,7 @@ import cmath
 import functools
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -187,7 +188,9 @@ def test_conv_main_prints_figures_and_fails_without_a_log(tmp_path):
     (tmp_path / "litint_pulses.txt").write_text(conv_log(err_p=0.008, err_n=-0.015))
     done = run_script("benches/conv_post.py", tmp_path)
     assert done.returncode == 0
-    assert "rate_err_pct = -1.5" in done.stdout and "wrong_sign_pulses = 0" in done.stdout
+    # the periods are whole clocks, so the -1.5 % input comes back within one clock (0.01 %)
+    rate = float(re.search(r"(?m)^rate_err_pct = (\S+)$", done.stdout).group(1))
+    assert rate == approx(-1.5, abs=0.011) and "wrong_sign_pulses = 0" in done.stdout
     (tmp_path / "litint_pulses.txt").unlink()
     assert run_script("benches/conv_post.py", tmp_path).returncode != 0
 

@@ -98,3 +98,109 @@ made them (`signoff sim signoff/litint.toml BENCH --corner C`, schematic, unless
 17. **The first ramp of a 1 nA reading cost 300 us.** Every reading needs two latches. The
     sensor now gives ten times the current until the first VALID (a bench flip-flop on VALID,
     cleared by RST_N): conv from 1570 to 980 us, the trim's 1 nA readings from 750 to 425 us.
+
+## Corners, CI time and the drawn core
+
+Figures in this part are from `signoff sim signoff/litint.toml BENCH --corner C` on the tree of the
+run named, with litint_integ extracted from its layout (capacitance only) once it was drawn, and
+from probe decks in build/ that are not committed where a note says so.
+
+18. **Leakage into IN at ff_hot (DR-15).** The S_rin devices and their dummies had their bodies at
+    the rails, so their junctions on IN saw 0.9 V: the offset at ff_hot was -5.7 pA. Fix: the PMOS
+    in its own n-well at VREF and the NMOS in an isolated p-well at VREF (deep n-well to VDD), S_rin
+    halved to W = 2 (R_on (C_IN + Cs) ~ 90 ns): -2.0 pA (`offset --corner ff_hot`).
+19. **Leakage into X at ff_hot (DR-4).** A probe deck holding IN and X with sources at ff, 85 C
+    found 1.17 pA into X, 0.64 pA from the dummy XSAD and 0.53 pA from XSA1, both junctions to the
+    substrate at 0.51 V. Through Cs that is 1.4 times as much offset at the output. Fix: XSA1, XSA3
+    and XSAD in an isolated p-well at VTR, so their junctions on X see only the replica error: 1 fA
+    into X, and the offset at ff_hot is 0.28 pA (0.22 to 0.43 pA over the ten mismatch samples).
+20. **A digital clock voided every co-simulated run.** With CLK from an XSPICE d_osc straight into
+    d_cosim, a conv run at tt took 147 s of CPU instead of about 600 s, but printed 387 lines
+    "time reversal ... in Icarus Shim VPI", and signoff voided it. d_cosim cannot take back a step
+    once Icarus has run: when a sequencer output falls inside an analog step longer than the output
+    delay, the step is cut, and ngspice can then back up behind Icarus. An 80 us probe counted 12
+    reversals at a 50 ns step and 1 ns delay, 4 at 10 ns delay, none at a 5 ns step (31 s) and none
+    with a 30 ns delay and a 25 ns step (7.8 s). Fix: d_cosim's delay is 30 ns and the whole-channel
+    decks step at most 25 ns (benches/channel.inc). Each phase edge then comes 30 ns late, so the
+    bench's dead time is one clock longer than the chip's: the latched period grew by one clock
+    against a 1 ns delay at a 2 ns step. After the trim at 5 nA that is about 0.05 % at 10 nA.
+21. **No operating point at ss_cold.** With RST_N low the integrator sits in autozero with OUT at
+    the trip point, which at -40 C and 1.62 V lies within a few mV of VTH_LO. cmp_lo's output then
+    has no settled operating point, and ngspice alternated between the analog and the event
+    solution until it stopped ("Too many analog/event-driven solution alternations"). Fix:
+    `.option noopalter` in the channel fixture, so that one operating point is taken and the
+    transient settles the comparator.
+22. **vg took 1,300 s of CPU a corner.** Its 160 ms at a 1 us step are 160,000 points. A 20 us
+    maximum step with breakpoint trains made the step short only where figures are made, but a
+    PULSE source with pw = 0 made no breakpoints at all (98 points in 60 us). Fix: a 3 MHz sine
+    into 1 nF, switched on around each reset, ramp start and the 10 nA ramps, whose own truncation
+    error holds the step near 50 ns there: 25 to 45 s of CPU at tt. The old deck at a 1 us step
+    read 0.61 mV at +10 nA; the shaped deck and a 10 ns step both read 0.84 mV, at the comparator
+    trip, which a 1 us step had stepped over.
+23. **stab took 560 s a corner.** A 5 ns step over 300 us; at 10 ns the phase margins were the same
+    (89.8 and 85.8 degrees at tt) in 89 s.
+24. **The autozero stored the comparator's kick (gain attempt 3).** The characterisation run at ss
+    showed each polarity's effective swing moving between the trim's 27 C, 1.8 V and -40 C, 1.62 V
+    (+4.0 mV positive, -2.7 mV negative), and the ramp starting about 3 mV higher at the corner. A
+    PWL deck with a ramp before the reset showed the cause: X at the end of autozero sat 0.16 mV
+    above its settled value at 27 C (3.4 mV at OUT through C_IN / Cf), and 0.01 mV at -40 C. VBP,
+    the load's gate (13.6 pF behind the 75 kOhm diode, about 1 us), was still 0.28 mV low from a
+    kick at the start of autozero. With cmp_lo's tail on its own source the error fell from 0.16 to
+    0.03 mV. Fix: cmp_lo's tail gets its own diode, VBPC (one more 1 uA leg in litint_bias).
+25. **A false polarity split in the extracted core.** After the drawing, +1 nA read 1.0 % low and
+    -1 nA 0.55 % high at tt after the trim, with a clock-stopped offset of 0.05 pA. A PWL deck on
+    the extracted core ran a +2 nA ramp 0.37 % slower than a -2 nA one, in either order, with IN
+    and X moving alike; the schematic ran them equal, and no quarter of the extracted capacitors
+    did it alone. At zero input the extracted core showed an offset that grew from -0.06 to -0.78
+    pA over 5 ms. Both went away with the trapezoidal rule at reltol 1e-5 or with gear integration
+    at the default tolerances, and stayed with reltol 1e-4, vntol 1e-9 or abstol 1e-15 alone. Fix:
+    `method=gear` in every configuration's options. conv at tt went from 125 to 197 s of CPU.
+26. **Cf read 5 % high when extracted.** The extraction adds about 0.53 fF per um of MIM edge, 50 fF
+    between IN and F, and at ss with high C the trim's code reached 0 (the window's end). Fix: Cf
+    drawn at 21.69 um, 1.008 pF as extracted at tt.
+
+## Layout of litint_integ
+
+27. **Open corners in the guard rings.** The first rings were four tap strips with their own
+    implants and inset contacts, which left nsdm and psdm notches under 0.38 um at the corners
+    (KLayout nsdm.1 and psdm.1). Fix: each side's tap and implant runs the ring's full length, and
+    only the contacts are inset.
+28. **The deep n-well's tap ring sat inside the isolated p-well.** A sign slip drew the VDD n-tap ring
+    inside the p-well opening instead of in the n-well ring; Magic reported an untapped n-well and
+    the n-well's overlap of the deep n-well under 1.03 um. Fix: the n-tap ring in the middle of the
+    n-well ring, with the deep n-well 1.1 um under it.
+29. **Off-grid cuts.** Vias placed at computed centres were snapped edge by edge, and some via3s
+    came out 0.195 um wide (Magic: MiM contact under 0.32 um; KLayout via3.1). Fix: every cut is
+    centred on a grid point first and then sized.
+30. **The input device's ring reached VSS only through the substrate,** which lvs reports as a
+    device reaching its net only through the well or substrate. Fix: met1 straps from XM1's ring to
+    the VSS rail.
+31. **Port lines coupled by 25 fF.** Full-width port lines at 0.8 um pitch put 25 fF between PHI_AZ
+    and VBP, PHI_RST and PHI_AZ, and OUT and VREF, and moved the gap between the +10 pA and -10 pA
+    ramp lengths at tt from -0.5 to +1.3 ms. Fix: each port line ends at its last via, and a VSS
+    line separates the phase lines from the bias lines (PHI_AZ to VBP 0.08 fF, OUT to VREF 1.7 fF).
+32. **ngspice's nf and a single wide device differ.** The large devices are drawn in fingers of
+    W = 10, and the schematic says nf to match; `w=160 nf=16` gives exactly the current of sixteen
+    W = 10 devices (1.4647 uA in a probe), where a single W = 160 device gives 1.4936 uA.
+
+## Sequencer at 32 MHz and the measurement scripts
+
+33. **The stab script read an unstable loop as stable.** `crossing()` took the phase at the unity
+    crossing as its principal value, so a loop lagging 203 degrees read +337 degrees of margin
+    instead of -23. Fix: the phase is unwrapped from the lowest frequency; a three-pole test loop
+    reads -23.1 degrees. Earlier runs had phases between -180 and 0 degrees there.
+34. **The conv script could read two ramps as one period.** It took the first two right-sign
+    latches of a segment even with a wrong-sign pulse between them (800 clocks instead of 9802 on a
+    test log). Fix: the period comes from two adjacent right-sign latches, and pulse lines with SIGN
+    or OVF outside 0/1 or a time that is not finite are rejected. scripts/channel.py follows the
+    same rule.
+35. **pytest.approx hid errors below 1 pA.** With only `rel` given, pytest keeps an absolute
+    tolerance of 1e-12, so every current in amperes passed within 1 pA. Fix: abs = 0 in the host and
+    measurement tests.
+36. **Icarus 13 gets $isunknown of a concatenation wrong** (1 for a 20-bit concatenation of known
+    bits). Fix: the testbench tests each output on its own.
+37. **OVF at full width is too slow for Icarus** (2^26 clocks, over four minutes). Fix: a second
+    instance with a 4-bit counter and the full 10-bit WRAPS shows 1023 wraps without OVF and 1024
+    with it in 16 k clocks.
+38. **The zero-input period at 27 C** is 17.6 s at 0.017 pA (5.6e8 clocks at 32 MHz), past OVF at
+    6.7e7 clocks, so the trim stores I_0 = 0 there (DR-17).

@@ -82,7 +82,7 @@ The host reads I = sign G Cf 0.3 V / (N T_clk - t_d,nom) - I_0. Photocurrent is 
 threshold crossing until PHI_RST falls, so
 
     t_d,nom = (N_GAP + N_AZ + N_HOLD + N_PRESET + 2.5) T_clk + T_CMP_NOM + T_LOOP_NOM
-            = 154.5 x 31.25 ns + 0.30 us + 1.17 us = 6.298 us
+            = 154.5 x 31.25 ns + 0.30 us + 0.96 us = 6.088 us
 
 where T_CMP_NOM and T_LOOP_NOM are the comparator's and the integrating loop's nominal delays at
 tt. The host, the model and the trim all take this one value from `host/litint_host.py`. Its
@@ -92,7 +92,7 @@ run time because the host maths also runs on the production tester, where the RT
 installed. After a parameter change, run `make seq-params`; a test fails while the module is
 stale, and the generator stops on a parameter that is missing or not a plain decimal.
 
-A period no longer than t_d,nom (201 clocks or fewer) has no integrating time left. The host
+A period no longer than t_d,nom (194 clocks or fewer) has no integrating time left. The host
 then returns an overrange reading of the pulse's sign instead of a current. At +/-1 uA the
 period is only some 20 clocks longer than the reset, so it reads as overrange.
 
