@@ -1,0 +1,152 @@
+Design review of litint
+=======================
+
+The plan was reviewed twice by reading: the first plan (DR-1 to DR-11, and four cases of a second
+reading of the plan and the specification), then its revision after the first cut (DR-12 to
+DR-18). Each finding below gives its failing case, its severity, what was done, and the test or
+run that covers it with its result.
+
+Unless a row says otherwise, a figure is from ``signoff run signoff/litint.toml`` of this tree:
+litint_integ extracted from its layout (capacitance only), the other blocks simulated from their
+schematics, at tt, ss_cold and ff_hot in that order. "Characterisation" is ``make characterise``
+and "staircase" is ``make staircase``; both are command benches of the same configuration, run
+outside CI. Whole-channel figures carry the bench's 30 ns co-simulation delay on every phase edge
+(design notes, item 20). Severity: serious means a binding row fails without the fix; minor means
+a wrong reading or a wrong figure in a special case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 24 7 25 36
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, and result
+   * - DR-1
+     - +/-10 nA at every corner: the dead time is longer than PHI_RST's 3 us
+     - serious
+     - t_d,nom = 152 reset clocks + 2.5 sync clocks + 0.30 us (comparator) + 0.96 us (loop), one
+       constant in host/, computed from the RTL's parameters (host/litint_seq_params.py, generated)
+     - Testbench: every step's length and order (626 checks, 0 failed). Characterisation, dead
+       time minus t_d,nom (positive, negative): +0.02/+0.04 us at tt, -0.13/-0.15 us at ss_cold
+       (+0.06/+0.04 us at the trim's 27 C, 1.8 V), +0.18/+0.16 us at ff_hot. Less the bench's 30 ns,
+       ss_cold is 0.16 to 0.18 us short of t_d,nom, over the 0.15 us budget, which is open on
+       signoff/pending (dr1_dead_time_ss_cold)
+   * - DR-2
+     - -10 pA against +3 pA at ff_hot: a period beyond 2^16 clocks
+     - serious
+     - WRAPS latched with COUNT, 10 bits at 32 MHz, OVF at 2^26 clocks (2.1 s)
+     - Testbench: periods of 2^16 - 1, 2^16 + 1 and 2^17 + 1 clocks, 1023 wraps without OVF and
+       1024 with it; host tests of the period identity
+   * - DR-3
+     - Every ramp start with OUT parked at the trip point; overrange reading dark
+     - serious
+     - Preset step; comparators armed after reading 0; a comparator high at integrate start counts
+       as its own pulse
+     - conv: 0 wrong-sign pulses at +/-1 nA and +/-1 uA at all three corners. startup: first
+       right-sign pulse after 36.6, 40.1, 33.3 us. vg from the ramp start: 0.56, 0.46, 0.62 mV
+   * - DR-4
+     - +/-10 pA at ff_hot: leakage into X walks IN
+     - serious
+     - S_az as a T-switch held at VTR; XSA1, XSA3 and the dummy in an isolated p-well at VTR
+       (1.2 pA into X before, design notes item 19)
+     - vg with full +/-10 pA ramps: 0.14/0.09, 0.37/0.46, 0.16/0.12 mV. A probe deck holding IN
+       and X at ff, 85 C: 1 fA into X. The model's leakage parameter waits for the model (pending)
+   * - DR-5
+     - ss_cold and ff_hot: IN settles (VREF - V_trip)/A away, opposite on the two polarities
+     - serious
+     - A >= 80 dB from the autozero point over OUT 0.55 to 1.25 V
+     - stab, A at the worse half of the swing: 82.0, 79.5, 80.4 dB (0.5 dB short at ss_cold).
+       offset, OUT - VREF at the end of the preset: -0.02, -0.12, -0.01 mV
+   * - DR-6
+     - +10 nA: the ramp starts on a clock edge, so the count staircase is a fixed error
+     - serious
+     - CLK at 32 MHz (DR-12)
+     - staircase below; host test with a known period
+   * - DR-7
+     - tt, 100 pA: the noise budget left out flicker
+     - serious
+     - Every term from .noise with the kit's flicker, no credit for autozeroing
+     - noise (an estimate from .noise, tt): 316 fA, over the 150 fA limit, on signoff/pending for
+       the noise revision
+   * - DR-8
+     - ff_hot, +/-1 nA after the trim at 27 C: no budget for polarity mismatch
+     - serious
+     - Budget of the terms; leakage into IN and X at ff_hot under 1 pA
+     - trim, positive minus negative gain error: -0.01, 1.19, 0.11 %. ss_cold misses the 1 % limit
+       and is on signoff/pending with its three attempts
+   * - DR-9
+     - A zero-input period cannot be simulated in CI
+     - serious
+     - I_0 from the clock-stopped slope of OUT, converted to the count the tester would store
+     - trim: offsets 0.052, 0.042, 0.053 pA at 27 C; the zero-input period overflows at every
+       corner, so I_0 = 0 (DR-17)
+   * - DR-10
+     - Any input: cmp_lo's sense read the wrong way
+     - serious
+     - Both comparators take INP = OUT
+     - ``make cmp-corners``: no wrong-sense state and no extra edge at tt, ss_cold and ff_hot
+   * - DR-11
+     - ss_cold, 1.62 V: S_rin settles slowly
+     - serious
+     - Low-Vt S_rin, now W = 2 with its wells at VREF (R_on (C_IN + Cs) about 90 ns)
+     - offset at ss_cold: OUT - VREF at the end of the preset -0.12 mV; conv and vg pass there
+   * - DR-12
+     - tt, +10.00 and +10.02 nA latch the same count: no window averages the staircase
+     - serious
+     - CLK at 32 MHz, reset steps kept in microseconds, WRAPS 10 bits; the host reads one period
+     - staircase at tt: 11 currents from 10.000 to 10.010 nA latch 1167 clocks, the last 1166;
+       the readings spread by 0.092 %, within one step of the staircase (0.103 %)
+   * - DR-13
+     - tt, +10 nA with S_rin on PHI_AZ: photocurrent of hold and preset reaches Cf
+     - serious
+     - Not built: S_rin stays on PHI_RST until the noise revision
+     - On signoff/pending (dr13_dr14_noise_revision)
+   * - DR-14
+     - tt, 100 pA: the noise revision's measures do not reach its budget
+     - serious
+     - Not built: the noise revision comes after the whole specification
+     - On signoff/pending (dr13_dr14_noise_revision, noise)
+   * - DR-15
+     - ff_hot, +/-1 nA after the trim: -5.7 pA of leakage at 85 C is 1.1 % of mismatch
+     - serious
+     - S_rin's wells at VREF (PMOS n-well, NMOS in an isolated p-well), S_rin halved, S_az's
+       devices on X at VTR
+     - offset at ff_hot: 0.16 pA (was -5.7 pA); trim mismatch at ff_hot 0.11 %
+   * - DR-16
+     - +/-1 uA: a period shorter than the dead time raises an error
+     - minor
+     - The host returns overrange with the pulse's sign
+     - Host tests at the overrange edge (194 and 195 clocks) and at +/-1 uA periods
+   * - DR-17
+     - tt trim: the zero-input period is far past OVF
+     - minor
+     - I_0 = 0 when the zero-input period overflows
+     - Host test at 0.017 pA; the trim bench stores I_0 = 0 at all three corners
+   * - DR-18
+     - The first reading after RST_N is short
+     - minor
+     - The host takes no reading from the first latch after a reset
+     - Host test with a Reader: the first latch gives no reading
+   * - Case 1
+     - The nonlinearity row cannot see the loop-delay drift
+     - serious
+     - The model will take loop and comparator delay per corner from block benches
+     - Not built (model rows on signoff/pending). The loop's unity gain from stab: 151, 178,
+       132 kHz, so 1/(2 pi f) is 1.05, 0.89 and 1.20 us, a 0.31 us spread
+   * - Case 2
+     - Polarity mismatch at 10 nA on one clock phase
+     - serious
+     - CLK at 32 MHz; the trim takes the larger of 1 nA and 10 nA
+     - trim at 10 nA, positive minus negative: 0.00, 1.19, 0.04 %; staircase (DR-12)
+   * - Case 3
+     - The trim computed the gains before the offset
+     - serious
+     - solve_trim takes I_0 first
+     - Host test: +/-30 pA of offset gives no polarity split
+   * - Case 4
+     - WRAPS and dCOUNT counted a wrap twice
+     - serious
+     - N = WRAPS 2^16 + COUNT - COUNT_prev with a signed difference
+     - Testbench (wrap on and one edge before the latch edge); host tests

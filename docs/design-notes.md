@@ -204,3 +204,41 @@ from probe decks in build/ that are not committed where a note says so.
     with it in 16 k clocks.
 38. **The zero-input period at 27 C** is 17.6 s at 0.017 pA (5.6e8 clocks at 32 MHz), past OVF at
     6.7e7 clocks, so the trim stores I_0 = 0 there (DR-17).
+
+## Characterisation, staircase and crossings
+
+39. **Count staircase at 10 nA (DR-12).** `make staircase` at tt: eleven currents from 10.000 to
+    10.010 nA, a tenth of a clock of ramp apart, latch 1167 clocks each but the last (1166). The
+    readings spread by 0.092 %, within one step of the staircase (0.103 % at 32 MHz); at 8 MHz the
+    step was 0.42 %.
+40. **Dead time and swing per corner (DR-1, DR-8).** `make characterise`, extracted core, dead time
+    minus t_d,nom (positive, negative) and effective swing at the corner's own conditions:
+    tt +0.02/+0.04 us (303.6/305.6 mV at code 16), ss_cold -0.13/-0.15 us (340.1/345.6 mV),
+    ff_hot +0.18/+0.16 us (269.5/272.2 mV). The bench's 30 ns delay is in the dead times. From the
+    trim's 27 C, 1.8 V to the corner, ss_cold's negative swing grows by 4.4 mV and its positive one
+    by 0.6 mV: that odd part is what leaves gain_pn_mismatch at 1.19 %.
+41. **The negative swing at ss_cold (gain attempt 3, continued).** A PWL deck at ss, -40 C, 1.62 V
+    with a -10 nA ramp before the reset showed X 0.115 mV higher at the end of the preset than
+    after a reset from the operating point, and the next ramp starting 2.7 mV lower. X had settled
+    to within 4 uV at the end of autozero; the difference comes in during hold, while OUT still
+    lags X by 0.28 mV through S_az (the autozero loop's tail after OUT sat at 1.2 V). Probes:
+    S_az devices in low Vt, W = 1: 0.085 mV; low Vt, W = 4: 0.101 mV; VBP's diode four times
+    stronger: 2.5 mV instead of 2.7 mV at the ramp start. None mends it, so the row stays on the
+    pending list with 1.19 %; the next things to try are a longer autozero (which the noise
+    revision asks for anyway) and a hold long enough for OUT to meet X.
+42. **The zero-input count against the clocked channel at tt (DR-9).** The trim's clock-stopped
+    slope gives 0.052 pA at 27 C; its zero-input period is past OVF, so the part stores I_0 = 0.
+    The clocked channel agrees: after the trim, +1 nA and -1 nA read 0.10 % and 0.11 % high in
+    magnitude, an odd part of 0.005 % (0.05 pA). Before gear integration (item 25) the same
+    comparison showed an apparent -8 pA, which was the solver's.
+43. **Crossings (`make crossings`, each block's shortest bench).** At ss_cold, ff at 85 C and
+    1.62 V (ff_hot_low), ss at -40 C and 1.62 V with low R and C (ss_low_rc), and ff at 85 C and
+    1.98 V with high R and C (ff_high_rc), every block worked and every figure that a row holds
+    stayed inside it: vg 0.46, 0.70, 0.50, 0.61 mV; offset 0.030, 0.125, 0.042, 0.120 pA; phase
+    margins 89.9 and 68.5, 89.9 and 82.5, 89.9 and 64.4, 89.8 and 102.8 degrees (integrating,
+    autozero); comparators without wrong sense or extra edge, offsets under 0.09 mV, input noise
+    37 to 61 uV; ladder swings at code 16 within 0.8 mV of 301.5 mV. One budget is missed: at
+    ff_hot_low the gain stage's A over the upper half of the swing is 71.6 dB (3,800), against the
+    80 dB that the polarity-mismatch budget assumes (DR-5); the load and cascode lose headroom with
+    OUT near 1.2 V at 1.62 V. C_IN / (Cf A) is then 0.55 % of the negative swing instead of 0.2 %; no row
+    judges that corner, so it is recorded here and on the pending list (a_ff_hot_low).
