@@ -1,23 +1,7 @@
-* litint_cmp_hi: upper-threshold comparator of the litint channel (hand-written, sky130A).
-* Ports: VDD VSS INP INM VBN CMP
-*   INP  integrator output OUT (20 pF on it), rising from VREF = 0.9 V at 1 mV/us to 1 V/us.
-*   INM  VTH_HI = 1.2 V from the resistor ladder (30-60 kOhm source, 10 pF decap).
-*   VBN  gate of the bias NMOS unit (nfet_01v8 W=2 L=4 at 1 uA) in litint_bias.
-*   CMP  high when INP > INM; drives a synchroniser flop input (~10 fF).
-* Stage 1: 5-transistor OTA, low-Vt NMOS pair at 1.2 V common mode, 2 uA tail (two bias
-* units), low-Vt PMOS mirror. Output X is on the INP side: at rest (INP < INM) the mirror
-* holds X at VDD. Stage 2: an inverter whose pull-up is a copy of the mirror diode (same
-* W, L, flavour) and whose pull-down is a 1 uA bias unit. It carries 1 uA, and so trips,
-* where X equals the diode's voltage D, i.e. at stage 1's balance: the systematic offset
-* stays under 0.1 mV at every corner. Its current is bounded by the unit, and at rest its
-* PMOS is off. Two small inverters square its output: without them CMP crosses mid-supply
-* over ~0.5 mV of INP, i.e. for ~100 us at the 5 uV/us of a 100 pA ramp, at the
-* synchroniser's input; with them over less than 2 uV. At rest their inputs sit at the rails.
-* Headroom (every device saturated at balance, from the op at each corner):
-*   ss, -40 C, 1.62 V: V_DS(pair) 0.17 V vs V_DSAT 0.04 V; V_DS(tail) 0.62 V vs 0.10 V.
-*   ff, 85 C, 1.98 V:  V_DS(pair) 0.75 V; V_SD(mirror) = V_SG = 0.49 V vs 0.23 V.
-* Units are um. ad/as/pd/ps for one finger with a 0.29 um contacted diffusion:
-* ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
+* litint_cmp_hi: upper-threshold comparator, CMP high when INP (OUT) > INM (VTH_HI), sky130A
+* A 5-transistor OTA with a low-Vt NMOS pair at 1.2 V and a 2 uA tail, then an inverter whose
+* pull-up copies the mirror diode and whose pull-down is a 1 uA bias unit, so it trips at stage 1's
+* balance; two small inverters square the edge for the synchroniser.
 .subckt litint_cmp_hi VDD VSS INP INM VBN CMP
 * Input pair: 50 um2 each (flicker, offset). W/L = 12.5 puts 1 uA in weak inversion
 * (gm ~ 25 uS), which sets the thermal noise; low Vt, whose flicker is lower than the

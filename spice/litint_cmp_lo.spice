@@ -1,21 +1,7 @@
-* litint_cmp_lo: lower-threshold comparator of the litint channel (hand-written, sky130A).
-* Ports: VDD VSS INP INM VBP CMP
-*   INP  integrator output OUT (20 pF on it), falling from VREF = 0.9 V at 1 mV/us to 1 V/us.
-*   INM  VTH_LO = 0.6 V from the resistor ladder (30-60 kOhm source, 10 pF decap).
-*   VBP  gate of the bias PMOS unit (pfet_01v8 W=8 L=8 at 1 uA) in litint_bias.
-*   CMP  high when INP < INM; drives a synchroniser flop input (~10 fF).
-* Stage 1: 5-transistor OTA, low-Vt PMOS pair at 0.6 V common mode, 2 uA tail (two bias
-* units), low-Vt NMOS mirror. Output X is on the INP side: at rest (INP > INM) the mirror
-* holds X at VSS. Stage 2: an inverter whose pull-down is a copy of the mirror diode (same
-* W, L, flavour) and whose pull-up is a 1 uA bias unit: it trips where X equals D, at
-* stage 1's balance (systematic offset under 0.1 mV at every corner), and its current is
-* bounded by the unit. A small inverter restores the sense. At rest stage 2's NMOS is off
-* and the last inverter's input sits at VDD.
-* Headroom (every device saturated at balance, from the op at each corner):
-*   ss, -40 C, 1.62 V: V_SD(tail) 0.27 V vs V_DSAT 0.14 V; V_SD(pair) 0.49 V.
-*   ff, 85 C, 1.98 V:  V_SD(pair) 0.28 V vs 0.09 V; V_DS(mirror) = V_GS = 0.80 V.
-* Units are um. ad/as/pd/ps for one finger with a 0.29 um contacted diffusion:
-* ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
+* litint_cmp_lo: lower-threshold comparator, CMP high when INP (OUT) < INM (VTH_LO), sky130A
+* A 5-transistor OTA with a low-Vt PMOS pair at 0.6 V and a 2 uA tail (from VBPC), then an inverter
+* whose pull-down copies the mirror diode and whose pull-up is a 1 uA bias unit, so it trips at
+* stage 1's balance; a small inverter restores the sense.
 .subckt litint_cmp_lo VDD VSS INP INM VBP CMP
 * Input pair: low Vt, since a regular-Vt PMOS (V_SG ~ 1.15 V at ss_cold) at 0.6 V common
 * mode leaves the tail no headroom at 1.62 V. 50 um2 each (flicker, offset); W/L = 12.5

@@ -134,7 +134,7 @@ from probe decks in build/ that are not committed where a note says so.
     maximum step with breakpoint trains made the step short only where figures are made, but a
     PULSE source with pw = 0 made no breakpoints at all (98 points in 60 us). Fix: a 3 MHz sine
     into 1 nF, switched on around each reset, ramp start and the 10 nA ramps, whose own truncation
-    error holds the step near 50 ns there: 25 to 45 s of CPU at tt. The old deck at a 1 us step
+    error holds the step near 50 ns there: 45 s of CPU at tt. The old deck at a 1 us step
     read 0.61 mV at +10 nA; the shaped deck and a 10 ns step both read 0.84 mV, at the comparator
     trip, which a 1 us step had stepped over.
 23. **stab took 560 s a corner.** A 5 ns step over 300 us; at 10 ns the phase margins were the same
@@ -242,3 +242,9 @@ from probe decks in build/ that are not committed where a note says so.
     80 dB that the polarity-mismatch budget assumes (DR-5); the load and cascode lose headroom with
     OUT near 1.2 V at 1.62 V. C_IN / (Cf A) is then 0.55 % of the negative swing instead of 0.2 %; no row
     judges that corner, so it is recorded here and on the pending list (a_ff_hot_low).
+44. **Comparator headroom**, from the operating point at balance (kept here from the blocks'
+    first headers): cmp_hi at ss, -40 C, 1.62 V has V_DS 0.17 V on its pair (V_DSAT 0.04 V) and
+    0.62 V on its tail (0.10 V); at ff, 85 C, 1.98 V the pair has 0.75 V and the mirror 0.49 V
+    (0.23 V). cmp_lo at ss_cold has V_SD 0.27 V on its tail (0.14 V) and 0.49 V on its pair; at
+    ff_hot 0.28 V on its pair (0.09 V). cmp_hi's two output inverters square the edge: without
+    them CMP crossed mid-supply over ~0.5 mV of input, ~100 us at the 5 uV/us of a 100 pA ramp.
