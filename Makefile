@@ -47,15 +47,19 @@ cmp-corners: setup layout
 	done
 
 # The production trim on transistors at each process corner: the codes and constants each part
-# would store, and the reading errors at the corner's supply and temperature (outside CI's run,
-# which judges the same bench through signoff run).
+# would store, and the reading errors at the corner's supply and temperature, with each row's
+# verdict (outside CI's run, which judges the same bench through signoff run). A missed row is
+# printed, not a failure of the target; a trim that printed no figures is.
 trim: setup cosim layout
 	@mkdir -p build
 	@for c in $(CORNERS); do \
-	  $(SIGNOFF) sim signoff/litint.toml trim --corner $$c --samples 0 --out build/trim/$$c > build/trim-$$c.log 2>&1 || \
+	  $(SIGNOFF) sim signoff/litint.toml trim --corner $$c --samples 0 --out build/trim/$$c > build/trim-$$c.log 2>&1; \
+	  log=build/trim/$$c/spec/trim/$$c/command.log; \
+	  grep -q '^gain_err_max_pct = ' $$log 2>/dev/null || \
 	    { echo "trim: the trim bench failed at $$c (build/trim-$$c.log)"; exit 1; }; \
-	  grep -E '^(code_[pn]|g_[pn]|i0_pa|ioff_trim_pa|gain_err_[pn]1?0?n_pct|gain_mismatch_pct) ' \
-	    build/trim/$$c/spec/trim/$$c/command.log | sed "s/^/trim $$c: /"; \
+	  grep -E '^(code_[pn]|g_[pn]|i0_pa|ioff_trim_pa|gain_err_[pn]1?0?n_pct|gain_mismatch_pct) ' $$log \
+	    | sed "s/^/trim $$c: /"; \
+	  grep -E '^row ' build/trim-$$c.log | sed "s/^/trim $$c: /"; \
 	done
 
 # Dead time and effective swing of each polarity at the trim's and each corner's conditions

@@ -69,9 +69,10 @@ analysis). Rows not met stand on `signoff/pending` with their reasons.
 | startup, reset release to first right-sign pulse at +/-10 nA | 60 us | 36.6 us | 40.1 us | 33.3 us | met |
 | model_agreement, nonlinearity, logic_*, flow_* | | | | | not built yet |
 
-The drawn core alone (`signoff run signoff/litint_integ.toml`, extracted): DRC clean in KLayout
-and Magic, LVS matched, and vg_excursion_core within 2 mV at every corner (the figures are in
-that run's spec/table.md). Other figures of the whole-channel run: gain stage A (X to OUT) 82.0,
+The drawn core alone (`signoff run signoff/litint_integ.toml`, extracted, 352 x 174 um, 61,295
+um2): DRC clean in KLayout and Magic, LVS matched, SIGNOFF PASS; vg_excursion_core, with the bias
+from litint_bias's schematic and the phases from the bench, is 0.56, 0.46 and 0.62 mV against
+2 mV. Other figures of the whole-channel run: gain stage A (X to OUT) 82.0,
 79.5 and 80.4 dB (`stab`, the lower of the two halves of the swing); the integrating loop's unity
 gain at 151, 178 and 132 kHz; OUT - VREF at the end of the preset -0.02, -0.12 and -0.01 mV
 (`offset`); trim codes (positive, negative) 15/14, 4/3 and 28/27. The comparator deck (`make
@@ -91,7 +92,7 @@ Magic, netgen, the sky130A kit in `$PDK_ROOT`, and `signoff`; pytest and numpy c
 
 The project needs `signoff`, the sign-off tool of the machine image (`signoff help`). Its last line
 is the verdict; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-on the list `signoff/pending`, which CI prints. CI (`.ci/run`) took CI_MINUTES minutes on a clean
+on the list `signoff/pending`, which CI prints. CI (`.ci/run`) took 32 minutes (1,940 s) on a clean
 clone with two cores (`taskset -c 0,1 bash .ci/run`).
 
 Runs outside CI, each a make target whose results are recorded in `docs/design-notes.md`:

@@ -223,9 +223,11 @@ from probe decks in build/ that are not committed where a note says so.
     to within 4 uV at the end of autozero; the difference comes in during hold, while OUT still
     lags X by 0.28 mV through S_az (the autozero loop's tail after OUT sat at 1.2 V). Probes:
     S_az devices in low Vt, W = 1: 0.085 mV; low Vt, W = 4: 0.101 mV; VBP's diode four times
-    stronger: 2.5 mV instead of 2.7 mV at the ramp start. None mends it, so the row stays on the
-    pending list with 1.19 %; the next things to try are a longer autozero (which the noise
-    revision asks for anyway) and a hold long enough for OUT to meet X.
+    stronger: 2.5 mV instead of 2.7 mV at the ramp start. None of these mends it. A 5 us autozero
+    (160 clocks) does: X then ends the preset within 0.4 uV of a reset from rest, and the next
+    ramp starts within 0.01 mV of it. The reset table fixes autozero at 80 clocks for this
+    revision, and the noise revision lengthens it anyway (with S_rin on PHI_AZ and a new t_d,nom,
+    DR-13), so the row stays on the pending list with 1.19 % and that mend goes with it.
 42. **The zero-input count against the clocked channel at tt (DR-9).** The trim's clock-stopped
     slope gives 0.052 pA at 27 C; its zero-input period is past OVF, so the part stores I_0 = 0.
     The clocked channel agrees: after the trim, +1 nA and -1 nA read 0.10 % and 0.11 % high in
@@ -248,3 +250,11 @@ from probe decks in build/ that are not committed where a note says so.
     (0.23 V). cmp_lo at ss_cold has V_SD 0.27 V on its tail (0.14 V) and 0.49 V on its pair; at
     ff_hot 0.28 V on its pair (0.09 V). cmp_hi's two output inverters square the edge: without
     them CMP crossed mid-supply over ~0.5 mV of input, ~100 us at the 5 uV/us of a 100 pA ramp.
+
+## CI time
+
+45. **CI on two cores.** `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME took
+    1,940 s (32 minutes), against about 66 minutes on eight cores for the first cut, whose trim
+    bench hit signoff's 30-minute limit. Summed run times (bench_times.py): trim 1,883 s (eight
+    runs of four sequential transients each), conv 518 s, stab 407 s, offset 259 s, startup 209 s,
+    vg 141 s, power 42 s, noise 8 s; the drawn core's configuration about 40 s with its checks.
