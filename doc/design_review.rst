@@ -1,10 +1,10 @@
 Design review of litint
 =======================
 
-The plan was reviewed twice by reading: the first plan (DR-1 to DR-11, and four cases of a second
-reading of the plan and the specification), then its revision after the first cut (DR-12 to
-DR-18). Each finding below gives its failing case, its severity, what was done, and the test or
-run that covers it with its result.
+The findings below come from two reviews of the plan by reading: of the first plan (DR-1 to
+DR-11, and four cases of a second reading of the plan and the specification), and of its
+revision after the first cut (DR-12 to DR-18). Each gives its failing case, its severity, what
+was done, and the test or run that covers it with its result.
 
 Unless a row says otherwise, a figure is from ``signoff run signoff/litint.toml`` of this tree:
 litint_integ extracted from its layout (capacitance only), the other blocks simulated from their
