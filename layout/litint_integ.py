@@ -317,6 +317,15 @@ def inverter(x, net_in, net_out):
     return n, p
 
 
+def phase_driver(x, pin, bar, true):
+    # the port's pin on the bus, then complement and true inverters side by side
+    inverter(x, pin, bar)
+    x_pin = x + SD / 2
+    stack(x_pin, YN + 2.0, 1, 2)
+    to_bus(pin, x_pin, YN + 2.0)
+    inverter(x + 1.6, bar, true)
+
+
 def dummy_pair(m, y):
     # joins both strips of a dummy: via1 on each (staggered when the strips are close)
     y2 = y + (0.5 if m.l < 0.45 else 0)
@@ -398,11 +407,7 @@ x_left_end = pring[2] + 0.4
 
 # ---- RST driver
 x = x_left_end + 1.6
-inverter(x, "PHI_RST", "RSB")
-x_phi_rst = x + SD / 2
-stack(x_phi_rst, YN + 2.0, 1, 2)
-to_bus("PHI_RST", x_phi_rst, YN + 2.0)
-inverter(x + 1.6, "RSB", "RST")
+phase_driver(x, "PHI_RST", "RSB", "RST")
 nwell_left = x - 0.8
 
 # ---- S_rf and S_fb with their dummies; F in the middle
@@ -457,19 +462,11 @@ to_bus("OUT", x_out_fb, y_side_p)
 
 # ---- INT driver
 x = x_out_fb + 1.4
-inverter(x, "PHI_INT", "INB")
-x_phi_int = x + SD / 2
-stack(x_phi_int, YN + 2.0, 1, 2)
-to_bus("PHI_INT", x_phi_int, YN + 2.0)
-inverter(x + 1.6, "INB", "INT")
+phase_driver(x, "PHI_INT", "INB", "INT")
 x = x + 1.6 + 1.6 + 2.0
 
 # ---- AZ driver
-inverter(x, "PHI_AZ", "AZB")
-x_phi_az = x + SD / 2
-stack(x_phi_az, YN + 2.0, 1, 2)
-to_bus("PHI_AZ", x_phi_az, YN + 2.0)
-inverter(x + 1.6, "AZB", "AZT")
+phase_driver(x, "PHI_AZ", "AZB", "AZT")
 nwell_mid_right = x + 1.6 + 1.5
 x = x + 1.6 + 1.6 + 1.4
 

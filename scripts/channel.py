@@ -32,14 +32,20 @@ def segment_length(i_in: float, ramps: int = 2) -> float:
     return T_RESET + 1.2 * (charge + ramps * host.T_DEAD_NOM) + 10e-6
 
 
+def tag(i_in: float) -> str:
+    """A current as figures name it: +1 nA is p1n, -10 nA is n10n."""
+    return ("p" if i_in > 0 else "n") + f"{abs(i_in) * 1e9:g}n"
+
+
 def deck(title: str, segments, code_p: int, code_n: int, *, temp=None, vdd=None,
-         save: str = "vdd xafe.out") -> tuple[str, list]:
+         save: str = "vdd xafe.out", control: str = "") -> tuple[str, list]:
     """A deck of segments (current A, length s), each starting with RST_N low for T_RESET.
 
     Below BOOST_BELOW the sensor gives ten times the current until the segment's first VALID, so
     the first ramp is short and the period from the first latch to the second is a whole period at
-    the segment's current. temp and vdd override the corner's (the trim runs at 27 C, 1.8 V).
-    Returns the deck and the windows (start, end, current) of the segments."""
+    the segment's current. temp and vdd override the corner's (the trim runs at 27 C, 1.8 V);
+    control lines run after the transient. Returns the deck and the windows (start, end,
+    current) of the segments."""
     t, cur, bst, rst, windows = 0.0, [], [], [], []
     for i_in, length in segments:
         boost = 1 if abs(i_in) < BOOST_BELOW else 0
@@ -72,6 +78,7 @@ Xafe vdd 0 in vref vrh ibias paz prst pint {' '.join(bits(code_p))} {' '.join(bi
 .control
 save {save}
 tran 25n {t:.9g}
+{control}
 .endc
 .end
 """
@@ -108,3 +115,11 @@ def periods(folder: Path, name: str, text: str, windows) -> list[int]:
     ngspice(folder, name, text)
     pulses = read_pulses((folder / name / "litint_pulses.txt").read_text())
     return [first_period(pulses, w) for w in windows]
+
+
+def run_currents(folder: Path, name: str, currents, code_p: int, code_n: int,
+                 **deck_args) -> list[int]:
+    """One transient with a segment at each current; each segment's first whole period."""
+    segments = [(i, segment_length(i)) for i in currents]
+    text, windows = deck(name, segments, code_p, code_n, **deck_args)
+    return periods(folder, name, text, windows)

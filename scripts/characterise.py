@@ -76,8 +76,7 @@ def ramp_parts(data, pulses, window):
 def condition(folder: Path, tag: str, temp: float, vdd: float) -> dict:
     segs = [(i, channel.segment_length(i)) for i in CURRENTS]
     text, windows = channel.deck(f"characterisation {tag}", segs, 16, 16, temp=temp, vdd=vdd,
-                                 save=PROBES)
-    text = text.replace(".endc", f"wrdata probes.txt {PROBES}\n.endc")
+                                 save=PROBES, control=f"wrdata probes.txt {PROBES}")
     channel.ngspice(folder, tag, text)
     pulses = read_pulses((folder / tag / "litint_pulses.txt").read_text())
     raw = np.loadtxt(folder / tag / "probes.txt")
@@ -91,7 +90,7 @@ def condition(folder: Path, tag: str, temp: float, vdd: float) -> dict:
         out[f"veff_{pol}_mv"] = v_eff * 1e3
         for k in (k1, k2):
             parts = ramp_parts(data, pulses, windows[k])
-            name = f"{pol}{abs(CURRENTS[k]) * 1e9:g}n"
+            name = channel.tag(CURRENTS[k])
             out[f"period_{name}_clocks"] = n[k]
             for key, val in parts.items():
                 out[f"{key}_{name}"] = val

@@ -28,9 +28,7 @@ def spread(errors: list[float]) -> float:
 
 def main() -> int:
     folder = Path(os.environ["SIGNOFF_DIR"])
-    segs = [(i, channel.segment_length(i)) for i in CURRENTS]
-    text, windows = channel.deck("staircase at 10 nA", segs, 16, 16)
-    n = channel.periods(folder, "staircase", text, windows)
+    n = channel.run_currents(folder, "staircase", CURRENTS, 16, 16)
     errors = []
     for i_in, clocks in zip(CURRENTS, n):
         r = host.raw_reading(clocks, 1)

@@ -67,9 +67,8 @@ echo "ioff = $&r_ioff"
 
 def pair(folder: Path, name: str, code_p: int, code_n: int) -> tuple[int, int]:
     """+5 nA and -5 nA at 27 C, 1.8 V: one period each."""
-    segs = [(I_TRIM, channel.segment_length(I_TRIM)), (-I_TRIM, channel.segment_length(I_TRIM))]
-    text, windows = channel.deck(name, segs, code_p, code_n, temp=27, vdd=1.8)
-    n_p, n_n = channel.periods(folder, name, text, windows)
+    n_p, n_n = channel.run_currents(folder, name, (I_TRIM, -I_TRIM), code_p, code_n,
+                                    temp=27, vdd=1.8)
     return n_p, n_n
 
 
@@ -88,8 +87,8 @@ def reading_errors(trim: host.Trim, readings) -> dict[str, float]:
     err = {}
     for i_in, n in readings:
         sign = 1 if i_in > 0 else 0
-        name = ("p" if i_in > 0 else "n") + f"{abs(i_in) * 1e9:g}n"
-        err[name] = ((1 if sign else -1) * trim.reading(n, sign) - abs(i_in)) / abs(i_in) * 100.0
+        magnitude = (1 if sign else -1) * trim.reading(n, sign)
+        err[channel.tag(i_in)] = (magnitude - abs(i_in)) / abs(i_in) * 100.0
     return err
 
 
@@ -120,9 +119,7 @@ def main() -> int:
     trim = trim_part(i_off, n_p, n_n, code_p, code_n)
 
     # 5. readings at the corner, one transient
-    segs = [(i, channel.segment_length(i)) for i in READ_CURRENTS]
-    text, windows = channel.deck("readings", segs, code_p, code_n)
-    n_read = channel.periods(folder, "readings", text, windows)
+    n_read = channel.run_currents(folder, "readings", READ_CURRENTS, code_p, code_n)
     err = reading_errors(trim, list(zip(READ_CURRENTS, n_read)))
 
     print(f"ioff_trim_pa = {i_off * 1e12:.3f}")
@@ -134,7 +131,7 @@ def main() -> int:
     print(f"g_n = {trim.g_n:.5f}")
     print(f"i0_pa = {trim.i_0 * 1e12:.3f}")
     for (i_in, n) in zip(READ_CURRENTS, n_read):
-        print(f"period_{('p' if i_in > 0 else 'n')}{abs(i_in) * 1e9:g}n_clocks = {n}")
+        print(f"period_{channel.tag(i_in)}_clocks = {n}")
     for k, v in err.items():
         print(f"gain_err_{k}_pct = {v:.4f}")
     print(f"gain_mismatch_pct = {mismatch(err):.4f}")
