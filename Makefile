@@ -8,6 +8,10 @@ CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
 include rtl/rtl.mk
 include layout/layout.mk
+include model/model.mk
+include tb/logic.mk
+include flow/flow.mk
+include docs/plots.mk
 
 # The included files bring their own targets: the main job stays the default.
 .DEFAULT_GOAL := all

@@ -2,7 +2,8 @@
 * The whole analog top (litint_afe) after one reset whose phases come from PWL sources with
 * 2 ns edges through 1 kOhm (a logic driver), the clock stopped, zero photocurrent. The sensor
 * is 20 pF || 1 GOhm returned to VREF. The slope of OUT over 5 ms of integrate, times Cf_nom,
-* is the offset current (positive: as a positive input current, which ramps OUT down).
+* is the offset current (positive: as a positive input current, which ramps OUT down). The
+* drift of X - IN over the same window, times Cs, is the part of it that leaks into X.
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/spice/litint_afe.spice
@@ -39,6 +40,10 @@ meas tran vin_st find v(in) at=14.6u
 meas tran vref_st find v(vref) at=14.6u
 meas tran v1 find v(xafe.out) at=0.1m
 meas tran v2 find v(xafe.out) at=5.1m
+meas tran x1 find v(xafe.xint.x) at=0.1m
+meas tran x2 find v(xafe.xint.x) at=5.1m
+meas tran in1 find v(in) at=0.1m
+meas tran in2 find v(in) at=5.1m
 let r_ioff = -1e12 * 1e-12 * (v2 - v1) / 5e-3
 let r_pre = 1e3*(v_pre - vref_st)
 let r_st = 1e3*(v_st - vref_st)
@@ -47,5 +52,8 @@ echo "ioff_pa = $&r_ioff"
 echo "out_preset_mv = $&r_pre"
 echo "out_start_mv = $&r_st"
 echo "in_start_uv = $&r_vg"
+* leakage into X charges Cs (50 pF as drawn) from X's side while the loop holds X
+let r_ix = 1e12 * 50e-12 * ((x2 - in2) - (x1 - in1)) / 5e-3
+echo "ix_pa = $&r_ix"
 .endc
 .end

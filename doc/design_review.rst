@@ -10,7 +10,9 @@ Unless a row says otherwise, a figure is from ``signoff run signoff/litint.toml`
 litint_integ extracted from its layout (capacitance only), the other blocks simulated from their
 schematics, at tt, ss_cold and ff_hot in that order. "Characterisation" is ``make characterise``
 and "staircase" is ``make staircase``; both are command benches of the same configuration, run
-outside CI. Whole-channel figures carry the bench's 30 ns co-simulation delay on every phase edge
+outside CI. "Model" is the model bench of that run (the real-number model with its parameters
+from block benches at the corner), "logic bench" is its logic bench (the sequencer with the model
+in Icarus), and "model records" is ``make model-records``, outside CI. Whole-channel figures carry the bench's 30 ns co-simulation delay on every phase edge
 (design notes, item 20). Severity: serious means a binding row fails without the fix; minor means
 a wrong reading or a wrong figure in a special case.
 
@@ -28,7 +30,10 @@ a wrong reading or a wrong figure in a special case.
      - serious
      - t_d,nom = 152 reset clocks + 2.5 sync clocks + 0.30 us (comparator) + 0.96 us (loop), one
        constant in host/, computed from the RTL's parameters (host/litint_seq_params.py, generated)
-     - Testbench: every step's length and order (626 checks, 0 failed). Characterisation, dead
+     - Testbench: every step's length and order (626 checks, 0 failed). Logic bench: the same
+       around the model, the latch 2 to 3 clocks after each comparator edge and PHI_RST 152 clocks
+       after the latch (1,041 checks, 0 failed). Model: nonlinearity from the dead time at each
+       corner, 0.05, 0.46, 0.35 %. Characterisation, dead
        time minus t_d,nom (positive, negative): +0.02/+0.04 us at tt, -0.13/-0.15 us at ss_cold
        (+0.06/+0.04 us at the trim's 27 C, 1.8 V), +0.18/+0.16 us at ff_hot. Less the bench's 30 ns,
        ss_cold is 0.16 to 0.18 us short of t_d,nom, over the 0.15 us budget, which is open on
@@ -38,7 +43,8 @@ a wrong reading or a wrong figure in a special case.
      - serious
      - WRAPS latched with COUNT, 10 bits at 32 MHz, OVF at 2^26 clocks (2.1 s)
      - Testbench: periods of 2^16 - 1, 2^16 + 1 and 2^17 + 1 clocks, 1023 wraps without OVF and
-       1024 with it; host tests of the period identity
+       1024 with it; host tests of the period identity. Logic bench: a 100 pA period of the model
+       (96 k clocks) latches WRAPS = 1, and a 4-bit counter's OVF around the model
    * - DR-3
      - Every ramp start with OUT parked at the trip point; overrange reading dark
      - serious
@@ -52,7 +58,8 @@ a wrong reading or a wrong figure in a special case.
      - S_az as a T-switch held at VTR; XSA1, XSA3 and the dummy in an isolated p-well at VTR
        (1.2 pA into X before, design notes item 19)
      - vg with full +/-10 pA ramps: 0.14/0.09, 0.37/0.46, 0.16/0.12 mV. A probe deck holding IN
-       and X at ff, 85 C: 1 fA into X. The model's leakage parameter waits for the model (pending)
+       and X at ff, 85 C: 1 fA into X. Model: I_x from the offset deck's drift of X - IN (0, 0,
+       0.066 pA) walks IN through the 1 GOhm in every ramp, so the 10 pA readings carry it
    * - DR-5
      - ss_cold and ff_hot: IN settles (VREF - V_trip)/A away, opposite on the two polarities
      - serious
@@ -63,7 +70,8 @@ a wrong reading or a wrong figure in a special case.
      - +10 nA: the ramp starts on a clock edge, so the count staircase is a fixed error
      - serious
      - CLK at 32 MHz (DR-12)
-     - staircase below; host test with a known period
+     - staircase below; host test with a known period. The model counts the same 32 MHz clock, so
+       the staircase is in the model's nonlinearity (0.05, 0.46, 0.35 %)
    * - DR-7
      - tt, 100 pA: the noise budget left out flicker
      - serious
@@ -97,7 +105,9 @@ a wrong reading or a wrong figure in a special case.
      - serious
      - CLK at 32 MHz, reset steps kept in microseconds, WRAPS 10 bits; the host reads one period
      - staircase at tt: 11 currents from 10.000 to 10.010 nA latch 1167 clocks, the last 1166;
-       the readings spread by 0.092 %, within one step of the staircase (0.103 %)
+       the readings spread by 0.092 %, within one step of the staircase (0.103 %). Model records
+       at tt: 12 currents from 10.000 to 10.011 nA latch 1156 clocks, then 1155; the readings
+       spread by 0.094 % against one clock of ramp (0.104 %)
    * - DR-13
      - tt, +10 nA with S_rin on PHI_AZ: photocurrent of hold and preset reaches Cf
      - serious
@@ -123,18 +133,22 @@ a wrong reading or a wrong figure in a special case.
      - tt trim: the zero-input period is far past OVF
      - minor
      - I_0 = 0 when the zero-input period overflows
-     - Host test at 0.017 pA; the trim bench stores I_0 = 0 at all three corners
+     - Host test at 0.017 pA; the trim bench stores I_0 = 0 at all three corners. Model records
+       at tt: the zero-input ramp latches nothing within 2^26 clocks
    * - DR-18
      - The first reading after RST_N is short
      - minor
      - The host takes no reading from the first latch after a reset
-     - Host test with a Reader: the first latch gives no reading
+     - Host test with a Reader: the first latch gives no reading. Logic bench: the second and
+       third periods after a release are equal within one clock at a steady current
    * - Case 1
      - The nonlinearity row cannot see the loop-delay drift
      - serious
-     - The model will take loop and comparator delay per corner from block benches
-     - Not built (model rows on signoff/pending). The loop's unity gain from stab: 151, 178,
-       132 kHz, so 1/(2 pi f) is 1.05, 0.89 and 1.20 us, a 0.31 us spread
+     - The model takes each polarity's loop delay (benches/loop.sp) and each comparator's delay
+       (benches/cmp.sp) at the corner, not the host's nominal
+     - Model: loop delays 1.04/1.06, 0.89/0.90, 1.17/1.19 us (positive/negative), comparator
+       delays at 10 mV/us 0.21 to 0.24 us; nonlinearity 0.05, 0.46, 0.35 %. The loop's unity gain
+       from stab: 151, 178, 132 kHz, so 1/(2 pi f) is 1.05, 0.89 and 1.20 us
    * - Case 2
      - Polarity mismatch at 10 nA on one clock phase
      - serious

@@ -40,6 +40,7 @@ def tag(i_in: float) -> str:
 def deck(title: str, segments, code_p: int, code_n: int, *, temp=None, vdd=None,
          save: str = "vdd xafe.out", control: str = "") -> tuple[str, list]:
     """A deck of segments (current A, length s), each starting with RST_N low for T_RESET.
+    code_p is the positive input's tap code (VTH_LO, pins TN), code_n the negative input's.
 
     Below BOOST_BELOW the sensor gives ten times the current until the segment's first VALID, so
     the first ramp is short and the period from the first latch to the second is a whole period at
@@ -73,7 +74,8 @@ Vseg nseg 0 pwl({' '.join(cur)})
 Vbst nbst 0 pwl({' '.join(bst)})
 Bsen vref in I = 1e-9 * v(nseg) * ((v(nbst) > 0.5 && v(first) < 0.5 * v(vdd)) ? 10 : 1)
 Vrst rst_n_s 0 pwl({' '.join(rst)})
-Xafe vdd 0 in vref vrh ibias paz prst pint {' '.join(bits(code_p))} {' '.join(bits(code_n))} chi clo litint_afe
+* TP sets VTH_HI, the negative input's threshold, and TN sets VTH_LO, the positive input's
+Xafe vdd 0 in vref vrh ibias paz prst pint {' '.join(bits(code_n))} {' '.join(bits(code_p))} chi clo litint_afe
 .option klu
 .control
 save {save}

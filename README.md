@@ -13,8 +13,10 @@ Circuits" (Culurciello, Kim, Montanaro).
 The whole circuit is built as transistors on sky130A and judged at the typical, slow-cold and
 fast-hot corners. The integrator core litint_integ is drawn (`layout/litint_integ.py`, klayout.db)
 and passes DRC in KLayout and Magic and LVS in netgen; every whole-channel bench simulates its
-extracted netlist. The real-number model, the logic's sign-off bench and flow, and two of the four
-planted faults are not built yet (see `signoff/pending`).
+extracted netlist. A real-number SystemVerilog model of the analog channel (`model/`) runs with the
+sequencer in Icarus, takes its parameters from block benches at each corner, and carries the
+linearity and the long records; the sequencer goes through OpenROAD-flow-scripts on sky130hd
+(`flow/`). The datasheet for integrators is [docs/datasheet.md](docs/datasheet.md).
 
 ```
              VREF 0.9 V (sensor return)                VRH 1.35 V     TRIM_P[4:0] TRIM_N[4:0]
@@ -39,6 +41,7 @@ CLK 32 MHz, RST_N -> litint_seq (SystemVerilog) <-------------------------------
 | `litint_afe` | `spice/litint_afe.spice` | the analog top wiring the five leaves (included by the decks) |
 | `litint_seq` | `rtl/litint_seq.sv`, `docs/sequencer.md` | reset sequencer at 32 MHz, two-flop synchronisers, arming, 16-bit COUNT, WRAPS[9:0], SIGN, VALID, OVF |
 | host | `host/litint_host.py` | the reading, the dead-time constant t_d,nom (from the RTL's parameters), overrange, the trim's code choice and constants, the fitted-line nonlinearity |
+| model | `model/litint_afe_model.sv` | real-number model of litint_afe: ramp on each polarity's effective Cf after the loop's delay, IN's walk from leakage into X through the 1 GOhm, comparator trip and slope-dependent delay, reset levels; optional sensor noise |
 
 ![litint_integ as drawn](docs/litint_integ.png)
 
@@ -47,27 +50,34 @@ CLK 32 MHz, RST_N -> litint_seq (SystemVerilog) <-------------------------------
 Every figure below is from `signoff run signoff/litint.toml` of this tree, with litint_integ
 extracted from its layout (capacitance only) and the other blocks simulated from their
 schematics, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff,
-1.98 V, 85 C, low R and C). The noise is an estimate from .noise (ngspice has no periodic noise
+1.98 V, 85 C, low R and C). The source column says what was simulated: transistors (the
+whole channel with the extracted core), the model (the real-number model with parameters from
+block benches at the corner), Icarus (the logic with the model) or the flow (ORFS on sky130hd,
+slow and fast Liberty). The noise is an estimate from .noise (ngspice has no periodic noise
 analysis). Rows not met stand on `signoff/pending` with their reasons.
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| convert_tt: untrimmed reading error at +/-1 nA, mid codes | +/-5 % at tt | -1.84 % | | | met |
-| convert: the same at every corner | +/-20 % | -1.84 % | -13.2 % | +11.3 % | met |
-| convert_sign: wrong-sign pulses, +/-1 nA and +/-1 uA | 0 | 0 | 0 | 0 | met |
-| gain_p1n / gain_n1n after trim | +/-2 % | 0.10 / 0.11 % | 0.02 / -1.14 % | 0.06 / -0.05 % | met |
-| gain_p10n / gain_n10n after trim | +/-2 % | -0.06 / -0.06 % | 0.41 / -0.78 % | -0.53 / -0.57 % | met |
-| gain_pn_mismatch after trim | +/-1 % | -0.01 % | **1.19 %** | 0.11 % | missed at ss_cold |
-| gain_trim_mismatch, 5 mismatch samples at tt | 2 % | 0.07 to 0.13 % | | | met |
-| offset at zero input | +/-10 pA | 0.052 pA | 0.030 pA | 0.162 pA | met (stretch 3 pA at 85 C: 0.16 pA, met) |
-| offset_mismatch, 10 samples at tt | +/-10 pA | 0.049 to 0.054 pA | | | met |
-| vg_excursion over full ramps | 2 mV | 0.56 mV | 0.46 mV | 0.62 mV | met |
-| noise of a one-period reading at 100 pA (estimate) | 150 fA | **316 fA** | | | missed |
-| power, one period at +1 nA | 120 uW | 69.3 uW | | | met |
-| stability_integrate, phase margin | 60 deg | 89.9 deg | 89.9 deg | 89.9 deg | met |
-| stability_autozero, phase margin (estimate, see benches/stab.sp) | 45 deg | 85.8 deg | 68.5 deg | 102.5 deg | met |
-| startup, reset release to first right-sign pulse at +/-10 nA | 60 us | 36.6 us | 40.1 us | 33.3 us | met |
-| model_agreement, nonlinearity, logic_*, flow_* | | | | | not built yet |
+| row | source | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|
+| convert_tt: untrimmed reading error at +/-1 nA, mid codes | transistors | +/-5 % at tt | -1.84 % | | | met |
+| convert: the same at every corner | transistors | +/-20 % | -1.84 % | -13.2 % | +11.3 % | met |
+| convert_sign: wrong-sign pulses, +/-1 nA and +/-1 uA | transistors | 0 | 0 | 0 | 0 | met |
+| gain_p1n / gain_n1n after trim | transistors | +/-2 % | 0.06 / 0.09 % | 0.02 / -1.13 % | 0.08 / -0.02 % | met |
+| gain_p10n / gain_n10n after trim | transistors | +/-2 % | -0.06 / -0.01 % | 0.36 / -0.74 % | -0.47 / -0.58 % | met |
+| gain_pn_mismatch after trim | transistors | +/-1 % | -0.05 % | **1.15 %** | 0.10 % | missed at ss_cold |
+| gain_trim_mismatch, 5 mismatch samples at tt | transistors | 2 % | 0.08 to 0.13 % | | | met |
+| offset at zero input | transistors | +/-10 pA | 0.052 pA | 0.030 pA | 0.162 pA | met (stretch 3 pA at 85 C: 0.16 pA, met) |
+| offset_mismatch, 10 samples at tt | transistors | +/-10 pA | 0.049 to 0.054 pA | | | met |
+| vg_excursion over full ramps | transistors | 2 mV | 0.56 mV | 0.46 mV | 0.62 mV | met |
+| noise of a one-period reading at 100 pA (estimate) | transistors | 150 fA | **316 fA** | | | missed |
+| power, one period at +1 nA | transistors | 120 uW | 69.3 uW | | | met |
+| stability_integrate, phase margin | transistors | 60 deg | 89.9 deg | 89.9 deg | 89.9 deg | met |
+| stability_autozero, phase margin (estimate, see benches/stab.sp) | transistors | 45 deg | 85.8 deg | 68.5 deg | 102.5 deg | met |
+| startup, reset release to first right-sign pulse at +/-10 nA | transistors | 60 us | 36.6 us | 40.1 us | 33.3 us | met |
+| model_agreement, pulse rate at +1 nA | model against transistors | +/-2 % | 0.08 % | -0.03 % | -0.07 % | met |
+| nonlinearity, 10 pA to 10 nA after trim | model | 0.5 % | 0.05 % | 0.46 % | 0.35 % | met |
+| logic_bench / logic_checks / logic_reset | Icarus | 0 / >= 100 / 0 | 0 / 1,041 / 0 | | | met |
+| flow_setup / flow_hold, worst slack | flow | >= 0 ns | 4.245 / 0.085 ns | | | met |
+| flow_route / flow_derate | flow | 0 / >= 5 % | 0 / 5 % | | | met |
 
 The drawn core alone (`signoff run signoff/litint_integ.toml`, extracted, 352 x 174 um, 61,295
 um2): DRC clean in KLayout and Magic, LVS matched, SIGNOFF PASS; vg_excursion_core, with the bias
@@ -75,14 +85,19 @@ from litint_bias's schematic and the phases from the bench, is 0.56, 0.46 and 0.
 2 mV. Other figures of the whole-channel run: gain stage A (X to OUT) 82.0,
 79.5 and 80.4 dB (`stab`, the lower of the two halves of the swing); the integrating loop's unity
 gain at 151, 178 and 132 kHz; OUT - VREF at the end of the preset -0.02, -0.12 and -0.01 mV
-(`offset`); trim codes (positive, negative) 15/14, 4/3 and 28/27. The comparator deck (`make
-cmp-corners`) finds no wrong-sense state or extra edge at any corner.
+(`offset`); trim codes (positive, negative) 15/14, 4/3 and 28/27; the model's loop delays
+1.04/1.06, 0.89/0.90 and 1.17/1.19 us (positive/negative, benches/loop.sp). The comparator deck
+(`make cmp-corners`) finds no wrong-sense state or extra edge at any corner. Four planted faults
+(`tests/faults/`, one a slip in a circuit that the model's nonlinearity catches, one in the
+bias that the virtual-ground row catches, one in the layout script that LVS catches and one in
+the sequencer that the logic bench catches) are each applied to a copy and caught.
 
 ## Use
 
 Two commands do all the set-up on a fresh machine of the project's kind (the tools are the
 machine image's: ngspice 45, Icarus Verilog 13, KLayout with its Python module in `$PYTHON_EXE`,
-Magic, netgen, the sky130A kit in `$PDK_ROOT`, and `signoff`; pytest and numpy come from PyPI):
+Magic, netgen, OpenROAD, Yosys and OpenROAD-flow-scripts in `$FLOW_HOME`, the sky130A kit in
+`$PDK_ROOT`, and `signoff`; pytest and numpy come from PyPI, and matplotlib too for `make plots`):
 
     make          # the main job: draws the core, then the whole circuit at tt converting
                   # +1 nA and -1 nA (about 4 CPU-minutes); prints the periods and the readings
@@ -104,6 +119,9 @@ Runs outside CI, each a make target whose results are recorded in `docs/design-n
 | `make staircase` | the count staircase at 10 nA (periods at currents a tenth of a clock of ramp apart) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`benches/crossings/crossings.toml`) |
 | `make layout`, `make layout-png` | the GDS of litint_integ in build/gds/, and its picture in docs/ |
+| `make model-records` | on the model at tt and ff_hot: the zero-input period, 1,000 periods at 100 pA with the sensor's noise, and the count staircase at 10 nA |
+| `make logic`, `make flow` | the logic's bench (the sequencer with the model in Icarus) and the sequencer through ORFS, as signoff runs them |
+| `make plots` | the datasheet's plots in docs/plots/ from the last `signoff run signoff/litint.toml` |
 
 While designing, one bench at one corner: `signoff sim signoff/litint.toml BENCH --corner tt`.
 The project's path must be lowercase (ngspice lowercases the co-simulation's paths).
@@ -111,9 +129,12 @@ The project's path must be lowercase (ngspice lowercases the co-simulation's pat
 ## Files
 
 `spice/` blocks; `layout/` the drawn core and its build; `rtl/` sequencer and its build
-(`rtl/rtl.mk`); `tb/` the sequencer's self-checking Icarus bench; `host/` reading and trim maths;
+(`rtl/rtl.mk`); `model/` the real-number model and its driver; `tb/` the sequencer's
+self-checking Icarus benches, alone and with the model, and the reset test; `flow/` the ORFS
+configuration of the sequencer; `host/` reading and trim maths;
 `benches/` plain ngspice decks, the whole-channel fixture `channel.inc` and the scripts that read
-their output; `scripts/` the command benches (noise, trim, characterisation, staircase);
+their output; `scripts/` the command benches (noise, trim, characterisation, staircase, model,
+logic, flow), the model's long records and the datasheet's plots;
 `signoff/` the configurations, the locked limits and the pending list; `tests/` tests, their
-inputs (`cases/`) and the planted faults (`faults/`); `docs/` design notes, the sequencer and the
-layout picture; `doc/design_review.rst` the review table; `.ci/run` CI.
+inputs (`cases/`) and the planted faults (`faults/`); `docs/` the datasheet and its plots, design
+notes, the sequencer and the layout picture; `doc/design_review.rst` the review table; `.ci/run` CI.

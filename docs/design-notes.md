@@ -258,3 +258,65 @@ from probe decks in build/ that are not committed where a note says so.
     bench hit signoff's 30-minute limit. Summed run times (bench_times.py): trim 1,883 s (eight
     runs of four sequential transients each), conv 518 s, stab 407 s, offset 259 s, startup 209 s,
     vg 141 s, power 42 s, noise 8 s; the drawn core's configuration about 40 s with its checks.
+
+## The model, the logic and the flow
+
+46. **The trim's codes went to the other ladder side.** `scripts/channel.py` put the positive
+    input's tap code (chosen from the +5 nA period, which ends at VTH_LO) on the TP pins, which
+    set VTH_HI, and the negative input's code on TN. The gains were still computed at the codes
+    actually applied, so every gain row held, but each polarity's swing was trimmed with the
+    other polarity's code (15/14 at tt, 4/3 at ss_cold, 28/27 at ff_hot, so a code apart at most).
+    Found while giving the model its own tp and tn pins. Fix: TP takes code_n and TN takes code_p,
+    with a comment at the deck line; the model's segments name the codes by polarity as well.
+47. **Icarus compares a string case item by its width.** The model's first parameter reader used
+    `case (name)` on a string read with `$fscanf`. Icarus 13 compared each item by the literal's
+    bit width ("%cmp/u operand width mismatch"), and every parameter was left at its default but
+    one, so VREF came out as 27. Fix: an if chain with `==`, and a test of the model's periods
+    against hand sums with round parameters (tests/test_model.py) that any such slip fails.
+48. **The loop delay taken from the ramp's intercept held the start level's error.** The first
+    loop deck took the loop delay as the time at which a +/-10 nA ramp's fitted line meets the
+    zero-input start level. At ss_cold the start level after a ramp of each polarity differs from
+    the zero-input one by up to 3 mV (the autozero tail of item 41), so the delay came out
+    0.74 and 0.83 us instead of about 0.90 us, and the model's nonlinearity at ss_cold was 0.74 %
+    (`signoff sim signoff/litint.toml model --corner ss_cold`). Fix: benches/loop.sp halves the
+    current in the middle of a ramp that follows one of its own polarity; the lines before and after
+    the step meet one loop delay after it, whatever the start level, and the start level of each
+    polarity then follows from the first line. With it, 1.04/1.06, 0.89/0.90 and 1.17/1.19 us
+    (positive/negative; tt, ss_cold, ff_hot). The model's dead time at +10 nA (reset and sync
+    clocks, comparator delay, loop delay) then lies within about 0.04 us of the
+    characterisation's fit (item 40, less the bench's 30 ns) at every corner.
+49. **The model against the transistors.** `signoff sim signoff/litint.toml model` at each corner:
+    the model's +1 nA period is 9,900, 11,076 and 8,829 clocks against 9,908, 11,073 and 8,823 on
+    transistors (rate error 0.08, -0.03 and -0.07 %), with litint_integ extracted. Its
+    nonlinearity is 0.05, 0.46 and 0.35 %. The ss_cold figure is near the 0.5 % limit because the
+    dead time there is about 0.14 us short of t_d,nom (gm rises at -40 C, so the integrating loop
+    is faster), which is the open item dr1_dead_time_ss_cold. The model's readings carry the
+    bench's own 30 ns less than the transistors' (the co-simulation delay), 0.1 % at 10 nA.
+50. **Icarus speed.** The model with the sequencer runs about 250 k clocks a second in Icarus.
+    A 10 pA period is 0.96 M clocks, so the model bench's readings (ten currents a polarity, two
+    ramps each, and the trim's four periods) take about 30 s a corner; the whole bench takes about
+    2.5 minutes a corner, most of it in the transistor run at +1 nA and the block decks.
+51. **Overrange on the model.** The model puts OUT at the autozero level during autozero, so no
+    comparator stays high through the reset, and at +/-1 uA the model's period is 196 clocks
+    (reset, loop delay, ten clocks of ramp, delays). On transistors the conv bench sees 170 to
+    175 clocks there, because the loop slews. The model is built for 10 pA to 10 nA; the
+    overrange case of 153 clocks stays covered by tb/litint_seq_tb.sv and the conv bench.
+52. **Reset at time zero in Icarus.** A testbench that gives rst_n its low value in the
+    declaration raises no event, so the asynchronous reset only acts at the first clock edge and
+    the reset test would count all 8 outputs unknown until then. Both logic testbenches set rst_n
+    in an initial block; the reset test samples from the first step and requires samples > 0.
+53. **The flow's setup figure is the asynchronous inputs' bound.** flow/constraint.sdc bounds
+    rst_n, cmp_hi and cmp_lo to their first flops at 5 ns instead of a full false path, so that the
+    route from each pin stays short; that bound gives the worst setup slack (4.2 ns at slow), while
+    clocked paths have about 22 ns. Hold is repaired to a 0.1 ns margin; the worst hold path is a
+    removal check from the reset synchroniser at the fast corner.
+54. **Long records on the model (`make model-records`, parameters of the model bench at tt and
+    ff_hot).** The zero-input ramp at tt latches nothing within 2^26 clocks (the tester stores no
+    count, DR-17); at ff_hot it takes 0.53 s, not the 1.9 s that 0.16 pA alone gives, because the
+    0.066 pA into X walks IN and the 1 GOhm feeds that back along the ramp (DR-4). 1,000 periods
+    at 100 pA with the sensor resistor's and IN's reset noise read 105.5 fA rms at tt and
+    114.9 fA at ff_hot, against 109.4 and 119.5 fA from the two terms' formulas. A first record
+    read 0.00 fA: $dist_normal writes its seed back, and the model took a negative seed for
+    "no noise", so only the first ramp was noisy; the model now keeps a separate noise flag, and a
+    test checks a 50-period record at 1 nA against the formula. Stepping 10 nA by 0.01 % over
+    0.11 % gives readings that spread by 0.094 % at tt and ff_hot, one clock of ramp (0.104 %).

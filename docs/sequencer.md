@@ -146,3 +146,13 @@ and wraps on and one edge before the latch edge. A second sequencer with a 4-bit
 full 10-bit WRAPS shows 1023 wraps without OVF and 1024 with it in 16 k clocks, since 2^26
 clocks would take Icarus several minutes. `make cosim-smoke` runs the sequencer inside ngspice
 through d_cosim and checks that PHI_RST falls 4750 ns after VALID.
+
+`make logic` runs the sign-off bench of the logic (scripts/logic_bench.py), two testbenches with
+the real-number channel model (model/litint_afe_model.sv) as the sequencer's analog. The channel
+testbench (tb/litint_channel_tb.sv) converts currents of both signs from 100 pA to 1 uA and checks
+every step, SIGN against the input, the latch 2 to 3 clocks after the model's comparator edge,
+N against the edges between latches and against the time between the model's crossings, a
+counter wrap, OVF with a 4-bit counter, a reset in the middle of a ramp and the first periods
+after a release. The reset test (tb/litint_reset_tb.sv) holds RST_N low from time zero and counts
+the outputs that are ever unknown from their first sample on. In `signoff run
+signoff/litint.toml` the two made 1,041 checks with no failure and found no unknown output.

@@ -1,0 +1,174 @@
+# litint datasheet
+
+litint is a hard macro for SKY130 (sky130A, 1.62 to 1.98 V, -40 to 85 C) that turns a photodiode
+current of 10 pA to 10 nA, of either sign, into a pulse rate, and a digital sequencer that times
+each pulse against a 32 MHz clock. It is meant for industrial flame and UV monitors, where the
+sensor is a photodiode of about 20 pF with 1 GOhm of shunt resistance.
+
+The input current is integrated on Cf = 1 pF by an autozeroed cascoded-inverter stage that holds
+IN at VREF = 0.9 V. When OUT has moved 0.3 V from VREF, one of two comparators trips, the
+sequencer latches its free-running counter, and a three-phase reset (autozero, hold, preset)
+clears Cf and starts the next ramp from VREF. A positive current (into IN) ramps OUT down to
+VTH_LO and ends with SIGN = 1; a negative current ramps OUT up to VTH_HI and ends with SIGN = 0.
+The host computes the current from the time between two latches. The technique follows
+"Ultra-low Current Measurements with Silicon-on-sapphire Integrator Circuits" (Culurciello, Kim,
+Montanaro), section II for the integrator and its reset and equation 1 for the reading.
+
+![litint_integ, the drawn integrator core (352 x 174 um)](litint_integ.png)
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | analog and sequencer supply |
+| IN | analog in | VREF +/- 2 mV | sensor input; the photodiode's other end goes to VREF |
+| VREF | analog in | 0.9 V | reference and sensor return, from a low-impedance buffer (20 Ohm in the benches) |
+| VRH | analog in | 1.35 V | top of the threshold ladder (100 Ohm in the benches) |
+| IBIAS | analog in | 1 uA sourced into the pin | bias of every analog block |
+| TRIM_P[4:0] | digital in, static | CMOS | tap code of VTH_HI = VREF + swing, which ends a negative input's ramp |
+| TRIM_N[4:0] | digital in, static | CMOS | tap code of VTH_LO = VREF - swing, which ends a positive input's ramp |
+| CLK | digital in | CMOS, 32 MHz | count and sequencer clock |
+| RST_N | digital in | CMOS, low active | asserted asynchronously, released through two flops |
+| COUNT[15:0] | digital out | CMOS | the free-running counter as it stood at the latch |
+| WRAPS[9:0] | digital out | CMOS | counter wraps in the period that the latch ends |
+| SIGN | digital out | CMOS | 1 for a positive input (cmp_lo pulse), 0 for a negative one |
+| VALID | digital out | CMOS | high for one clock after each latch; read COUNT, WRAPS, SIGN and OVF then |
+| OVF | digital out | CMOS | the period that VALID ends needed a 1024th wrap (underrange) |
+
+The tap code sets the swing as 255.5 mV + 2.9 mV x code (code 16: 301.9 mV). Note the naming of the
+trim pins: they follow the threshold, not the input's sign, so the trim's code for positive inputs
+goes to TRIM_N. The sequencer's ports and timing are in the sequencer document (docs/sequencer.md).
+
+## Reading
+
+Each latch gives COUNT, WRAPS and SIGN. Two successive latches give the period in clocks,
+
+    N = WRAPS x 65536 + COUNT - COUNT_prev        (COUNT - COUNT_prev as a signed difference)
+
+and the current is
+
+    I = sign x G(sign) x Cf_nom x 0.3 V / (N x T_clk - t_d,nom) - I_0
+
+with T_clk = 31.25 ns, Cf_nom = 1 pF, G+ and G- the stored gains and I_0 the stored zero reading.
+Photocurrent is lost from the threshold crossing until the next ramp starts, so the dead time
+t_d,nom is subtracted from the period:
+
+    t_d,nom = (4 + 80 + 4 + 64 + 2.5) x 31.25 ns + 0.30 us + 0.96 us = 6.088 us
+
+that is the reset's 152 clocks, the synchroniser's 2.5 clocks on average, and the nominal
+comparator and loop delays. For example, at +1 nA with both codes at 16 a part latches about 9,900 clocks at tt,
+and 1 pF x 0.3 V / (9,900 x 31.25 ns - 6.088 us) = 0.99 nA before the trim's gain.
+
+The host rules, all in host/litint_host.py:
+
+- The first latch after RST_N gives no reading, since its period began at the reset's release.
+- A period of 194 clocks or fewer (no longer than t_d,nom) is overrange, with the pulse's sign.
+- A period that ends with OVF = 1 is underrange (an input below about 0.14 pA), read as 0.
+- One period is one reading. At 100 pA a period is 3 ms, at 10 pA 30 ms.
+
+## Production trim
+
+The trim runs at 27 C and 1.8 V, one part at a time, at the process of the part:
+
+1. Apply +5 nA and -5 nA with both codes at 16 and take one period of each (after the first latch).
+2. Store the zero-input count: the period at zero input, or none when it overflows. In
+   simulation the zero-input period overflows at all three process corners, so I_0 = 0. A
+   zero-input period (0.3 s or more) is not simulated; the offset comes from the slope of OUT
+   with the clock stopped, converted to the count that the tester would see.
+3. From each period, the effective swing |I + I_off| (N T_clk - t_d,nom) / Cf_nom; pick the code of
+   each polarity whose swing is nearest 0.300 V.
+4. Take one period at +5 nA and at -5 nA with the chosen codes, and solve G+, G- and I_0 so that the
+   host reads +5 nA, -5 nA and 0 exactly.
+
+`make trim` runs these steps on transistors (litint_integ extracted) at each process corner, then
+reads +/-1 nA and +/-10 nA at the corner's supply and temperature with the stored constants.
+
+## Performance
+
+The figures come from `signoff run signoff/litint.toml` of this release, at three corners: tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and
+C). "Transistors" is the whole channel in ngspice with the integrator core extracted from its
+layout (capacitance only), the other analog blocks from their schematics and the sequencer
+co-simulated in Icarus. "Model" is the real-number model, whose parameters come from block
+benches of the same transistors at the same corner. The noise is an estimate from .noise,
+since ngspice has no periodic noise analysis and its devices are silent in a transient.
+
+| parameter | source | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| reading error after trim, +1 nA / -1 nA | transistors | +/-2 % | 0.06 / 0.09 % | 0.02 / -1.13 % | 0.08 / -0.02 % |
+| reading error after trim, +10 nA / -10 nA | transistors | +/-2 % | -0.06 / -0.01 % | 0.36 / -0.74 % | -0.47 / -0.58 % |
+| positive minus negative gain error after trim | transistors | +/-1 % | -0.05 % | **1.15 %** | 0.10 % |
+| nonlinearity, 10 pA to 10 nA, % of reading | model | 0.5 % | 0.05 % | 0.46 % | 0.35 % |
+| model against transistors, pulse rate at +1 nA | model | +/-2 % | 0.08 % | -0.03 % | -0.07 % |
+| offset current at zero input, before subtraction | transistors | +/-10 pA | 0.052 pA | 0.030 pA | 0.162 pA |
+| virtual-ground excursion over full ramps | transistors | 2 mV | 0.56 mV | 0.46 mV | 0.62 mV |
+| noise of one reading at 100 pA (estimate) | transistors | 150 fA rms | **316 fA** | | |
+| analog power, one period at +1 nA | transistors | 120 uW | 69.3 uW | | |
+| untrimmed reading error at +/-1 nA, codes 16 | transistors | +/-20 % | -1.84 % | -13.2 % | +11.3 % |
+| wrong-sign pulses at +/-1 nA and +/-1 uA | transistors | 0 | 0 | 0 | 0 |
+| reset release to the first pulse at +/-10 nA | transistors | 60 us | 36.6 us | 40.1 us | 33.3 us |
+| phase margin, integrating loop / autozero loop | transistors | 60 / 45 deg | 89.9 / 85.8 deg | 89.9 / 68.5 deg | 89.9 / 102.5 deg |
+| trim codes, positive / negative input | transistors | | 15 / 14 | 4 / 3 | 28 / 27 |
+
+With five mismatch samples at tt, each trimmed on its own, the largest reading error was 0.08 to
+0.13 %; with ten, the offset was 0.049 to 0.054 pA. At 85 C the offset stays under 0.17 pA on every
+process corner. The sequencer was routed on sky130hd (4,240 um2 of cells at 52 % utilisation,
+from the final report of `make flow`) with 4.2 ns of setup and 0.085 ns of hold slack at the slow
+and fast corners with a 5 % derate, and no route violation.
+
+### Plots
+
+![Reading after trim against current, model, per corner](plots/reading_vs_current.png)
+
+The reading after the production trim against the input current, from the model at each corner
+(ten currents a decade apart in steps of 1, 2 and 5, both polarities, one period each as the host
+reads it). Below 100 pA the offset current shows: it is not subtracted, because its zero-input
+period overflows.
+
+![Gain errors after trim per corner, transistors](plots/gain_errors.png)
+
+![Noise terms at 100 pA, estimate from .noise](plots/noise_terms.png)
+
+The plots are made by `make plots` (scripts/plots.py) from the run's outputs and committed as
+generated files.
+
+## Long records on the model
+
+These run on the model outside CI (`make model-records`), with the parameters that the model
+bench extracted at the corner.
+
+| record | tt | ff_hot |
+|---|---|---|
+| zero-input period (the offset alone, first ramp after RST_N) | no latch within 2^26 clocks (OVF), so I_0 = 0 | 0.53 s at an offset of 0.16 pA and 0.066 pA into X |
+| 1,000 periods at 100 pA with the sensor's noise: rms of the readings | 105.5 fA | 114.9 fA |
+| the same, expected from the 1 GOhm and the reset kT/C of 20 pF | 109.4 fA | 119.5 fA |
+| 10 nA stepped by 0.01 % over 0.11 %: spread of the readings | 0.094 % | 0.094 % |
+| one clock of a 10 nA ramp | 0.104 % | 0.104 % |
+
+The model's noise holds only the sensor resistor's current noise and the kT/C of IN's reset
+sample, so the record shows the floor that the specification counts in its noise row, with the
+count's quantization; the circuit's own noise is in the .noise estimate above. At ff_hot the
+zero-input ramp is shorter than the offset alone would give (1.9 s), because the leakage into X
+walks IN and the 1 GOhm turns that walk into a current that grows along the ramp. The staircase
+shows that every period latches a whole number of clocks, so a reading at 10 nA can be off by up
+to one clock of ramp (0.1 %) however many periods are averaged.
+
+## What is not met
+
+- **Noise at 100 pA**: 316 fA rms against 150 fA (estimate from .noise at tt). The autozero sample
+  and the gain stage's ramp term dominate, mostly flicker of the input device and of the bias
+  mirrors that the load copies 25 times. A noise revision of the core (a low-passed load gate,
+  about 200 pF at the autozero node, a quieter input device) is planned and not built.
+- **Polarity mismatch at ss_cold**: 1.15 % against 1 %. After a negative ramp at 1.62 V and
+  -40 C the autozero loop leaves X about 0.1 mV high at the end of the hold, so negative ramps
+  start about 3 mV low at that corner but not at the trim's 27 C and 1.8 V. A 5 us autozero mends
+  it in a probe deck and comes with the noise revision.
+- **Dead time at ss_cold**: the fitted dead time is 0.16 to 0.18 us short of t_d,nom at ss_cold
+  (budget 0.15 us), because the integrating loop is faster at -40 C. It gives most of the 0.46 %
+  nonlinearity there, which meets its 0.5 % limit.
+- **Gain stage at ff, 85 C, 1.62 V**: a crossing of the corners outside the three that are
+  judged. A drops to 71.6 dB over the upper half of the swing, against the 80 dB that the polarity
+  mismatch budget assumes.
+
+The specification's noise and polarity-mismatch rows stay open on `signoff/pending` with these
+figures, so the sign-off verdict is SIGNOFF OPEN.
