@@ -107,8 +107,9 @@ Magic, netgen, OpenROAD, Yosys and OpenROAD-flow-scripts in `$FLOW_HOME`, the sk
 
 The project needs `signoff`, the sign-off tool of the machine image (`signoff help`). Its last line
 is the verdict; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-on the list `signoff/pending`, which CI prints. CI (`.ci/run`) took 32 minutes (1,940 s) on a clean
-clone with two cores (`taskset -c 0,1 bash .ci/run`).
+on the list `signoff/pending`, which CI prints. CI (`.ci/run`) took 42 minutes (2,538 s) on a clean
+clone with two cores and an empty HOME (`taskset -c 0,1 bash .ci/run`); the model bench and its
+planted fault, which reruns it at every corner, added about 10 minutes and the flow about 3.
 
 Runs outside CI, each a make target whose results are recorded in `docs/design-notes.md`:
 

@@ -37,7 +37,8 @@ Montanaro), section II for the integrator and its reset and equation 1 for the r
 
 The tap code sets the swing as 255.5 mV + 2.9 mV x code (code 16: 301.9 mV). Note the naming of the
 trim pins: they follow the threshold, not the input's sign, so the trim's code for positive inputs
-goes to TRIM_N. The sequencer's ports and timing are in the sequencer document (docs/sequencer.md).
+goes to TRIM_N. The sequencer's ports and timing are described in the document *litint
+sequencer*.
 
 ## Reading
 
@@ -56,10 +57,11 @@ t_d,nom is subtracted from the period:
     t_d,nom = (4 + 80 + 4 + 64 + 2.5) x 31.25 ns + 0.30 us + 0.96 us = 6.088 us
 
 that is the reset's 152 clocks, the synchroniser's 2.5 clocks on average, and the nominal
-comparator and loop delays. For example, at +1 nA with both codes at 16 a part latches about 9,900 clocks at tt,
-and 1 pF x 0.3 V / (9,900 x 31.25 ns - 6.088 us) = 0.99 nA before the trim's gain.
+comparator and loop delays. For example, at +1 nA with both codes at 16 a part latches about
+9,900 clocks at tt, and 1 pF x 0.3 V / (9,900 x 31.25 ns - 6.088 us) = 0.99 nA before the trim's
+gain.
 
-The host rules, all in host/litint_host.py:
+The host's rules (host/litint_host.py, which also runs on the production tester):
 
 - The first latch after RST_N gives no reading, since its period began at the reset's release.
 - A period of 194 clocks or fewer (no longer than t_d,nom) is overrange, with the pulse's sign.
@@ -121,9 +123,9 @@ and fast corners with a 5 % derate, and no route violation.
 ![Reading after trim against current, model, per corner](plots/reading_vs_current.png)
 
 The reading after the production trim against the input current, from the model at each corner
-(ten currents a decade apart in steps of 1, 2 and 5, both polarities, one period each as the host
-reads it). Below 100 pA the offset current shows: it is not subtracted, because its zero-input
-period overflows.
+(ten currents from 10 pA to 10 nA in steps of 1, 2 and 5, both polarities, one period each as the
+host reads it). Below 100 pA the offset current shows, up to 0.6 % at 10 pA. At tt it is not
+subtracted at all, because its zero-input period overflows and the trim stores I_0 = 0.
 
 ![Gain errors after trim per corner, transistors](plots/gain_errors.png)
 

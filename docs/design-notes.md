@@ -129,7 +129,10 @@ from probe decks in build/ that are not committed where a note says so.
     has no settled operating point, and ngspice alternated between the analog and the event
     solution until it stopped ("Too many analog/event-driven solution alternations"). Fix:
     `.option noopalter` in the channel fixture, so that one operating point is taken and the
-    transient settles the comparator.
+    transient settles the comparator. At ss_cold that operating point still needs ngspice's transient
+    fallback (gmin stepping fails), which signoff notes for the conv bench; every figure of the
+    channel benches comes from periods after the first latch, tens of microseconds after the
+    comparator has settled.
 22. **vg took 1,300 s of CPU a corner.** Its 160 ms at a 1 us step are 160,000 points. A 20 us
     maximum step with breakpoint trains made the step short only where figures are made, but a
     PULSE source with pw = 0 made no breakpoints at all (98 points in 60 us). Fix: a 3 MHz sine
@@ -320,3 +323,11 @@ from probe decks in build/ that are not committed where a note says so.
     "no noise", so only the first ramp was noisy; the model now keeps a separate noise flag, and a
     test checks a 50-period record at 1 nA against the formula. Stepping 10 nA by 0.01 % over
     0.11 % gives readings that spread by 0.094 % at tt and ff_hot, one clock of ramp (0.104 %).
+55. **CI on two cores with the model, the logic and the flow.** `taskset -c 0,1 bash .ci/run` on
+    a clean clone with an empty HOME took 2,538 s (42 minutes), against 1,395 s before. Summed run
+    times: trim 1,604 s, model 603 s (three corners, about 200 s each, most in the transistor run
+    at +1 nA and the block decks), conv 450 s, stab 273 s, offset 227 s, flow 178 s, startup
+    170 s, vg 128 s, power 43 s, noise 8 s, logic 4 s; the three planted faults of
+    signoff/litint.toml took 611 s, most of it the model bench again at every corner under
+    fault_circuit_1.
+
