@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 from host import litint_host as host  # noqa: E402
 import channel  # noqa: E402
 import litint_model as model  # noqa: E402
+from trim_bench import I_TRIM, trim_part  # noqa: E402
 
-I_TRIM = 5e-9
 I_AGREE = 1e-9
 READ_CURRENTS = (10e-12, 20e-12, 50e-12, 100e-12, 200e-12, 500e-12, 1e-9, 2e-9, 5e-9, 10e-9)
 CS_NOM = 50e-12
@@ -97,11 +97,7 @@ def model_trim(image: Path, folder: Path, params: dict) -> host.Trim:
     code_p = host.choose_code(host.effective_swing(I_TRIM + i_off, n_p16), 16)
     code_n = host.choose_code(host.effective_swing(-I_TRIM + i_off, n_n16), 16)
     n_p, n_n = model.periods(image, folder, "trim_codes", params, (I_TRIM, -I_TRIM), code_p, code_n)
-    sign_0 = 1 if i_off > 0 else 0
-    n_s = n_p if sign_0 else n_n
-    q_ramp = abs((I_TRIM if sign_0 else -I_TRIM) + i_off) * (n_s * host.T_CLK - host.T_DEAD_NOM)
-    n_0 = host.zero_count(i_off, q_ramp) if i_off else None
-    return host.solve_trim(I_TRIM, n_p, n_n, n_0, sign_0, code_p, code_n)
+    return trim_part(i_off, n_p, n_n, code_p, code_n)
 
 
 def readings(image: Path, folder: Path, params: dict, trim: host.Trim):
@@ -143,11 +139,11 @@ def main() -> int:
     trim = model_trim(image, folder, params)
     points = readings(image, folder, params, trim)
     inl = {s: host.inl_pct(points[s]) for s in (1, 0)}
+    errors = [(a, b, (b - a) / abs(a) * 100) for s in (1, 0) for a, b in points[s]]
     with open(folder / "model_readings.csv", "w") as f:
         f.write("applied_a,read_a,error_pct\n")
-        for s in (1, 0):
-            for a, b in points[s]:
-                f.write(f"{a:.6e},{b:.6e},{(b - a) / abs(a) * 100:.4f}\n")
+        for a, b, e in errors:
+            f.write(f"{a:.6e},{b:.6e},{e:.4f}\n")
 
     for k, v in fig.items():
         print(f"{k} = {v:.6g}")
@@ -159,10 +155,9 @@ def main() -> int:
     print(f"inl_p_pct = {inl[1]:.4f}")
     print(f"inl_n_pct = {inl[0]:.4f}")
     print(f"inl_pct = {max(inl.values()):.4f}")
-    for s in (1, 0):
-        for a, b in points[s]:
-            name = ("p" if a > 0 else "n") + f"{abs(a) * 1e12:.0f}pa"
-            print(f"read_err_{name}_pct = {(b - a) / abs(a) * 100:.4f}")
+    for a, _, e in errors:
+        name = ("p" if a > 0 else "n") + f"{abs(a) * 1e12:.0f}pa"
+        print(f"read_err_{name}_pct = {e:.4f}")
     return 0
 
 

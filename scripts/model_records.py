@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import litint_model as model  # noqa: E402
 from litint_model import host  # noqa: E402
 from model_bench import model_trim  # noqa: E402
+from staircase import spread  # noqa: E402
 
 NOISE_SEED = 12345
 RECORD_CURRENT = 100e-12
@@ -83,7 +84,7 @@ def staircase(image: Path, folder: Path, params: dict, trim: host.Trim) -> list[
         read = trim.reading(n, 1)
         errors.append((read - i_in) / i_in * 100)
         lines.append(f"stair {i_in * 1e9:.4f} nA: {n} clocks, error {errors[-1]:+.4f} %")
-    lines.append(f"staircase_spread_pct = {max(errors) - min(errors):.4f}")
+    lines.append(f"staircase_spread_pct = {spread(errors):.4f}")
     lines.append(f"clock_of_ramp_pct = {host.T_CLK / (host.K_NOM / STAIR_CURRENT) * 100:.4f}")
     return lines
 

@@ -77,7 +77,8 @@ def trim_part(i_off: float, n_p: int, n_n: int, code_p: int, code_n: int) -> hos
     sign_0 = 1 if i_off > 0 else 0
     n_s = n_p if sign_0 else n_n
     q_ramp = abs((I_TRIM if sign_0 else -I_TRIM) + i_off) * (n_s * host.T_CLK - host.T_DEAD_NOM)
-    n_0 = host.zero_count(i_off, q_ramp)
+    # with no offset at all the zero-input period never ends: no count, as past OVF
+    n_0 = host.zero_count(i_off, q_ramp) if i_off else None
     return host.solve_trim(I_TRIM, n_p, n_n, n_0, sign_0, code_p, code_n)
 
 
