@@ -50,21 +50,28 @@ cmp-corners: setup layout
 	    { echo "cmp-corners: wrong sense or extra edges at $$c"; exit 1; }; \
 	done
 
-# The production trim on transistors at each process corner: the codes and constants each part
-# would store, and the reading errors at the corner's supply and temperature, with each row's
-# verdict (outside CI's run, which judges the same bench through signoff run). A missed row is
-# printed, not a failure of the target; a trim that printed no figures is.
+# The production trim on transistors at each process (tt, ss_cold and ff_hot give the process and
+# the passives), held over supply and temperature: the codes and constants each part would store,
+# the reading errors at the corner's own supply and temperature, and a line for each of four points,
+# 1.62 and 1.98 V at -40 and 85 C. Each figure outside its row's bars is listed at the end, not a
+# failure of the target; a run that failed or printed no figures is.
 trim: setup cosim layout
 	@mkdir -p build
-	@for c in $(CORNERS); do \
-	  $(SIGNOFF) sim signoff/litint.toml trim --corner $$c --samples 0 --out build/trim/$$c > build/trim-$$c.log 2>&1; \
-	  log=build/trim/$$c/spec/trim/$$c/command.log; \
-	  grep -q '^gain_err_max_pct = ' $$log 2>/dev/null || \
-	    { echo "trim: the trim bench failed at $$c (build/trim-$$c.log)"; exit 1; }; \
-	  grep -E '^(code_[pn]|g_[pn]|i0_pa|ioff_trim_pa|gain_err_[pn]1?0?n_pct|gain_mismatch_pct) ' $$log \
-	    | sed "s/^/trim $$c: /"; \
-	  grep -E '^row ' build/trim-$$c.log | sed "s/^/trim $$c: /"; \
-	done
+	@rm -f build/trim-outside.txt; touch build/trim-outside.txt; failed=""; \
+	for c in $(CORNERS); do \
+	  log=build/trim/$$c/spec/trim_pvt/$$c/command.log; \
+	  $(SIGNOFF) sim signoff/litint.toml trim_pvt --corner $$c --samples 0 --out build/trim/$$c \
+	    > build/trim-$$c.log 2>&1 && grep -q '^gain_err_max_pct = ' $$log && \
+	    [ "$$(grep -c '^gain_mismatch_pct_' $$log)" = 4 ] || \
+	    { failed="$$failed $$c"; grep '^trim bench: ' $$log 2>/dev/null | sed "s/^/trim $$c: /"; }; \
+	  grep -E '^(code_[pn]|g_[pn]|i0_pa|ioff_trim_pa|gain_err_[pn]1?0?n_pct|gain_mismatch_pct) ' \
+	    $$log 2>/dev/null | sed "s/^/trim $$c: /"; \
+	  grep '^pvt ' $$log 2>/dev/null | grep -v '^pvt outside ' | sed "s/^pvt /trim $$c: /"; \
+	  grep '^pvt outside ' $$log 2>/dev/null | sed "s/^pvt /trim $$c: /" >> build/trim-outside.txt; \
+	done; \
+	echo "trim: $$(wc -l < build/trim-outside.txt) figures outside their bars"; \
+	cat build/trim-outside.txt; \
+	[ -z "$$failed" ] || { echo "trim: failed or printed no figures at$$failed (build/trim-CORNER.log)"; exit 1; }
 
 # Dead time and effective swing of each polarity at the trim's and each corner's conditions
 # (scripts/characterise.py); no row holds these figures.

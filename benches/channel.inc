@@ -44,17 +44,18 @@ aclk clk_ctl clk_d clkosc
 .option noopalter
 
 * sequencer; ivlng maps vectors MSB first:
-* din[3:0] = rst_n cmp_lo cmp_hi clk, dout[5:0] = ovf valid sign phi_int phi_rst phi_az
+* din[3:0] = rst_n cmp_lo cmp_hi clk, dout[6:0] = settle ovf valid sign phi_int phi_rst phi_az
 .model abridge adc_bridge(in_low = {vdd/2} in_high = {vdd/2} rise_delay = 1n fall_delay = 1n)
 aadc [chi clo rst_n] [chi_d clo_d rst_n_d] abridge
-acosim [rst_n_d clo_d chi_d clk_d] [ovf_d valid_d sign_d pint_d prst_d paz_d] seq
+acosim [rst_n_d clo_d chi_d clk_d] [set_d ovf_d valid_d sign_d pint_d prst_d paz_d] seq
 .model dbridge dac_bridge(out_low = 0 out_high = {vdd} out_undef = {vdd/2} t_rise = 2n t_fall = 2n)
-adac [paz_d prst_d pint_d valid_d first_d] [paz_s prst_s pint_s valid first] dbridge
+adac [paz_d prst_d pint_d set_d valid_d first_d] [paz_s prst_s pint_s set_s valid first] dbridge
 
-* phases through a logic cell's drive
+* phases and SETTLE through a logic cell's drive
 Raz paz_s paz 1k
 Rrs prst_s prst 1k
 Rin pint_s pint 1k
+Rset set_s settle 1k
 
 * first-VALID flag: set by the first VALID after a reset, cleared while RST_N is low
 .model dinv d_inverter

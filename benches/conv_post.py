@@ -7,7 +7,9 @@ both in $SIGNOFF_DIR. Prints, as 'name = number':
                      from the first period between two successive right-sign latches of each
                      segment (the first ramp runs at ten times the current)
   wrong_sign_pulses  wrong-sign pulses in all four segments, plus one for each 20 us without
-                     a pulse in the +/-1 uA segments
+                     a right-sign pulse in the +/-1 uA segments, counted from the first ramp's
+                     earliest start: RST_N low for 3.03 us (the deck's Vrst), then the settle
+                     step and a whole reset from rest, in which no pulse can come
 and each reading. Exits non-zero when a file, a segment or a period is missing.
 """
 from __future__ import annotations
@@ -23,6 +25,10 @@ from host import litint_host as host  # noqa: E402
 
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 GAP_S = 20e-6
+RELEASE_S = 3.03e-6
+# release to the first ramp: the reset synchroniser, the settle step, autozero, hold and preset
+FIRST_RAMP_S = RELEASE_S + (2 + host.seq.N_SETTLE + host.seq.N_AZ + host.seq.N_HOLD
+                            + host.seq.N_PRESET) * host.T_CLK
 
 
 def spice_number(text: str) -> float:
@@ -83,7 +89,7 @@ def judge(pulses, bounds, currents):
             errors.append((r - i_in) / i_in * 100.0)
         else:
             good = [p for p in seg if p[3] == right and not p[4]]
-            times = [t0] + [p[0] for p in good] + [t1]
+            times = [t0 + FIRST_RAMP_S] + [p[0] for p in good if p[0] > t0 + FIRST_RAMP_S] + [t1]
             wrong += sum(int((b - a) // GAP_S) for a, b in zip(times, times[1:]))
     worst = max(errors, key=abs)
     return worst, wrong, readings

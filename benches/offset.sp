@@ -18,32 +18,47 @@ Ib vdd ibias 1u
 * sensor: no photocurrent; 20 pF and 1 GOhm to VREF
 Cdet in vref 20p
 Rdet in vref 1G
-* phases: autozero to 2.5 us, hold, preset from 2.625 us, integrate from 4.625 us
-Vaz paz_s 0 pwl(0 {vdd} 2.5u {vdd} 2.502u 0)
-Vrs prst_s 0 pwl(0 {vdd} 4.625u {vdd} 4.627u 0)
-Vin pint_s 0 pwl(0 0 2.625u 0 2.627u {vdd})
+* phases from the reset table: a reset from rest (autozero, hold, preset), integrate from
+* t_rst_az; SETTLE for the first t_sample of autozero
+.include $ROOT/benches/reset_table.inc
+Vaz paz_s 0 pwl(0 {vdd} {t_az} {vdd} {t_az+2n} 0)
+Vrs prst_s 0 pwl(0 {vdd} {t_rst_az} {vdd} {t_rst_az+2n} 0)
+Vin pint_s 0 pwl(0 0 {t_az+t_hold} 0 {t_az+t_hold+2n} {vdd})
+Vset set_s 0 pwl(0 {vdd} {t_sample} {vdd} {t_sample+2n} 0)
 Raz paz_s paz 1k
 Rrs prst_s prst 1k
 Rin pint_s pint 1k
+Rset set_s settle 1k
+* measurement times from the ramp start: OUT 25 ns before it and 10 us after it, the slope
+* over 5 ms from 95 us after it
+.csparam at_pre = {t_rst_az - 25n}
+.csparam at_az = {t_az - 25n}
+.csparam at_start = {t_rst_az + 9.975u}
+.csparam at_v1 = {t_rst_az + 95.375u}
+.csparam at_v2 = {t_rst_az + 5.095375m}
+.csparam t_stop = {t_rst_az + 5.195375m}
 * trim codes 16 and 16 (TP4 = TN4 = 1), static, through 1 kOhm
 Vone one_s 0 {vdd}
 Rone one_s one 1k
-Xafe vdd 0 in vref vrh ibias paz prst pint 0 0 0 0 one 0 0 0 0 one chi clo litint_afe
+Xafe vdd 0 in vref vrh ibias paz prst pint settle 0 0 0 0 one 0 0 0 0 one chi clo litint_afe
 * comparator outputs drive flop inputs: ~10 fF each
 Cchi chi 0 10f
 Cclo clo 0 10f
 .control
-tran 1u 5.2m
-meas tran v_pre find v(xafe.out) at=4.6u
-meas tran v_st find v(xafe.out) at=14.6u
-meas tran vin_st find v(in) at=14.6u
-meas tran vref_st find v(vref) at=14.6u
-meas tran v1 find v(xafe.out) at=0.1m
-meas tran v2 find v(xafe.out) at=5.1m
-meas tran x1 find v(xafe.xint.x) at=0.1m
-meas tran x2 find v(xafe.xint.x) at=5.1m
-meas tran in1 find v(in) at=0.1m
-meas tran in2 find v(in) at=5.1m
+tran 1u $&t_stop
+meas tran v_pre find v(xafe.out) at=$&at_pre
+meas tran v_st find v(xafe.out) at=$&at_start
+meas tran vin_st find v(in) at=$&at_start
+meas tran vref_st find v(vref) at=$&at_start
+meas tran v1 find v(xafe.out) at=$&at_v1
+meas tran v2 find v(xafe.out) at=$&at_v2
+meas tran x1 find v(xafe.xint.x) at=$&at_v1
+meas tran x2 find v(xafe.xint.x) at=$&at_v2
+meas tran in1 find v(in) at=$&at_v1
+meas tran in2 find v(in) at=$&at_v2
+* VTR against X at the end of autozero: the p-well under S_az's devices on X is at VTR (DR-22)
+meas tran vtr_az find v(xafe.vtr) at=$&at_az
+meas tran x_az find v(xafe.xint.x) at=$&at_az
 let r_ioff = -1e12 * 1e-12 * (v2 - v1) / 5e-3
 let r_pre = 1e3*(v_pre - vref_st)
 let r_st = 1e3*(v_st - vref_st)
@@ -55,5 +70,7 @@ echo "in_start_uv = $&r_vg"
 * leakage into X charges Cs (50 pF as drawn) from X's side while the loop holds X
 let r_ix = 1e12 * 50e-12 * ((x2 - in2) - (x1 - in1)) / 5e-3
 echo "ix_pa = $&r_ix"
+let r_vtrx = 1e3*(vtr_az - x_az)
+echo "vtr_minus_x_mv = $&r_vtrx"
 .endc
 .end

@@ -1,7 +1,8 @@
 * litint bench stab: stability of the autozero loop and of the integrating loop, and the gain A
 * The whole analog top (litint_afe), phases from PWL sources (2 ns edges through 1 kOhm), the
 * clock stopped, the sensor 20 pF || 1 GOhm to VREF, mid codes.
-* 1. Autozero loop (.ac, phases held at autozero: PHI_AZ = PHI_RST = 1, the t = 0 state). Its loop
+* 1. Autozero loop (.ac, phases held at autozero: PHI_AZ = PHI_RST = 1 and SETTLE = 1, the t = 0
+*    state, so the load's gate follows VBP and takes the excitation on IBIAS). Its loop
 *    is X -> gain stage -> OUT -> S_az -> X, all inside litint_integ, so it cannot be broken. Its
 *    two halves are taken in place: the gain stage's OUT/X with the excitation on VREF (through
 *    S_rin, IN and Cs onto X), and the feedback network's X/OUT with the excitation on IBIAS (the
@@ -9,8 +10,9 @@
 *    This counts S_az's own feed-forward from X to OUT in the first half: an estimate.
 * 2. Integrating loop (transient, phases held at integrate after one reset): X floats in
 *    integrate (it is set by the charge on Cs), so .ac has no operating point there. Eight tones
-*    of input current (20 kHz to 3.2 MHz, a few hundred uV each at OUT) are injected at IN and
-*    read back from OUT by a lock-in over 100 us: H = V(OUT)/I(IN), G = H / (-1/(j w Cf)), with
+*    of input current (20 kHz to 3.2 MHz, a few hundred uV each at OUT), their phase origin at
+*    10 us, are injected at IN from the ramp start to 160 us and read back from OUT by a lock-in
+*    over 50 to 150 us: H = V(OUT)/I(IN), G = H / (-1/(j w Cf)), with
 *    Cf taken from the lowest tone, and T = G / (1 - G). benches/stab_post.py does the sums.
 * 3. A: the gain from X to OUT over ramps of +10 nA (OUT 0.85 to 0.6 V, 165 to 205 us) and -10 nA
 *    (0.95 to 1.2 V, from 205 us to the end),
@@ -25,23 +27,28 @@ Rref vrefs vref 20
 Vrhs vrhs 0 1.35
 Rrh vrhs vrh 100
 Ib vdd ibias dc 1u ac 0
-* sensor and stimuli: the tones (window 10 us to 160 us), then the two ramps
+* reset table: one reset from rest, integrate from t_rst_az
+.include $ROOT/benches/reset_table.inc
+* sensor and stimuli: the tones (from the ramp start to 160 us), then the two ramps
 Cdet in vref 20p
 Rdet in vref 1G
-Bton vref in I = (time > 10u && time < 160u) ? 20p*(sin(1.256637e5*(time-10u)) + 2.5*sin(1.256637e5*2.5*(time-10u))
+Bton vref in I = (time > {t_rst_az} && time < 160u) ? 20p*(sin(1.256637e5*(time-10u)) + 2.5*sin(1.256637e5*2.5*(time-10u))
 + + 5*sin(1.256637e5*5*(time-10u)) + 10*sin(1.256637e5*10*(time-10u)) + 20*sin(1.256637e5*20*(time-10u))
 + + 40*sin(1.256637e5*40*(time-10u)) + 80*sin(1.256637e5*80*(time-10u)) + 160*sin(1.256637e5*160*(time-10u))) : 0
 Iramp vref in pwl(0 0 165u 0 165.1u 10n 205u 10n 205.1u -10n)
-* phases: autozero to 2.5 us, hold, preset from 2.625 us, integrate from 4.625 us, then held
-Vaz paz_s 0 pwl(0 {vdd} 2.5u {vdd} 2.502u 0)
-Vrs prst_s 0 pwl(0 {vdd} 4.625u {vdd} 4.627u 0)
-Vin pint_s 0 pwl(0 0 2.625u 0 2.627u {vdd})
+* phases: autozero, hold, preset, then integrate from t_rst_az, held; SETTLE for the first
+* t_sample of autozero
+Vaz paz_s 0 pwl(0 {vdd} {t_az} {vdd} {t_az+2n} 0)
+Vrs prst_s 0 pwl(0 {vdd} {t_rst_az} {vdd} {t_rst_az+2n} 0)
+Vin pint_s 0 pwl(0 0 {t_az+t_hold} 0 {t_az+t_hold+2n} {vdd})
+Vset set_s 0 pwl(0 {vdd} {t_sample} {vdd} {t_sample+2n} 0)
 Raz paz_s paz 1k
 Rrs prst_s prst 1k
 Rin pint_s pint 1k
+Rset set_s settle 1k
 Vone one_s 0 {vdd}
 Rone one_s one 1k
-Xafe vdd 0 in vref vrh ibias paz prst pint 0 0 0 0 one 0 0 0 0 one chi clo litint_afe
+Xafe vdd 0 in vref vrh ibias paz prst pint settle 0 0 0 0 one 0 0 0 0 one chi clo litint_afe
 Cchi chi 0 10f
 Cclo clo 0 10f
 .control

@@ -30,36 +30,45 @@ Isen vref in pwl(0 10n {t2+1u} 10n {t2+1.001u} -10n {t3+1u} -10n {t3+1.001u} 10p
 Cdet in vref 20p
 Rdet in vref 1G
 
-* Reset k at t_k (t_1 = 0): gap 0.125 us, autozero 2.5 us, hold 0.125 us, preset 2 us, then
-* integrate from t_k + 4.75 us (t_1: from 4.625 us, no gap).
-Vaz paz_s 0 pwl(0 {vdd} 2.5u {vdd} 2.502u 0
-+ {t2+0.125u} 0 {t2+0.127u} {vdd} {t2+2.625u} {vdd} {t2+2.627u} 0
-+ {t3+0.125u} 0 {t3+0.127u} {vdd} {t3+2.625u} {vdd} {t3+2.627u} 0
-+ {t4+0.125u} 0 {t4+0.127u} {vdd} {t4+2.625u} {vdd} {t4+2.627u} 0)
-Vrs prst_s 0 pwl(0 {vdd} 4.625u {vdd} 4.627u 0
-+ {t2+0.125u} 0 {t2+0.127u} {vdd} {t2+4.75u} {vdd} {t2+4.752u} 0
-+ {t3+0.125u} 0 {t3+0.127u} {vdd} {t3+4.75u} {vdd} {t3+4.752u} 0
-+ {t4+0.125u} 0 {t4+0.127u} {vdd} {t4+4.75u} {vdd} {t4+4.752u} 0)
-Vin pint_s 0 pwl(0 0 2.625u 0 2.627u {vdd}
-+ {t2} {vdd} {t2+2n} 0 {t2+2.75u} 0 {t2+2.752u} {vdd}
-+ {t3} {vdd} {t3+2n} 0 {t3+2.75u} 0 {t3+2.752u} {vdd}
-+ {t4} {vdd} {t4+2n} 0 {t4+2.75u} 0 {t4+2.752u} {vdd})
+* Reset k at t_k (t_1 = 0) with the reset table's steps, then integrate from t_k + t_rst. The
+* first starts from rest in autozero, so its ramp starts at t_rst_az. SETTLE is high in each gap
+* and the first t_sample of each autozero.
+.include $ROOT/benches/reset_table.inc
+.param ta2={t2+t_gap} ta3={t3+t_gap} ta4={t4+t_gap}
+Vaz paz_s 0 pwl(0 {vdd} {t_az} {vdd} {t_az+2n} 0
++ {ta2} 0 {ta2+2n} {vdd} {ta2+t_az} {vdd} {ta2+t_az+2n} 0
++ {ta3} 0 {ta3+2n} {vdd} {ta3+t_az} {vdd} {ta3+t_az+2n} 0
++ {ta4} 0 {ta4+2n} {vdd} {ta4+t_az} {vdd} {ta4+t_az+2n} 0)
+Vrs prst_s 0 pwl(0 {vdd} {t_rst_az} {vdd} {t_rst_az+2n} 0
++ {ta2} 0 {ta2+2n} {vdd} {t2+t_rst} {vdd} {t2+t_rst+2n} 0
++ {ta3} 0 {ta3+2n} {vdd} {t3+t_rst} {vdd} {t3+t_rst+2n} 0
++ {ta4} 0 {ta4+2n} {vdd} {t4+t_rst} {vdd} {t4+t_rst+2n} 0)
+Vin pint_s 0 pwl(0 0 {t_az+t_hold} 0 {t_az+t_hold+2n} {vdd}
++ {t2} {vdd} {t2+2n} 0 {ta2+t_az+t_hold} 0 {ta2+t_az+t_hold+2n} {vdd}
++ {t3} {vdd} {t3+2n} 0 {ta3+t_az+t_hold} 0 {ta3+t_az+t_hold+2n} {vdd}
++ {t4} {vdd} {t4+2n} 0 {ta4+t_az+t_hold} 0 {ta4+t_az+t_hold+2n} {vdd})
+Vset set_s 0 pwl(0 {vdd} {t_sample} {vdd} {t_sample+2n} 0
++ {t2} 0 {t2+2n} {vdd} {ta2+t_sample} {vdd} {ta2+t_sample+2n} 0
++ {t3} 0 {t3+2n} {vdd} {ta3+t_sample} {vdd} {ta3+t_sample+2n} 0
++ {t4} 0 {t4+2n} {vdd} {ta4+t_sample} {vdd} {ta4+t_sample+2n} 0)
 Raz paz_s paz 1k
 Rrs prst_s prst 1k
 Rin pint_s pint 1k
+Rset set_s settle 1k
 
-Xcore vdd 0 in out vref vbp vcp vcn vtr paz prst pint litint_integ
+Xcore vdd 0 in out vref vbp vcp vcn vtr paz prst pint settle litint_integ
 * the two comparator inputs on OUT
 Ccmp out 0 0.1p
 
 * Step control: the transient (to 100.2 ms) has a maximum step of 10 us, so that the 10 pA
 * ramps take a few thousand points. These sources drive nothing; their corners are breakpoints
-* every 0.09 us, from each reset's start over the whole 10 nA ramps (45 us) and over the first
-* 5 us of the 10 pA ramps, where |V(IN) - V(VREF)| peaks.
-Vstep1 step1 0 pulse(0 1 0 0.09u 0.09u 0 0.18u 250)
-Vstep2 step2 0 pulse(0 1 {t2} 0.09u 0.09u 0 0.18u 250)
-Vstep3 step3 0 pulse(0 1 {t3} 0.09u 0.09u 0 0.18u 56)
-Vstep4 step4 0 pulse(0 1 {t4} 0.09u 0.09u 0 0.18u 56)
+* every 0.09 us, from each reset's start over the whole 10 nA ramps (40 us after the reset) and
+* over the first 5.3 us of the 10 pA ramps, where |V(IN) - V(VREF)| peaks.
+.param n_10n={ceil((t_rst+40u)/0.18u)} n_10p={ceil((t_rst+5.3u)/0.18u)}
+Vstep1 step1 0 pulse(0 1 0 0.09u 0.09u 0 0.18u {n_10n})
+Vstep2 step2 0 pulse(0 1 {t2} 0.09u 0.09u 0 0.18u {n_10n})
+Vstep3 step3 0 pulse(0 1 {t3} 0.09u 0.09u 0 0.18u {n_10p})
+Vstep4 step4 0 pulse(0 1 {t4} 0.09u 0.09u 0 0.18u {n_10p})
 
 .save v(in) v(vref) v(out) v(prst) v(vdd)
 .control

@@ -1,9 +1,10 @@
 Design review of litint
 =======================
 
-The findings below come from two reviews of the plan by reading: of the first plan (DR-1 to
-DR-11, and four cases of a second reading of the plan and the specification), and of its
-revision after the first cut (DR-12 to DR-18). Each gives its failing case, its severity, what
+The findings below come from three reviews of the plan by reading: of the first plan (DR-1 to
+DR-11, and four cases of a second reading of the plan and the specification), of its revision
+after the first cut (DR-12 to DR-18), and of the noise revision against the built design (DR-19
+to DR-23, which withdrew DR-13). Each gives its failing case, its severity, what
 was done, and the test or run that covers it with its result.
 
 Unless a row says otherwise, a figure is from ``signoff run signoff/litint.toml`` of this tree:
@@ -28,7 +29,7 @@ a wrong reading or a wrong figure in a special case.
    * - DR-1
      - +/-10 nA at every corner: the dead time is longer than PHI_RST's 3 us
      - serious
-     - t_d,nom = 152 reset clocks + 2.5 sync clocks + 0.30 us (comparator) + 0.96 us (loop), one
+     - t_d,nom = 456 reset clocks + 2.5 sync clocks + 0.30 us (comparator) + 0.79 us (loop), one
        constant in host/, computed from the RTL's parameters (host/litint_seq_params.py, generated)
      - Testbench: every step's length and order (626 checks, 0 failed). Logic bench: the same
        around the model, the latch 2 to 3 clocks after each comparator edge and PHI_RST 152 clocks
@@ -51,44 +52,45 @@ a wrong reading or a wrong figure in a special case.
      - Preset step; comparators armed after reading 0; a comparator high at integrate start counts
        as its own pulse
      - conv: 0 wrong-sign pulses at +/-1 nA and +/-1 uA at all three corners. startup: first
-       right-sign pulse after 36.6, 40.1, 33.3 us. vg from the ramp start: 0.56, 0.46, 0.62 mV
+       right-sign pulse after 49.9, 53.4, 46.6 us. vg from the ramp start: 0.38, 0.37, 0.45 mV
    * - DR-4
      - +/-10 pA at ff_hot: leakage into X walks IN
      - serious
      - S_az as a T-switch held at VTR; XSA1, XSA3 and the dummy in an isolated p-well at VTR
        (1.2 pA into X before, design notes item 19)
-     - vg with full +/-10 pA ramps: 0.14/0.09, 0.37/0.46, 0.16/0.12 mV. A probe deck holding IN
-       and X at ff, 85 C: 1 fA into X. Model: I_x from the offset deck's drift of X - IN (0, 0,
-       0.066 pA) walks IN through the 1 GOhm in every ramp, so the 10 pA readings carry it
+     - vg with full +/-10 pA ramps: 0.15/0.07, 0.17/0.06, 0.19/0.09 mV. Model: I_x from the
+       offset deck's drift of X - IN (under 0.01 pA at every corner with Cs 125 pF) walks IN
+       through the 1 GOhm in every ramp, so the 10 pA readings carry it
    * - DR-5
      - ss_cold and ff_hot: IN settles (VREF - V_trip)/A away, opposite on the two polarities
      - serious
      - A >= 80 dB from the autozero point over OUT 0.55 to 1.25 V
-     - stab, A at the worse half of the swing: 82.0, 79.5, 80.4 dB (0.5 dB short at ss_cold).
-       offset, OUT - VREF at the end of the preset: -0.02, -0.12, -0.01 mV
+     - stab, A at the worse half of the swing: 80.0, 78.1, 80.1 dB (1.9 dB short at ss_cold, in
+       the upper half). offset, OUT - VREF at the end of the preset: -0.01, -0.10, -0.01 mV. The
+       gain stage at the crossings: DR-23 and a_ff_hot_low below
    * - DR-6
      - +10 nA: the ramp starts on a clock edge, so the count staircase is a fixed error
      - serious
      - CLK at 32 MHz (DR-12)
      - staircase below; host test with a known period. The model counts the same 32 MHz clock, so
-       the staircase is in the model's nonlinearity (0.05, 0.46, 0.35 %)
+       the staircase is in the model's nonlinearity (0.03, 0.36, 0.32 %)
    * - DR-7
      - tt, 100 pA: the noise budget left out flicker
      - serious
      - Every term from .noise with the kit's flicker, no credit for autozeroing
-     - noise (an estimate from .noise, tt): 316 fA, over the 150 fA limit, on signoff/pending for
-       the noise revision
+     - noise (an estimate from .noise, tt): 139.9 fA against 150 fA; every term and each device
+       group's share printed (DR-14)
    * - DR-8
      - ff_hot, +/-1 nA after the trim at 27 C: no budget for polarity mismatch
      - serious
      - Budget of the terms; leakage into IN and X at ff_hot under 1 pA
-     - trim, positive minus negative gain error: -0.01, 1.19, 0.11 %. ss_cold misses the 1 % limit
-       and is on signoff/pending with its three attempts
+     - trim, positive minus negative gain error: -0.04, -0.09, 0.10 %. ``make trim``: the twelve
+       supply-temperature points of the three processes (datasheet, Production trim)
    * - DR-9
      - A zero-input period cannot be simulated in CI
      - serious
      - I_0 from the clock-stopped slope of OUT, converted to the count the tester would store
-     - trim: offsets 0.052, 0.042, 0.053 pA at 27 C; the zero-input period overflows at every
+     - trim: offsets 0.039, 0.030, 0.050 pA at 27 C; the zero-input period overflows at every
        corner, so I_0 = 0 (DR-17)
    * - DR-10
      - Any input: cmp_lo's sense read the wrong way
@@ -99,7 +101,7 @@ a wrong reading or a wrong figure in a special case.
      - ss_cold, 1.62 V: S_rin settles slowly
      - serious
      - Low-Vt S_rin, now W = 2 with its wells at VREF (R_on (C_IN + Cs) about 90 ns)
-     - offset at ss_cold: OUT - VREF at the end of the preset -0.12 mV; conv and vg pass there
+     - offset at ss_cold: OUT - VREF at the end of the preset -0.10 mV; conv and vg pass there
    * - DR-12
      - tt, +10.00 and +10.02 nA latch the same count: no window averages the staircase
      - serious
@@ -111,24 +113,30 @@ a wrong reading or a wrong figure in a special case.
    * - DR-13
      - tt, +10 nA with S_rin on PHI_AZ: photocurrent of hold and preset reaches Cf
      - serious
-     - Not built: S_rin stays on PHI_RST until the noise revision
-     - On signoff/pending (dr13_dr14_noise_revision)
+     - Withdrawn by DR-19 and DR-20: S_rin stays on PHI_RST, so the fault cannot occur, and the
+       noise estimate gains nothing from the change (the reset term is kT/C through 20 pF)
+     - None needed; DR-19 and DR-20 cover the case kept
    * - DR-14
      - tt, 100 pA: the noise revision's measures do not reach its budget
      - serious
-     - Not built: the noise revision comes after the whole specification
-     - On signoff/pending (dr13_dr14_noise_revision, noise)
+     - The load's gate sampled and held (the autozero stores it), Cs 125 pF and C_AZ 125 pF on OUT
+       in autozero, the input device at 1280 um2, comparator pairs at L = 4; the autozero term on
+       V(X) - V(IN), the reset term through 20 pF, and each device's share printed
+     - noise at tt (estimate from .noise): autozero 59.2 fA (input device 42.5, S_az 26.1, S_rin
+       22.6, load 18.8, bias 9.9), ramp 59.3 fA (input device 53.9, load 22.2, bias 11.1),
+       comparator 23.9 fA, total 139.9 fA. A test case (tests/cases/noise_difference.sp) checks
+       that a source shared by X and IN drops out of the difference
    * - DR-15
      - ff_hot, +/-1 nA after the trim: -5.7 pA of leakage at 85 C is 1.1 % of mismatch
      - serious
      - S_rin's wells at VREF (PMOS n-well, NMOS in an isolated p-well), S_rin halved, S_az's
        devices on X at VTR
-     - offset at ff_hot: 0.16 pA (was -5.7 pA); trim mismatch at ff_hot 0.11 %
+     - offset at ff_hot: 0.10 pA (was -5.7 pA before the fix); trim mismatch at ff_hot 0.10 %
    * - DR-16
      - +/-1 uA: a period shorter than the dead time raises an error
      - minor
      - The host returns overrange with the pulse's sign
-     - Host tests at the overrange edge (194 and 195 clocks) and at +/-1 uA periods
+     - Host tests at the overrange edge (493 and 494 clocks) and at +/-1 uA periods
    * - DR-17
      - tt trim: the zero-input period is far past OVF
      - minor
@@ -141,19 +149,57 @@ a wrong reading or a wrong figure in a special case.
      - The host takes no reading from the first latch after a reset
      - Host test with a Reader: the first latch gives no reading. Logic bench: the second and
        third periods after a release are equal within one clock at a steady current
+   * - DR-19
+     - +/-1 uA with S_rin on PHI_AZ: t_d,nom falls below the overrange edge
+     - serious
+     - S_rin stays on PHI_RST, so the overrange edge stays at the whole reset (493 clocks with the
+       12 us autozero)
+     - Host tests at the overrange edge (493 and 494 clocks). conv at +/-1 uA: 0 wrong-sign pulses
+       and no 20 us without a right-sign pulse at all three corners
+   * - DR-20
+     - ss_cold, 10 nA with S_rin on PHI_AZ: a head start from the preset that grows with current
+     - serious
+     - S_rin stays on PHI_RST (DR-13 withdrawn)
+     - Characterisation, dead time minus t_d,nom: DR1_CHAR
+   * - DR-21
+     - Start-up at ss_cold with the load's gate filtered: the first pulse near 70 to 80 us
+     - serious
+     - The load's own gate (13.6 pF) and C_B (40 pF) hold the sample; SETTLE closes the sample
+       switch while RST_N is low and for 128 clocks after, and the first whole autozero follows;
+       the VBP diode runs at 10 uA so that it pulls the 54 pF down in about 7 us
+     - startup: 49.9, 53.4, 46.6 us (limit 60 us). With C_B on a 1 uA diode no negative pulse came
+       within 90 us at tt (design notes, item 62)
+   * - DR-22
+     - ff_hot, +/-10 pA: a wider input device leaves VTR behind, the p-well at VTR leaks into X
+     - serious
+     - VTR's NMOS follows the input device: W = 25.6, L = 2 at 1 uA against W = 640, L = 2 at
+       25 uA
+     - offset: VTR minus X at the end of autozero 0.36 mV at ff_hot (-2.2 mV at ss_cold), leakage
+       into X under 0.01 pA at every corner, offset 0.039, 0.028, 0.104 pA
+   * - DR-23
+     - ff_hot: a near-open pseudo-resistor lets leakage set the load's gate
+     - serious
+     - A sampled bias instead of a pseudo-resistor: XBS (with a half-size dummy) in an isolated
+       p-well at VBPF, so its junctions on the held node see no bias; the noise bench takes the
+       held level from a transient and pins its .op there
+     - settle (SETTLE low after one sample, +10 pA over 30 ms): the load's current against VBP's
+       within
+       0.009, 0.010 and 0.009 % at tt, ss_cold and ff_hot (limit 1 %); the held gate's droop over the
+       ramp 0.6, 0.1 and 1.7 uV, 0.055 mV/s at ff_hot (0.12 mV over the 2.1 s to OVF). noise: VBPF from the
+       transient 0.002 mV from VBP, the pinned .op -0.015 mV
    * - Case 1
      - The nonlinearity row cannot see the loop-delay drift
      - serious
      - The model takes each polarity's loop delay (benches/loop.sp) and each comparator's delay
        (benches/cmp.sp) at the corner, not the host's nominal
-     - Model: loop delays 1.04/1.06, 0.89/0.90, 1.17/1.19 us (positive/negative), comparator
-       delays at 10 mV/us 0.21 to 0.24 us; nonlinearity 0.05, 0.46, 0.35 %. The loop's unity gain
-       from stab: 151, 178, 132 kHz, so 1/(2 pi f) is 1.05, 0.89 and 1.20 us
+     - Model: loop delays 0.80/0.83, 0.67/0.68, 0.94/0.97 us (positive/negative), comparator
+       delays at 10 mV/us 0.26 to 0.32 us; nonlinearity 0.03, 0.36, 0.32 %. The loop's unity gain
+       from stab: 196, 238, 167 kHz, so 1/(2 pi f) is 0.81, 0.67 and 0.95 us
    * - Case 2
      - Polarity mismatch at 10 nA on one clock phase
      - serious
      - CLK at 32 MHz; the trim takes the larger of 1 nA and 10 nA
-     - trim at 10 nA, positive minus negative: 0.00, 1.19, 0.04 %; staircase (DR-12)
+     - trim at 10 nA, positive minus negative: 0.00, 0.05, 0.10 %; staircase (DR-12)
    * - Case 3
      - The trim computed the gains before the offset
      - serious

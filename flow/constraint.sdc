@@ -27,11 +27,12 @@ set_max_delay 5.0 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
 
 # Outputs
-# Every output is a flop. The phases drive the switch drivers of the integrator and the other
-# outputs are sampled by the host on a later clk edge, so 20 % of the period outside is ample.
+# Every output is a flop. The phases and SETTLE drive the switch drivers of the integrator and
+# the other outputs are sampled by the host on a later clk edge, so 20 % of the period outside is
+# ample.
 set_output_delay -clock clk -max 6.25 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
-# Loads (pF): a phase driver's gate and its route, and the host's input and route
-set_load 0.010 [get_ports {phi_az phi_rst phi_int}]
+# Loads (pF): a switch driver's gate and its route, and the host's input and route
+set_load 0.010 [get_ports {phi_az phi_rst phi_int settle}]
 set_load 0.020 [get_ports {count* wraps* sign valid ovf}]

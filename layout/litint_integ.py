@@ -7,9 +7,9 @@ import sys
 import klayout.db as db
 
 # ---- device sizes, equal to spice/litint_integ.spice (um)
-XM1_W, XM1_L, XM1_NF = 160, 2, 16       # input device
+XM1_W, XM1_L, XM1_NF = 640, 2, 64       # input device
 XM2_W, XM2_L, XM2_NF = 40, 1, 4         # NMOS cascode
-XM3_W, XM3_L, XM3_NF = 40, 1, 4         # PMOS cascode
+XM3_W, XM3_L, XM3_NF = 80, 1, 8         # PMOS cascode
 XM4_W, XM4_L, XM4_NF = 200, 8, 20       # PMOS load
 DRV_WN, DRV_WP, DRV_L = 0.42, 1, 0.15   # phase driver inverters
 SA_W, SA_L = 1, 0.5                     # XSA1, XSA2
@@ -21,11 +21,16 @@ RF_WN, RF_LN, RF_WP, RF_LP = 8, 0.15, 8, 0.35     # S_rf
 RFD_WN, RFD_WP = 4, 4
 FB_WN, FB_LN, FB_WP, FB_LP = 8, 0.15, 8, 0.35     # S_fb
 FBD_WN, FBD_WP = 4, 4
+ZA_WN, ZA_WP, ZA_L = 4, 4, 0.15             # S_azc
+BS_W, BS_L = 0.84, 0.15                   # XBS, the load's bias sample switch
+BSD_W = 0.42                              # XBSD
 
 # ---- capacitors (cap_mim_m3_1 units)
 CF_SIDE = 21.69
-CS_SIDE, CS_UNITS, CS_COLS = 24.85, 40, 8
-CL_SIDE, CL_UNITS, CL_COLS = 24.85, 16, 4
+CS_SIDE, CS_UNITS, CS_COLS = 24.85, 100, 10
+CL_SIDE, CL_UNITS, CL_COLS = 24.85, 10, 4
+CA_SIDE, CA_UNITS, CA_COLS = 24.85, 100, 10
+CB_SIDE, CB_UNITS, CB_COLS = 24.85, 32, 4
 
 # ---- process geometry
 SD = 0.29          # contacted source/drain length
@@ -262,7 +267,7 @@ def mim_array(x0, y0, side, units, cols):
 # phase lines, a row of PMOS hanging from the VDD rail, and the capacitors above
 # The phase lines are kept apart from the bias lines by a VSS line: at 0.8 um pitch over 350 um,
 # neighbouring port lines couple by 25 fF, and PHI_AZ next to VBP moved the 10 pA ramps' start.
-BUS = ["PHI_INT", "PHI_RST", "PHI_AZ", "SHIELD", "VBP", "VCP", "VCN", "VTR", "VREF", "OUT"]
+BUS = ["SETTLE", "PHI_INT", "PHI_RST", "PHI_AZ", "SHIELD", "VBP", "VCP", "VCN", "VTR", "VREF", "OUT"]
 BUS_Y = {name: 0.5 + 1.0 * k for k, name in enumerate(BUS)}
 YS = BUS_Y[BUS[-1]] + 1.4                 # VSS tap strip
 YN = YS + 2.5                             # NMOS row, diffusion bottom
@@ -270,8 +275,10 @@ HN = max(XM1_W / XM1_NF, XM2_W / XM2_NF, RF_WN, FB_WN)
 TRACK0 = YN + HN + GB + GBH + 1.1 + 0.6   # above the guard rings' top strips
 TRACKS = ["RSB", "RST", "INB", "INT"]
 TRACK_Y = {name: TRACK0 + 0.7 * k for k, name in enumerate(TRACKS)}
-TRACK_Y.update({"AZB": TRACK_Y["RSB"], "AZT": TRACK_Y["RST"]})
-HP = max(XM3_W / XM3_NF, XM4_W / XM4_NF, RF_WP, FB_WP)
+TRACK_Y.update({"AZB": TRACK_Y["RSB"], "AZT": TRACK_Y["RST"],
+                "STB": TRACK_Y["INB"], "STT": TRACK_Y["INT"],
+                "AZB2": TRACK_Y["RSB"], "AZT2": TRACK_Y["RST"]})
+HP = max(XM3_W / XM3_NF, XM4_W / XM4_NF, RF_WP, FB_WP, ZA_WP)
 YPT = TRACK_Y[TRACKS[-1]] + 0.55 + GB + GBH + HP   # PMOS row, diffusion top
 YVD = YPT + 0.6                           # VDD tap strip
 BAND_TOP = YVD + 0.9
@@ -528,7 +535,8 @@ wire("met2", xm1.sx(1), y_d1, xm2.sx(XM2_NF), y_d1, 0.32)
 y_out_n = YN + 8.0
 for i in range(1, XM2_NF + 1, 2):
     via1(xm2.sx(i), y_out_n)
-x_out_g = xm2.right + 0.8
+xm3_right = mring[2] + 0.4 + XM3_NF * XM3_L + (XM3_NF + 1) * SD
+x_out_g = max(xm2.right, xm3_right) + 0.6
 wire("met2", xm2.sx(1), y_out_n, x_out_g, y_out_n, 0.32)
 via2(x_out_g, y_out_n)
 x_vcn = xm2.gate[1]
@@ -537,7 +545,7 @@ to_bus("VCN", x_vcn, xm2.gate[2])
 
 # ---- PMOS cascode and load, hanging from the VDD rail
 xm3 = Mos(mring[2] + 0.4, YPT - XM3_W / XM3_NF, "p", XM3_W / XM3_NF, XM3_L, nf=XM3_NF, flip=True)
-xm4 = Mos(xm3.right + 1.2, YPT - XM4_W / XM4_NF, "p", XM4_W / XM4_NF, XM4_L, nf=XM4_NF, flip=True)
+xm4 = Mos(xm3.right + 1.6, YPT - XM4_W / XM4_NF, "p", XM4_W / XM4_NF, XM4_L, nf=XM4_NF, flip=True)
 y_d4 = YPT - 2.0
 y_out_p = YPT - 8.0
 for i in range(0, XM3_NF + 1, 2):
@@ -555,14 +563,59 @@ to_bus("OUT", x_out_g, y_out_p)
 x_vcp = xm3.gate[0]
 stack(x_vcp, xm3.gate[2], 1, 2)
 to_bus("VCP", x_vcp, xm3.gate[2])
-x_vbp = xm4.gate[1]
-stack(x_vbp, xm4.gate[2], 1, 2)
-to_bus("VBP", x_vbp, xm4.gate[2])
-band_right = xm4.right + 4.0
+
+# ---- load bias sample switch in an isolated p-well at VBPF, right of the load
+(bs, bsd), bring, bs_outer = pwell_island(xm4.right + 1.0, [(BS_W, BS_L, False), (BSD_W, BS_L, False)])
+bs.strip(0, bring[1] + TAP / 2)
+bsd.strip(0, bring[1] + TAP / 2)
+bsd.strip(1, bring[1] + TAP / 2)
+x_vbp = bring[2] + 1.0
+via1(bs.sx(1), yi + 0.25)
+wire("met2", bs.sx(1), yi + 0.25, x_vbp, yi + 0.25, 0.32)
+to_bus("VBP", x_vbp, yi + 0.25)
+up_to_track("STT", bs.gate[0], bs.gate[2])
+up_to_track("STB", bsd.gate[0], bsd.gate[2])
+# VBPF from the ring's top side to the load's gate bar
+x_vbpf = bring[2] - TAP / 2
+stack(x_vbpf, bring[3] - TAP / 2, 1, 3)
+wire("met3", x_vbpf, bring[3] - TAP / 2, x_vbpf, xm4.gate[2], 0.3)
+via2(x_vbpf, xm4.gate[2])
+wire("met2", xm4.gate[1], xm4.gate[2], x_vbpf, xm4.gate[2], 0.32)
+via1(xm4.gate[1], xm4.gate[2])
+
+# ---- SETTLE driver
+x = bs_outer[2] + 1.6
+phase_driver(x, "SETTLE", "STB", "STT")
+x = x + 1.6 + 1.6 + 2.0
+phase_driver(x, "PHI_AZ", "AZB2", "AZT2")
+x = x + 1.6 + 1.6 + 1.4
+
+# ---- S_azc: C_AZ onto OUT in autozero
+za1 = Mos(x, YN, "n", ZA_WN, ZA_L, contact="l")
+za2 = Mos(x, YPT - ZA_WP, "p", ZA_WP, ZA_L, flip=True, contact="r")
+wire("met1", za1.gate[0], za1.gate[2], za1.gate[0], TRACK_Y["AZT"], 0.26)
+on_track("AZT2", za1.gate[0])
+wire("met1", za2.gate[1], za2.gate[2], za2.gate[1], TRACK_Y["AZB"], 0.26)
+on_track("AZB2", za2.gate[1])
+x_out_za = za1.x - 0.8
+for m, y in ((za1, YN + 3.2), (za2, YPT - 3.2)):
+    via1(m.sx(0), y)
+    wire("met2", x_out_za, y, m.sx(0), y, 0.32)
+    via2(x_out_za, y)
+to_bus("OUT", x_out_za, YPT - 3.2)
+x_oz = max(za1.right, za2.right) + 0.8
+for m, y in ((za1, YN + 0.8), (za2, YPT - 0.8)):
+    via1(m.sx(1), y)
+    wire("met2", m.sx(1), y, x_oz, y, 0.32)
+    via2(x_oz, y)
+wire("met3", x_oz, YN + 0.8, x_oz, BAND_TOP + 1.0, 0.3)
+nwell_right = (x - 4.6 - 5.2 - 0.8, za2.right + 0.8)
+band_right = x_oz + 6.0
 
 # ---- wells of the PMOS row, joined with the VDD rail's
 box("nwell", nwell_left, YPT - HP - 0.5, nwell_mid_right, YVD + 0.9)
 box("nwell", xm3.x - 0.6, YPT - HP - 0.5, xm4.right + 0.6, YVD + 0.9)
+box("nwell", nwell_right[0], YPT - HP - 0.5, nwell_right[1], YVD + 0.9)
 
 # ---- phase lines and port labels
 for net, (xa, xb) in track_span.items():
@@ -588,7 +641,15 @@ x_in_via = cs[0] - 1.8
 box("met4", cf[0] - 0.5, cf[1] - 0.5, x_in_via + 0.3, cf[3] + 0.5)
 for k in range(int((cf[3] - cf[1]) / 2.0) + 1):
     via3(x_in_via, cf[1] + k * 2.0)
-x_cl = cs[2] + 1.0 + 2.5 + 1.0
+x_cb = cs[2] + 1.0 + 2.5 + 1.0
+cb = mim_array(x_cb, y_cap, CB_SIDE, CB_UNITS, CB_COLS)
+box("met3", cb[0] - 1.0, cb[1] - 1.0, cb[2] + 1.0, cb[3] + 1.0)
+box("met4", cb[0] - 0.5, cb[1] - 0.5, cb[2] + 0.5, cb[3] + 0.5)
+x_ca = cb[2] + 1.0 + 2.5 + 1.0
+ca = mim_array(x_ca, y_cap, CA_SIDE, CA_UNITS, CA_COLS)
+box("met3", ca[0] - 1.0, ca[1] - 1.0, ca[2] + 1.0, ca[3] + 1.0)
+box("met4", ca[0] - 0.5, ca[1] - 0.5, ca[2] + 0.5, ca[3] + 0.5)
+x_cl = ca[2] + 1.0 + 2.5 + 1.0
 cl = mim_array(x_cl, y_cap, CL_SIDE, CL_UNITS, CL_COLS)
 box("met3", cl[0] - 1.0, cl[1] - 1.0, cl[2] + 1.0, cl[3] + 1.0)
 box("met4", cl[0] - 0.5, cl[1] - 0.5, cl[2] + 0.5, cl[3] + 0.5)
@@ -610,6 +671,24 @@ x_vss_cl = cl[0] + 8.0
 stack(x_vss_cl, YS + 0.25, 1, 3)
 wire("met3", x_vss_cl, YS + 0.25, x_vss_cl, cl[1], 0.6)
 
+# VBPF and VDD of C_B above the sample switch
+assert cb[0] + 1.0 < x_vbpf < cb[2] - 4.0, "C_B must lie over the VBPF riser"
+wire("met3", x_vbpf, xm4.gate[2], x_vbpf, y_riser, 0.3)
+via3(x_vbpf, y_riser)
+wire("met4", x_vbpf, y_riser, x_vbpf, cb[1], 0.6)
+x_vdd_cb = x_vbpf + 3.0
+stack(x_vdd_cb, YVD + 0.25, 1, 3)
+wire("met3", x_vdd_cb, YVD + 0.25, x_vdd_cb, cb[1], 0.6)
+
+# OZ and VSS of C_AZ above S_azc
+x_oz_up = max(x_oz, ca[0] + 4.0)
+via3(x_oz, y_riser)
+wire("met4", x_oz, y_riser, x_oz_up, y_riser, 0.6)
+wire("met4", x_oz_up, y_riser, x_oz_up, ca[1], 0.6)
+x_vss_ca = x_oz_up + 4.0
+stack(x_vss_ca, YS + 0.25, 1, 3)
+wire("met3", x_vss_ca, YS + 0.25, x_vss_ca, ca[1], 0.6)
+
 # rails and port lines across the whole width
 band_right = max(band_right, width)
 tap_strip(0.3, YS, band_right - 0.3, YS + TAP, "p")
@@ -628,4 +707,4 @@ if __name__ == "__main__":
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/litint_integ.gds"
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     layout.write(out)
-    print(f"{out}: {width:.1f} x {max(cf[3], cs[3], cl[3]) + 1.0:.1f} um")
+    print(f"{out}: {width:.1f} x {max(cf[3], cs[3], cb[3], ca[3], cl[3]) + 1.0:.1f} um")

@@ -10,12 +10,12 @@ module litint_model_run;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic [4:0] tp = 5'd16, tn = 5'd16;
-  logic       phi_az, phi_rst, phi_int, sign, valid, ovf, cmp_hi, cmp_lo;
+  logic       phi_az, phi_rst, phi_int, settle, sign, valid, ovf, cmp_hi, cmp_lo;
   logic [15:0] count;
   logic [9:0]  wraps;
 
   litint_seq seq (
-    .clk, .rst_n, .cmp_hi, .cmp_lo, .phi_az, .phi_rst, .phi_int,
+    .clk, .rst_n, .cmp_hi, .cmp_lo, .phi_az, .phi_rst, .phi_int, .settle,
     .sign, .valid, .ovf, .count, .wraps
   );
 

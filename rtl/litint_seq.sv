@@ -2,17 +2,21 @@
 //
 // The integrator ramps until an armed comparator trips. The sequencer then latches a
 // free-running clock counter, the number of counter wraps since the previous pulse and the
-// sign, and runs the reset (gap, autozero, hold, preset) before the next ramp starts. The
-// host turns two successive latches into a period and a current. Timing, the period
-// identity, OVF and arming are described in the litint sequencer document.
+// sign, and runs the reset (gap, autozero, hold, preset) before the next ramp starts. SETTLE
+// refreshes the gain stage's sampled load bias in the gap and the first part of each
+// autozero, and for a longer settle step after RST_N. The host turns two successive latches
+// into a period and a current. Timing, the period identity, OVF and arming are described in
+// the litint sequencer document.
 
 `timescale 1ns / 1ps
 
 module litint_seq #(
   parameter int N_GAP       = 4,
-  parameter int N_AZ        = 80,
+  parameter int N_AZ        = 384,
   parameter int N_HOLD      = 4,
   parameter int N_PRESET    = 64,
+  parameter int N_SETTLE    = 128,
+  parameter int N_SAMPLE    = 160,
   parameter int K_ARM       = 16,
   parameter int COUNT_WIDTH = 16,
   parameter int WRAPS_WIDTH = 10
@@ -24,6 +28,7 @@ module litint_seq #(
   output logic                   phi_az,
   output logic                   phi_rst,
   output logic                   phi_int,
+  output logic                   settle,
   output logic                   sign,
   output logic                   valid,
   output logic                   ovf,
@@ -36,10 +41,16 @@ module litint_seq #(
   endfunction
 
   // One step timer serves every step; in integrate it counts the window reads.
-  localparam int TMAX = max2(max2(max2(N_GAP, N_AZ), max2(N_HOLD, N_PRESET)), K_ARM + 1);
+  localparam int TMAX = max2(max2(max2(N_GAP, N_AZ), max2(N_HOLD, N_PRESET)),
+                             max2(N_SETTLE, K_ARM + 1));
   localparam int TW   = $clog2(TMAX + 1);
 
-  typedef enum logic [2:0] {S_INT, S_GAP, S_AZ, S_HOLD, S_PRE} state_t;
+  // The load's gate is held for the rest of autozero, which must absorb what it carries.
+  if (N_AZ - N_SAMPLE < N_AZ / 2) begin : g_sample_check
+    $error("litint_seq: N_SAMPLE leaves less than N_AZ / 2 clocks of autozero after it");
+  end
+
+  typedef enum logic [2:0] {S_INT, S_GAP, S_AZ, S_HOLD, S_PRE, S_SETTLE} state_t;
 
   // Reset: asynchronous assert, two-flop synchronous release
   logic rst_meta_n, rst_i_n;
@@ -73,31 +84,36 @@ module litint_seq #(
     tmr_d   = tmr_q + 1'b1;
     case (state_q)
       S_INT: begin
-        if (pulse)                          begin state_d = S_GAP;  tmr_d = '0; end
-        else if (tmr_q == TW'(K_ARM + 1))   tmr_d = tmr_q;           // window over
+        if (pulse)                            begin state_d = S_GAP;    tmr_d = '0; end
+        else if (tmr_q == TW'(K_ARM + 1))     tmr_d = tmr_q;             // window over
       end
-      S_GAP:  if (tmr_q == TW'(N_GAP - 1))    begin state_d = S_AZ;   tmr_d = '0; end
-      S_AZ:   if (tmr_q == TW'(N_AZ - 1))     begin state_d = S_HOLD; tmr_d = '0; end
-      S_HOLD: if (tmr_q == TW'(N_HOLD - 1))   begin state_d = S_PRE;  tmr_d = '0; end
-      S_PRE:  if (tmr_q == TW'(N_PRESET - 1)) begin state_d = S_INT;  tmr_d = '0; end
-      default:                              begin state_d = S_AZ;   tmr_d = '0; end
+      S_SETTLE: if (tmr_q == TW'(N_SETTLE - 1)) begin state_d = S_AZ;     tmr_d = '0; end
+      S_GAP:    if (tmr_q == TW'(N_GAP - 1))    begin state_d = S_AZ;     tmr_d = '0; end
+      S_AZ:     if (tmr_q == TW'(N_AZ - 1))     begin state_d = S_HOLD;   tmr_d = '0; end
+      S_HOLD:   if (tmr_q == TW'(N_HOLD - 1))   begin state_d = S_PRE;    tmr_d = '0; end
+      S_PRE:    if (tmr_q == TW'(N_PRESET - 1)) begin state_d = S_INT;    tmr_d = '0; end
+      default:                                begin state_d = S_SETTLE; tmr_d = '0; end
     endcase
   end
 
   always_ff @(posedge clk or negedge rst_i_n)
     if (!rst_i_n) begin
-      state_q <= S_AZ;
+      state_q <= S_SETTLE;
       tmr_q   <= '0;
       phi_int <= 1'b0;
       phi_az  <= 1'b1;
       phi_rst <= 1'b1;
+      settle  <= 1'b1;
     end else begin
       state_q <= state_d;
       tmr_q   <= tmr_d;
       // Phases are flops of the next state, so no decode glitch reaches the switches.
       phi_int <= (state_d == S_INT) || (state_d == S_PRE);
-      phi_az  <= (state_d == S_AZ);
-      phi_rst <= (state_d == S_AZ) || (state_d == S_HOLD) || (state_d == S_PRE);
+      phi_az  <= (state_d == S_AZ) || (state_d == S_SETTLE);
+      phi_rst <= (state_d == S_AZ) || (state_d == S_HOLD) || (state_d == S_PRE)
+                 || (state_d == S_SETTLE);
+      settle  <= (state_d == S_SETTLE) || (state_d == S_GAP)
+                 || ((state_d == S_AZ) && (tmr_d < TW'(N_SAMPLE)));
     end
 
   // Arming: set by a 0 read in integrate, cleared by every pulse

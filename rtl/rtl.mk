@@ -3,7 +3,8 @@
 #   make cosim        build/rtl/litint_seq_cosim.vvp, the image that d_cosim's ivlng loads
 #   make tb           the self-checking Icarus testbench of litint_seq (a few seconds)
 #   make cosim-smoke  benches/cosim_smoke.sp in its own run folder, build/cosim/
-#   make seq-params   host/litint_seq_params.py from litint_seq's parameter defaults
+#   make seq-params   host/litint_seq_params.py and benches/reset_table.inc from litint_seq's
+#                     parameter defaults
 #
 # Decks name the image as "$ROOT/build/rtl/litint_seq_cosim.vvp". signoff puts the
 # project's root in place of $ROOT (or ${ROOT}); ngspice itself expands no environment
@@ -20,6 +21,7 @@ COSIM_VVP    := $(RTL_BUILD)/litint_seq_cosim.vvp
 COSIM2_VVP   := $(RTL_BUILD)/litint_seq_cosim2.vvp
 SEQ_TB_VVP   := $(RTL_BUILD)/litint_seq_tb.vvp
 COSIM_RUN    := build/cosim
+RESET_TABLE  := benches/reset_table.inc
 
 .PHONY: cosim tb cosim-smoke seq-params
 
@@ -53,16 +55,23 @@ $(COSIM_RUN)/%.sp: benches/%.sp
 	@mkdir -p $(@D)
 	sed -e 's|\$$ROOT\b|$(CURDIR)|g' -e 's|\$${ROOT}|$(CURDIR)|g' $< > $@
 
-# Runs in its own folder (as signoff does) and fails unless PHI_RST fell 4750 ns after
-# each VALID and the pulse log holds a cmp_lo pulse then a cmp_hi pulse.
-cosim-smoke: $(COSIM_VVP) $(COSIM_RUN)/cosim_smoke.sp
+# Runs in its own folder (as signoff does) and fails unless, after each VALID, PHI_RST fell
+# t_rst and SETTLE t_gap + t_sample later (to 1 ns, from the reset table), and the pulse log
+# holds a cmp_lo pulse then a cmp_hi pulse.
+cosim-smoke: $(COSIM_VVP) $(COSIM_RUN)/cosim_smoke.sp $(RESET_TABLE)
 	rm -f $(COSIM_RUN)/litint_pulses.txt
 	cd $(COSIM_RUN) && $(NGSPICE) -b cosim_smoke.sp > cosim_smoke.log 2>&1
 	@grep '^cosim\.' $(COSIM_RUN)/cosim_smoke.log
 	@cat $(COSIM_RUN)/litint_pulses.txt
-	@awk '/^cosim\.rst_after_valid2?_ns =/ { n++; if ($$3 < 4749 || $$3 > 4751) bad++ } \
-	  END { exit !(n == 2 && !bad) }' $(COSIM_RUN)/cosim_smoke.log \
-	  || { echo "cosim-smoke: PHI_RST not 4750 ns after VALID"; exit 1; }
+	@awk 'FNR == NR { if ($$1 == ".param") ns[$$2] = $$4 * 1e9; next } \
+	  /^cosim\.rst_after_valid2?_ns =/ { n++; if ($$3 < ns["t_rst"] - 1 || $$3 > ns["t_rst"] + 1) bad++ } \
+	  /^cosim\.settle_after_valid2?_ns =/ { n++; want = ns["t_gap"] + ns["t_sample"]; \
+	    if ($$3 < want - 1 || $$3 > want + 1) bad++ } \
+	  END { printf "cosim-smoke: want PHI_RST %.3f ns and SETTLE %.3f ns after VALID\n", \
+	    ns["t_rst"], ns["t_gap"] + ns["t_sample"]; \
+	    exit !(n == 4 && !bad && ns["t_rst"] > 0 && ns["t_sample"] > 0) }' \
+	  $(RESET_TABLE) $(COSIM_RUN)/cosim_smoke.log \
+	  || { echo "cosim-smoke: PHI_RST or SETTLE not where the reset table puts them after VALID"; exit 1; }
 	@awk '{ s = s $$4 } END { exit !(NR == 2 && s == "10") }' $(COSIM_RUN)/litint_pulses.txt \
 	  || { echo "cosim-smoke: pulse log is not one cmp_lo then one cmp_hi pulse"; exit 1; }
 	@echo "cosim-smoke: pass"

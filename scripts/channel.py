@@ -75,7 +75,7 @@ Vbst nbst 0 pwl({' '.join(bst)})
 Bsen vref in I = 1e-9 * v(nseg) * ((v(nbst) > 0.5 && v(first) < 0.5 * v(vdd)) ? 10 : 1)
 Vrst rst_n_s 0 pwl({' '.join(rst)})
 * TP sets VTH_HI, the negative input's threshold, and TN sets VTH_LO, the positive input's
-Xafe vdd 0 in vref vrh ibias paz prst pint {' '.join(bits(code_n))} {' '.join(bits(code_p))} chi clo litint_afe
+Xafe vdd 0 in vref vrh ibias paz prst pint settle {' '.join(bits(code_n))} {' '.join(bits(code_p))} chi clo litint_afe
 .option klu
 .control
 save {save}

@@ -1,12 +1,12 @@
 * litint_afe: the analog top of the litint channel, wiring the five leaf blocks.
-* Ports: VDD VSS IN VREF VRH IBIAS PHI_AZ PHI_RST PHI_INT TP0 TP1 TP2 TP3 TP4
+* Ports: VDD VSS IN VREF VRH IBIAS PHI_AZ PHI_RST PHI_INT SETTLE TP0 TP1 TP2 TP3 TP4
 *        TN0 TN1 TN2 TN3 TN4 CMP_HI CMP_LO
 * Not a cell of its own: the decks .include it, so that the sign-off lists only the leaves.
 * Inner nets for probes: OUT (integrator output), VTH_HI, VTH_LO, VBN, VBP, VCN, VCP, VTR.
-.subckt litint_afe VDD VSS IN VREF VRH IBIAS PHI_AZ PHI_RST PHI_INT TP0 TP1 TP2 TP3 TP4
+.subckt litint_afe VDD VSS IN VREF VRH IBIAS PHI_AZ PHI_RST PHI_INT SETTLE TP0 TP1 TP2 TP3 TP4
 + TN0 TN1 TN2 TN3 TN4 CMP_HI CMP_LO
 XBIAS VDD VSS IBIAS VBN VBP VCN VCP VTR VBPC litint_bias
-XINT VDD VSS IN OUT VREF VBP VCP VCN VTR PHI_AZ PHI_RST PHI_INT litint_integ
+XINT VDD VSS IN OUT VREF VBP VCP VCN VTR PHI_AZ PHI_RST PHI_INT SETTLE litint_integ
 XLAD VDD VSS VRH TP0 TP1 TP2 TP3 TP4 TN0 TN1 TN2 TN3 TN4 VTH_HI VTH_LO litint_ladder
 * cmp_hi: CMP_HI high when OUT > VTH_HI (negative input current); cmp_lo: CMP_LO high when
 * OUT < VTH_LO (positive input current). Both take INP = OUT (DR-10).

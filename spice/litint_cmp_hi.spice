@@ -3,12 +3,13 @@
 * pull-up copies the mirror diode and whose pull-down is a 1 uA bias unit, so it trips at stage 1's
 * balance; two small inverters square the edge for the synchroniser.
 .subckt litint_cmp_hi VDD VSS INP INM VBN CMP
-* Input pair: 50 um2 each (flicker, offset). W/L = 12.5 puts 1 uA in weak inversion
+* Input pair: 200 um2 each, L = 4 for the first stage's gain, which sets the input noise
+* (kT / (C_X A0): 54 uV at L = 2, 40 uV now). W/L = 12.5 puts 1 uA in weak inversion
 * (gm ~ 25 uS), which sets the thermal noise; low Vt, whose flicker is lower than the
 * regular nfet's (15% less noise at every corner). Its V_GS (0.58 V at ss_cold) still
 * leaves the pair 0.17 V of V_DS there.
-XM1 X INP S VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XM2 D INM S VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XM1 X INP S VSS sky130_fd_pr__nfet_01v8_lvt w=50 l=4 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XM2 D INM S VSS sky130_fd_pr__nfet_01v8_lvt w=50 l=4 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
 * Tail: two bias units (separate devices, each with its own mismatch), 2 uA.
 XM3A S VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM3B S VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

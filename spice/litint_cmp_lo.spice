@@ -4,11 +4,12 @@
 * stage 1's balance; a small inverter restores the sense.
 .subckt litint_cmp_lo VDD VSS INP INM VBP CMP
 * Input pair: low Vt, since a regular-Vt PMOS (V_SG ~ 1.15 V at ss_cold) at 0.6 V common
-* mode leaves the tail no headroom at 1.62 V. 50 um2 each (flicker, offset); W/L = 12.5
+* mode leaves the tail no headroom at 1.62 V. 200 um2 each, L = 4 for the first stage's gain:
+* the input noise goes as kT / (C_X A0), and L = 2 gave 61 uV against 48 uV now; W/L = 12.5
 * for weak inversion (gm ~ 17-20 uS). Bulk at VDD: the body effect raises V_SG most at
 * ff_hot (V_SB ~ 1.1 V), where the pair's V_SD is shortest, and least at ss_cold.
-XM1 X INP S VDD sky130_fd_pr__pfet_01v8_lvt w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XM2 D INM S VDD sky130_fd_pr__pfet_01v8_lvt w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XM1 X INP S VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=4 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XM2 D INM S VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=4 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
 * Tail: two bias units (separate devices, each with its own mismatch), 2 uA.
 XM3A S VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM3B S VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58

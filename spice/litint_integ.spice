@@ -1,23 +1,39 @@
 * litint_integ: autozeroed cascoded-inverter integrator with its switches and phase drivers, sky130A
-.subckt litint_integ VDD VSS IN OUT VREF VBP VCP VCN VTR PHI_AZ PHI_RST PHI_INT
+.subckt litint_integ VDD VSS IN OUT VREF VBP VCP VCN VTR PHI_AZ PHI_RST PHI_INT SETTLE
 
 * gain stage, 25 uA
-* NMOS input refers the virtual ground to VSS, as VREF is; weak inversion, 320 um2 for flicker
-XM1 D1 X VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=2 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
+* NMOS input refers the virtual ground to VSS, as VREF is. 1280 um2: its flicker is most of the
+* ramp term; a larger gate adds to C_IN through Cs faster than it takes flicker away
+XM1 D1 X VSS VSS sky130_fd_pr__nfet_01v8 w=640 l=2 nf=64 ad=92.8 as=95.7 pd=658.56 ps=679.14
 * weak-inversion cascode, V_DSsat ~0.1 V: OUT down to ~0.35 V with gain
 XM2 OUT VCN D1 VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-* weak-inversion cascode: OUT up to 1.25 V at 1.62 V
-XM3 OUT VCP D4 VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-* load, 25 bias units in strong inversion: gm well below the input's
-XM4 D4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=8 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
+* weak-inversion cascode, wide for a low V_DSsat: OUT up to 1.2 V at 1.62 V
+XM3 OUT VCP D4 VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* load, 25 bias units in strong inversion, its gate on the sampled bias VBPF
+XM4 D4 VBPF VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=8 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
+
+* load bias sampled: VBPF follows VBP while SETTLE is high (start-up, gap and the first part of
+* autozero) and is held on the load's 13.6 pF gate otherwise. The autozero that follows each sample
+* stores the held level, so the bias chain's noise, copied 25 times by the load, stays out of the
+* ramp. The switch sits in an isolated p-well at VBPF: its junctions on the held node see no bias.
+XBS VBPF STT VBP VBPF sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* half-size dummy on VBPF
+XBSD VBPF STB VBPF VBPF sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* C_B 40 pF from VBPF to VDD: the held gate follows the load's drain through its intrinsic
+* C_gd, which halved A at 85 C and 1.62 V; 54 pF in all holds it four times as still
+XCB VBPF VDD sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 m=32
 
 * capacitors, c0 the top plate
 * Cf 1.00 pF as extracted: 0.954 pF of plate and ~47 fF of edge; bottom plate on F
 XCF IN F sky130_fd_pr__cap_mim_m3_1 w=21.69 l=21.69
-* Cs 50 pF: leakage into X walks IN slowly (I_x T / Cs)
-XCS X IN sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 m=40
-* C_L 20 pF: both loops' unity gain well below the cascode poles
-XCL OUT VSS sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 m=16
+* Cs 125 pF: with C_AZ it sets the autozero sample's kT/C; leakage into X walks IN as I_x T / Cs
+XCS X IN sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 m=100
+* C_L 12.4 pF: sets the integrating loop's lag (C_IN C_L / (Cf gm)), whose spread over the corners
+* is dead-time error; 20 pF spread it by 0.43 us
+XCL OUT VSS sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 m=10
+* C_AZ 125 pF on OUT during autozero only: the autozero loop's noise bandwidth, without slowing
+* the integrating loop. It keeps the last trip point between resets, so OUT lands near it.
+XCA OZ VSS sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 m=100
 
 * phase drivers: complement, then true; they drive only switch gates
 XDA1 AZB PHI_AZ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -32,6 +48,10 @@ XDI1 INB PHI_INT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 XDI2 INB PHI_INT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDI3 INT INB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDI4 INT INB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDS1 STB SETTLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDS2 STB SETTLE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDS3 STT STB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDS4 STT STB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * S_az: T-switch X - M - OUT, M held at VTR while off (DR-4)
 * XSA1, XSA3 and the dummy sit in an isolated p-well at VTR, so their junctions on X see only
@@ -43,6 +63,16 @@ XSA2 M AZT OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 XSA3 M AZB VTR VTR sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * half-size dummy on X
 XSAD X AZB X VTR sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* S_azc: C_AZ onto OUT, a transmission gate since OUT starts an autozero anywhere in its swing.
+* It has a driver of its own beside it: S_az's phase lines, run along the load's gate bar, put
+* 0.5 mV on the held VBPF as autozero ended, a 1.4 % step of the load current into the ramp.
+XDA5 AZB2 PHI_AZ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDA6 AZB2 PHI_AZ VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDA7 AZT2 AZB2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDA8 AZT2 AZB2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XZA1 OUT AZT2 OZ VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XZA2 OUT AZB2 OZ VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * S_rin: IN - VREF, low Vt for ss_cold (DR-11)
 * Both wells at VREF (PMOS n-well, NMOS isolated p-well), so no junction on IN sees more than the

@@ -16,10 +16,13 @@ module litint_channel_harness #(
 );
 
   // Design values
-  localparam int     N_GAP = 4, N_AZ = 80, N_HOLD = 4, N_PRESET = 64;
-  localparam int     N_DEAD = N_GAP + N_AZ + N_HOLD + N_PRESET;    // 152
-  localparam int     N_RELEASE = 1 + N_AZ + N_HOLD + N_PRESET;     // PHI_RST falls on this edge
-  localparam int     N_FIRST_SHORT = 5;
+  localparam int     N_GAP = 4, N_AZ = 384, N_HOLD = 4, N_PRESET = 64;
+  localparam int     N_SETTLE = 128, N_SAMPLE = 160;
+  localparam int     N_DEAD = N_GAP + N_AZ + N_HOLD + N_PRESET;    // 456
+  localparam int     N_RELEASE = 1 + N_SETTLE + N_AZ + N_HOLD + N_PRESET;  // PHI_RST falls here
+  // The first period counts from the counter's 0, one clock into the settle step, where a
+  // regular one counts from its gap.
+  localparam int     N_FIRST_LONG = N_SETTLE - 1 - N_GAP;          // 123
   localparam int     N_OVERRANGE = 64;                              // integrate at 1 uA, clocks
   localparam real    TCLK = 31.25;                                  // ns, 32 MHz
   localparam real    TOL = 0.001;                                   // ns, see the bound below
@@ -34,7 +37,7 @@ module litint_channel_harness #(
   logic                   clk = 1'b0;
   logic                   rst_n;
   logic [4:0]             tp = 5'd16, tn = 5'd16;
-  logic                   phi_az, phi_rst, phi_int, sign, valid, ovf, cmp_hi, cmp_lo;
+  logic                   phi_az, phi_rst, phi_int, settle, sign, valid, ovf, cmp_hi, cmp_lo;
   logic [COUNT_WIDTH-1:0] count;
   logic [WRAPS_WIDTH-1:0] wraps;
 
@@ -96,7 +99,7 @@ module litint_channel_harness #(
   // Monitor state
   logic [2:0]             p_prev = P_AZ;
   longint                 p_since = 0;           // edge at which the current step began
-  bit                     valid_prev = 0, ovf_prev = 0;
+  bit                     valid_prev = 0, ovf_prev = 0, settle_prev = 1;
   bit                     resync = 1;            // a reset moved the phases without an edge
   longint                 rel_edge = -1;         // first edge after the latest rst_n release
   bit                     released = 0;
@@ -164,19 +167,36 @@ module litint_channel_harness #(
 
   // The monitor runs 1 ns after any output or rst_n moves (outputs move only on edges and at
   // reset), so long periods cost it nothing.
-  always @(phi_az, phi_rst, phi_int, sign, valid, ovf, count, wraps, rst_n) begin
+  always @(phi_az, phi_rst, phi_int, settle, sign, valid, ovf, count, wraps, rst_n) begin
     #1 monitor_step();
   end
 
   task automatic monitor_step();
     logic [2:0] p;
-    longint dur;
+    longint dur, fall_want;
     p = {phi_int, phi_az, phi_rst};
+    if (!rst_n) check(settle === 1'b1, "SETTLE not high with rst_n low");
     if (!rst_n || resync) begin
       resync = !rst_n;
-      p_prev = p; p_since = edge_n; valid_prev = valid; ovf_prev = ovf;
+      p_prev = p; p_since = edge_n; valid_prev = valid; ovf_prev = ovf; settle_prev = settle;
       return;
     end
+
+    // SETTLE: rises with the gap, falls N_SAMPLE clocks into autozero; after a release it is
+    // high through the settle step and the first N_SAMPLE clocks of the first autozero.
+    if (settle !== settle_prev) begin
+      if (settle === 1'b1)
+        check(p_prev == P_INT && p == P_GAP, $sformatf("SETTLE rose in step %b -> %b", p_prev, p));
+      else begin
+        fall_want = have_prev ? p_since + N_SAMPLE : rel_edge + 1 + N_SETTLE + N_SAMPLE;
+        check(p == P_AZ && p_prev == P_AZ && edge_n == fall_want,
+              $sformatf("SETTLE fell in step %b at edge %0d, want autozero at edge %0d", p,
+                        edge_n, fall_want));
+      end
+    end
+    if (p == P_GAP) check(settle === 1'b1, "SETTLE low in the gap");
+    if (p == P_HOLD || p == P_PRE || p == P_INT)
+      check(settle === 1'b0, $sformatf("SETTLE not low in step %b", p));
 
     // Step order and length
     if (p != p_prev) begin
@@ -191,10 +211,10 @@ module litint_channel_harness #(
         check(p == P_HOLD, $sformatf("autozero -> %b, want hold", p));
         if (have_prev)
           check(dur == N_AZ, $sformatf("autozero %0d clocks, want %0d", dur, N_AZ));
-        else   // first autozero: N_AZ clocks from the internal release (2nd edge)
-          check(edge_n == rel_edge + 1 + N_AZ,
+        else   // settle step from the internal release (2nd edge), then a whole autozero
+          check(edge_n == rel_edge + 1 + N_SETTLE + N_AZ,
                 $sformatf("autozero after release ends at edge %0d, want %0d",
-                          edge_n - rel_edge, 1 + N_AZ));
+                          edge_n - rel_edge, 1 + N_SETTLE + N_AZ));
       end else if (p_prev == P_HOLD) begin
         check(p == P_PRE, $sformatf("hold -> %b, want preset", p));
         check(dur == N_HOLD, $sformatf("hold %0d clocks, want %0d", dur, N_HOLD));
@@ -227,7 +247,7 @@ module litint_channel_harness #(
             $sformatf("OVF rose at edge %0d, want %0d", edge_n, ovf_edge_want()));
     if (!ovf && ovf_prev)
       check(edge_n == lat_edge + 1 && !valid, "OVF fell other than with VALID");
-    p_prev = p; valid_prev = valid; ovf_prev = ovf;
+    p_prev = p; valid_prev = valid; ovf_prev = ovf; settle_prev = settle;
   endtask
 
   // Latency bound. The comparator edge comes at t_c = t_cross + lag, rounded by the model to the
@@ -287,8 +307,8 @@ module litint_channel_harness #(
 
   // Stimulus helpers
   function automatic bit reset_outputs();
-    return {phi_int, phi_az, phi_rst} === P_AZ && valid === 1'b0 && ovf === 1'b0 &&
-           sign === 1'b0 && count === '0 && wraps === '0;
+    return {phi_int, phi_az, phi_rst} === P_AZ && settle === 1'b1 && valid === 1'b0 &&
+           ovf === 1'b0 && sign === 1'b0 && count === '0 && wraps === '0;
   endfunction
 
   task automatic release_reset();
@@ -305,16 +325,16 @@ module litint_channel_harness #(
     first = lat_n;
     wait (lat_n >= first + latches);
 
-    // Steady periods, the first after a release 5 clocks short
+    // Steady periods, the first after a release N_FIRST_LONG clocks long
     for (k = first; k < first + latches && k < MAX_LATCHES; k++) begin
       $display("%0s %0s: period %0d clocks, WRAPS %0d%0s", PROGRAM == 0 ? "full" : "short-count",
                what, lat_period[k], lat_wraps[k], lat_first[k] ? " (first after release)" : "");
       if (k + 1 < first + latches) begin
         if (lat_first[k])
-          check(lat_period[k + 1] - lat_period[k] >= N_FIRST_SHORT - 1 &&
-                lat_period[k + 1] - lat_period[k] <= N_FIRST_SHORT + 1,
-                $sformatf("%s: first period %0d, next %0d, want it %0d clocks short", what,
-                          lat_period[k], lat_period[k + 1], N_FIRST_SHORT));
+          check(lat_period[k] - lat_period[k + 1] >= N_FIRST_LONG - 1 &&
+                lat_period[k] - lat_period[k + 1] <= N_FIRST_LONG + 1,
+                $sformatf("%s: first period %0d, next %0d, want it %0d clocks long", what,
+                          lat_period[k], lat_period[k + 1], N_FIRST_LONG));
         else
           check(lat_period[k + 1] - lat_period[k] >= -1 && lat_period[k + 1] - lat_period[k] <= 1,
                 $sformatf("%s: periods %0d and %0d", what, lat_period[k], lat_period[k + 1]));
@@ -332,7 +352,7 @@ module litint_channel_harness #(
     check(phi_int === 1'b1 && phi_rst === 1'b0 && !cmp_pending, "mid-ramp reset: not in a ramp");
     #(TCLK / 4) rst_n = 1'b0;
     #1;
-    check(reset_outputs(), "reset mid-ramp: outputs not autozero and 0 at once");
+    check(reset_outputs(), "reset mid-ramp: outputs not autozero, SETTLE and 0 at once");
     for (k = 0; k < clocks_low; k++) begin
       @(tick); #1;
       check(reset_outputs(), $sformatf("reset mid-ramp: outputs not autozero and 0 at clock %0d", k));

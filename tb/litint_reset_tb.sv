@@ -5,14 +5,14 @@
 module litint_reset_tb;
 
   localparam real    TCLK = 31.25;                 // ns, 32 MHz
-  localparam int     N_OUTPUTS = 8;
+  localparam int     N_OUTPUTS = 9;
   localparam int     LATCHES = 3;                  // conversions after each release
   localparam longint WATCHDOG_CLOCKS = 20_000;
 
   logic        clk = 1'b0;
   logic        rst_n;
   logic [4:0]  tp = 5'd16, tn = 5'd16;
-  logic        phi_az, phi_rst, phi_int, sign, valid, ovf, cmp_hi, cmp_lo;
+  logic        phi_az, phi_rst, phi_int, settle, sign, valid, ovf, cmp_hi, cmp_lo;
   logic [15:0] count;
   logic [9:0]  wraps;
 
@@ -27,7 +27,7 @@ module litint_reset_tb;
 
   // Samples of each output, at every clock edge and at every change after time 0
   string names[N_OUTPUTS] = '{"phi_az", "phi_rst", "phi_int", "sign", "valid", "ovf", "count",
-                              "wraps"};
+                              "wraps", "settle"};
   int    samples = 0;
   int    output_samples[N_OUTPUTS];
   bit    [N_OUTPUTS-1:0] unknown = '0;
@@ -52,6 +52,7 @@ module litint_reset_tb;
     sample(5, $isunknown(ovf));
     sample(6, $isunknown(count));
     sample(7, $isunknown(wraps));
+    sample(8, $isunknown(settle));
   endtask
 
   always @(clk)     sample_all();
@@ -63,6 +64,7 @@ module litint_reset_tb;
   always @(ovf)     sample(5, $isunknown(ovf));
   always @(count)   sample(6, $isunknown(count));
   always @(wraps)   sample(7, $isunknown(wraps));
+  always @(settle)  sample(8, $isunknown(settle));
 
   int latches = 0;
   always @(posedge clk) if (valid === 1'b1) latches++;

@@ -18,8 +18,10 @@ module litint_seq_harness #(
 );
 
   // Design values
-  localparam int  N_GAP = 4, N_AZ = 80, N_HOLD = 4, N_PRESET = 64, K_ARM = 16;
-  localparam int  N_DEAD = N_GAP + N_AZ + N_HOLD + N_PRESET;      // 152
+  localparam int  N_GAP = 4, N_AZ = 384, N_HOLD = 4, N_PRESET = 64, K_ARM = 16;
+  localparam int  N_SETTLE = 128, N_SAMPLE = 160;
+  localparam int  N_DEAD = N_GAP + N_AZ + N_HOLD + N_PRESET;      // 456
+  localparam int  N_OUTPUTS = 9;
   localparam real TCLK = 31.25;                                   // 32 MHz
   localparam longint M = longint'(1) << COUNT_WIDTH;               // clocks a counter wrap
   localparam longint WRAPS_TOP = (longint'(1) << WRAPS_WIDTH) - 1;
@@ -29,7 +31,7 @@ module litint_seq_harness #(
                          P_HOLD = 3'b001, P_PRE = 3'b101;
 
   logic                   clk = 1'b0, rst_n = 1'b0, cmp_hi = 1'b0, cmp_lo = 1'b0;
-  logic                   phi_az, phi_rst, phi_int, sign, valid, ovf;
+  logic                   phi_az, phi_rst, phi_int, settle, sign, valid, ovf;
   logic [COUNT_WIDTH-1:0] count;
   logic [WRAPS_WIDTH-1:0] wraps;
 
@@ -60,6 +62,7 @@ module litint_seq_harness #(
   logic [2:0]             p_prev = P_AZ;
   longint                 p_since = 0;           // edge at which the current step began
   bit                     valid_prev = 0;
+  bit                     settle_prev = 1;
   bit                     resync = 1;            // a reset moved the phases without an edge
   longint                 rel_edge = -1;         // first edge after the latest rst_n release
   longint                 lat_edge = -1, lat_n = 0;
@@ -69,7 +72,7 @@ module litint_seq_harness #(
   bit                     have_prev = 0;         // a latch since the latest reset
   longint                 ovf_rise_edge = -1;
   bit                     ovf_prev = 0;
-  bit [7:0]               x_seen = '0;           // outputs found X or Z after a release
+  bit [N_OUTPUTS-1:0]     x_seen = '0;           // outputs found X or Z after a release
   bit                     released = 0;
 
   always @(negedge rst_n) begin
@@ -81,9 +84,10 @@ module litint_seq_harness #(
 
   // One bit an output. Icarus 13 gets $isunknown of a wide concatenation wrong (1 with every
   // bit known), so each output is tested on its own.
-  function automatic bit [7:0] unknown_outputs();
-    return {$isunknown(phi_az), $isunknown(phi_rst), $isunknown(phi_int), $isunknown(sign),
-            $isunknown(valid), $isunknown(ovf), $isunknown(count), $isunknown(wraps)};
+  function automatic bit [N_OUTPUTS-1:0] unknown_outputs();
+    return {$isunknown(phi_az), $isunknown(phi_rst), $isunknown(phi_int), $isunknown(settle),
+            $isunknown(sign), $isunknown(valid), $isunknown(ovf), $isunknown(count),
+            $isunknown(wraps)};
   endfunction
 
   // The counter leaves reset at the second edge after release and counts from the third.
@@ -93,20 +97,37 @@ module litint_seq_harness #(
 
   // The monitor runs 1 ns after any output or rst_n moves (outputs move only on edges and at
   // reset), so long periods cost it nothing.
-  always @(phi_az, phi_rst, phi_int, sign, valid, ovf, count, wraps, rst_n) begin
+  always @(phi_az, phi_rst, phi_int, settle, sign, valid, ovf, count, wraps, rst_n) begin
     #1 monitor_step();
   end
 
   task automatic monitor_step();
     logic [2:0] p;
-    longint dur, n_meas;
+    longint dur, n_meas, fall_want;
     if (released) x_seen |= unknown_outputs();
     p = {phi_int, phi_az, phi_rst};
+    if (!rst_n) check(settle === 1'b1, "SETTLE not high with rst_n low");
     if (!rst_n || resync) begin
       resync = !rst_n;
-      p_prev = p; p_since = edge_n; valid_prev = valid; ovf_prev = ovf;
+      p_prev = p; p_since = edge_n; valid_prev = valid; ovf_prev = ovf; settle_prev = settle;
       return;
     end
+
+    // SETTLE: rises with the gap, falls N_SAMPLE clocks into autozero; after a release it is
+    // high through the settle step and the first N_SAMPLE clocks of the first autozero.
+    if (settle !== settle_prev) begin
+      if (settle === 1'b1)
+        check(p_prev == P_INT && p == P_GAP, $sformatf("SETTLE rose in step %b -> %b", p_prev, p));
+      else begin
+        fall_want = have_prev ? p_since + N_SAMPLE : rel_edge + 1 + N_SETTLE + N_SAMPLE;
+        check(p == P_AZ && p_prev == P_AZ && edge_n == fall_want,
+              $sformatf("SETTLE fell in step %b at edge %0d, want autozero at edge %0d", p,
+                        edge_n, fall_want));
+      end
+    end
+    if (p == P_GAP) check(settle === 1'b1, "SETTLE low in the gap");
+    if (p == P_HOLD || p == P_PRE || p == P_INT)
+      check(settle === 1'b0, $sformatf("SETTLE not low in step %b", p));
 
     // Step order and length
     if (p != p_prev) begin
@@ -124,10 +145,10 @@ module litint_seq_harness #(
           check(p == P_HOLD, $sformatf("autozero -> %b, want hold", p));
           if (have_prev)
             check(dur == N_AZ, $sformatf("autozero %0d clocks, want %0d", dur, N_AZ));
-          else   // first autozero: N_AZ clocks from the internal release (2nd edge)
-            check(edge_n == rel_edge + 1 + N_AZ,
+          else   // settle step from the internal release (2nd edge), then a whole autozero
+            check(edge_n == rel_edge + 1 + N_SETTLE + N_AZ,
                   $sformatf("autozero after reset ends at edge %0d, want %0d",
-                            edge_n, rel_edge + 1 + N_AZ));
+                            edge_n, rel_edge + 1 + N_SETTLE + N_AZ));
         end
         P_HOLD: begin
           check(p == P_PRE, $sformatf("hold -> %b, want preset", p));
@@ -165,7 +186,7 @@ module litint_seq_harness #(
     if (ovf && !ovf_prev) ovf_rise_edge = edge_n;
     if (!ovf && ovf_prev)
       check(edge_n == lat_edge + 1, "OVF fell other than one clock after the latch edge");
-    p_prev = p; valid_prev = valid; ovf_prev = ovf;
+    p_prev = p; valid_prev = valid; ovf_prev = ovf; settle_prev = settle;
   endtask
 
   // Stimulus helpers
@@ -220,18 +241,23 @@ module litint_seq_harness #(
     #(TCLK / 3) rst_n = 1'b1;
     @(tick); #0.5;                             // rel_edge is this edge
     wait_edge(rel_edge + 1);
-    check({phi_int, phi_az, phi_rst} == P_AZ, {what, ": autozero not held"});
-    wait_edge(rel_edge + 1 + N_AZ + N_HOLD + N_PRESET);
+    check({phi_int, phi_az, phi_rst} == P_AZ && settle === 1'b1, {what, ": settle step not held"});
+    wait_edge(rel_edge + 1 + N_SETTLE + N_AZ - 1);
+    #1;
+    check({phi_int, phi_az, phi_rst} == P_AZ && settle === 1'b0,
+          {what, ": not in the held part of the first autozero"});
+    wait_edge(rel_edge + 1 + N_SETTLE + N_AZ + N_HOLD + N_PRESET);
     #1;
     check(phi_rst === 1'b0 && {phi_int, phi_az, phi_rst} == P_INT,
           $sformatf("%s: PHI_RST not low at the %0d-th edge after release", what,
-                    1 + N_AZ + N_HOLD + N_PRESET + 1));
+                    1 + N_SETTLE + N_AZ + N_HOLD + N_PRESET + 1));
     check(unknown_outputs() == '0, {what, ": an output is X or Z"});
   endtask
 
   task automatic close();
     int k;
-    for (k = 0; k < 8; k++) check(!x_seen[k], $sformatf("output %0d was X or Z after reset", k));
+    for (k = 0; k < N_OUTPUTS; k++)
+      check(!x_seen[k], $sformatf("output %0d was X or Z after reset", k));
     x_outputs = $countones(x_seen);
     done = 1;
   endtask
@@ -245,6 +271,7 @@ module litint_seq_harness #(
     repeat (3) @(tick);
     #1;
     check({phi_int, phi_az, phi_rst} == P_AZ, "reset: phases not autozero");
+    check(settle === 1'b1, "reset: SETTLE not high");
     check(valid === 1'b0 && ovf === 1'b0, "reset: VALID or OVF not 0");
     check(count === '0 && wraps === '0 && sign === 1'b0, "reset: words not 0");
     check(g_seq.dut.cnt_q === '0, "reset: counter not 0");
@@ -257,7 +284,9 @@ module litint_seq_harness #(
       check($bits(wraps) == 10 && $bits(g_seq.dut.wraps) == 10, "WRAPS is not 10 bits");
       check(g_seq.dut.N_GAP == N_GAP && g_seq.dut.N_AZ == N_AZ && g_seq.dut.N_HOLD == N_HOLD
             && g_seq.dut.N_PRESET == N_PRESET && g_seq.dut.K_ARM == K_ARM,
-            "step lengths are not 4, 80, 4, 64 clocks and K_ARM 16");
+            "step lengths are not 4, 384, 4, 64 clocks and K_ARM 16");
+      check(g_seq.dut.N_SETTLE == N_SETTLE && g_seq.dut.N_SAMPLE == N_SAMPLE,
+            "settle step and sample are not 128 and 160 clocks");
 
       // First pulse, cmp_lo: positive current, SIGN = 1. Then cmp_hi, SIGN = 0.
       L = edge_n + 200;
@@ -363,7 +392,8 @@ module litint_seq_harness #(
       L0 = lat_edge;
       wait_edge(L0 + N_DEAD + 60); #(TCLK / 4) rst_n = 1'b0;
       #1;
-      check({phi_int, phi_az, phi_rst} == P_AZ, "async reset: phases not autozero at once");
+      check({phi_int, phi_az, phi_rst} == P_AZ && settle === 1'b1,
+            "async reset: phases not autozero and SETTLE high at once");
       check(valid === 0 && ovf === 0 && count === '0 && wraps === '0 && sign === 0,
             "async reset: outputs not cleared");
       check(g_seq.dut.cnt_q === '0, "async reset: counter not 0");

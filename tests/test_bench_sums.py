@@ -1,5 +1,6 @@
 """Short tests of the sums in the command benches: scripts/trim_bench.py, scripts/characterise.py
 and scripts/channel.py."""
+import re
 import sys
 from pathlib import Path
 
@@ -12,6 +13,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import channel  # noqa: E402
 import characterise  # noqa: E402
 import trim_bench  # noqa: E402
+from conv_post import read_pulses  # noqa: E402
 from host import litint_host as h  # noqa: E402
 
 
@@ -77,6 +79,151 @@ def test_trim_part_offset_past_ovf_stores_no_zero():
     n_p, n_n = period_for(5e-9), period_for(-5e-9)
     trim = trim_bench.trim_part(0.017e-12, n_p, n_n, 16, 16)
     assert trim.i_0 == 0.0
+
+
+# ---- trim over supply and temperature: a point's figures and the lines outside the bars ----
+
+class Readout:
+    """Stands in for a trim: reads each (period, sign) as a given current."""
+
+    def __init__(self, table):
+        self.table = table
+
+    def reading(self, n, sign):
+        return self.table[(n, sign)]
+
+
+POINT_PERIODS = [1000, 1001, 1002, 1003]     # at +10, -10, +1, -1 nA
+
+
+def test_point_figures_known_both_signs():
+    # +10 nA reads 1 % high, -10 nA 0.5 % low, +1 nA 2.5 % high, -1 nA 1.5 % high (magnitudes)
+    trim = Readout({(1000, 1): 10.1e-9, (1001, 0): -9.95e-9,
+                    (1002, 1): 1.025e-9, (1003, 0): -1.015e-9})
+    got = trim_bench.point_figures(trim, POINT_PERIODS)
+    assert got["gain_err_p10n_pct"] == pytest.approx(1.0, abs=1e-9)
+    assert got["gain_err_n10n_pct"] == pytest.approx(-0.5, abs=1e-9)
+    assert got["gain_err_p1n_pct"] == pytest.approx(2.5, abs=1e-9)
+    assert got["gain_err_n1n_pct"] == pytest.approx(1.5, abs=1e-9)
+    # 1 nA pair +1.0, 10 nA pair +1.5: the 10 nA pair is the larger
+    assert got["gain_mismatch_pct"] == pytest.approx(1.5, abs=1e-9)
+
+
+def test_point_figures_mismatch_negative_and_from_1n():
+    trim = Readout({(1000, 1): 9.99e-9, (1001, 0): -10.02e-9,
+                    (1002, 1): 0.982e-9, (1003, 0): -1.004e-9})
+    got = trim_bench.point_figures(trim, POINT_PERIODS)
+    assert got["gain_err_p1n_pct"] == pytest.approx(-1.8, abs=1e-9)
+    assert got["gain_err_n1n_pct"] == pytest.approx(0.4, abs=1e-9)
+    assert got["gain_mismatch_pct"] == pytest.approx(-2.2, abs=1e-9)
+
+
+def test_point_figures_missing_period_fails():
+    trim = Readout({})
+    with pytest.raises(ValueError):
+        trim_bench.point_figures(trim, POINT_PERIODS[:3])
+    with pytest.raises(ValueError):
+        trim_bench.point_figures(trim, [1000, None, 1002, 1003])
+
+
+def test_point_period_missing_from_pulse_log_fails():
+    # four segments of a point; the -1 nA one latched once, so it holds no whole period
+    pulses = read_pulses((ROOT / "tests" / "cases" / "pulses_point_missing.txt").read_text())
+    windows = [(0.0, 100e-6, 10e-9), (100e-6, 180e-6, -10e-9), (180e-6, 600e-6, 1e-9),
+               (600e-6, 1000e-6, -1e-9)]
+    assert [channel.first_period(pulses, w) for w in windows[:3]] == [954, 986, 10552]
+    with pytest.raises(RuntimeError):
+        channel.first_period(pulses, windows[3])
+
+
+def test_point_name_signs():
+    assert trim_bench.point_name(1.62, -40) == "1v62_m40c"
+    assert trim_bench.point_name(1.98, 85) == "1v98_85c"
+    assert trim_bench.point_name(1.8, 27) == "1v80_27c"
+
+
+def test_bars_from_the_limits_and_a_missing_row():
+    limits = trim_bench.bars((ROOT / "signoff" / "litint.limits.toml").read_text())
+    assert limits["gain_err_n10n_pct"] == (-2.0, 2.0)
+    assert limits["gain_mismatch_pct"] == (-1.0, 1.0)
+    with pytest.raises(ValueError):
+        trim_bench.bars((ROOT / "tests" / "cases" / "limits_no_mismatch.toml").read_text())
+
+
+LIMITS = {name: (-2.0, 2.0) for name in trim_bench.FIGURES} | {"gain_mismatch_pct": (-1.0, 1.0)}
+
+
+def test_outside_names_point_and_figure_both_signs():
+    figures = {"gain_err_p1n_pct": 2.001, "gain_err_n1n_pct": -2.0, "gain_err_p10n_pct": -2.3,
+               "gain_err_n10n_pct": 1.999, "gain_mismatch_pct": -1.2}
+    lines = trim_bench.outside("1v62_85c", figures, LIMITS)
+    assert len(lines) == 3
+    assert lines[0].startswith("outside 1v62_85c: gain_err_p1n_pct +2.001 ")
+    assert lines[1].startswith("outside 1v62_85c: gain_err_p10n_pct -2.300 ")
+    assert lines[2].startswith("outside 1v62_85c: gain_mismatch_pct -1.200 ")
+    figures |= {"gain_err_p1n_pct": 0.5, "gain_err_p10n_pct": 0.3, "gain_mismatch_pct": 1.05}
+    assert trim_bench.outside("1v98_m40c", figures, LIMITS) == [
+        "outside 1v98_m40c: gain_mismatch_pct +1.050 % against -1 to 1 %"]
+
+
+def test_outside_within_bars_is_empty_and_needs_every_figure():
+    figures = dict.fromkeys(trim_bench.FIGURES, 0.0) | {"gain_mismatch_pct": 1.0}
+    assert trim_bench.outside("1v98_85c", figures, LIMITS) == []
+    del figures["gain_err_n1n_pct"]
+    with pytest.raises(KeyError):
+        trim_bench.outside("1v98_85c", figures, LIMITS)
+
+
+# ---- trim: the offset deck's reset and its log ----
+
+def spice_time(expression, params):
+    text = re.sub(r"(\d)n\b", r"\1e-9", expression)
+    return eval(text, {}, params)
+
+
+def edges(deck, source, params):
+    """(time, level) pairs of a PWL source in the deck, with the reset table's parameters."""
+    body = re.search(rf"(?m)^{source} \S+ 0 pwl\((.*)\)$", deck).group(1)
+    values = [spice_time(v.strip("{}"), params) if v.startswith("{") else float(v)
+              for v in body.split()]
+    return list(zip(values[::2], values[1::2]))
+
+
+def test_offset_deck_reset_from_the_table(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/header.inc")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/netlist.spice")
+    deck = trim_bench.offset_deck(16)
+    assert f".include {ROOT}/benches/reset_table.inc" in deck
+    clk = 31.25e-9
+    table = {"t_clk": clk, "t_gap": 4 * clk, "t_az": 256 * clk, "t_sample": 96 * clk,
+             "t_hold": 4 * clk, "t_pre": 64 * clk, "vdd": 1.8}
+    table["t_rst"] = table["t_gap"] + table["t_az"] + table["t_hold"] + table["t_pre"]
+    az = edges(deck, "Vaz", table)
+    rst = edges(deck, "Vrs", table)
+    integ = edges(deck, "Vin", table)
+    settle = edges(deck, "Vset", table)
+    # autozero ends, then the hold, then the preset closes S_fb and ends at t_rst
+    assert az[0][1] == 1.8 and az[-1][1] == 0
+    assert az[-1][0] == pytest.approx(table["t_gap"] + table["t_az"] + 2e-9)
+    assert integ[0][1] == 0 and integ[-1][1] == 1.8
+    assert integ[-1][0] == pytest.approx(az[-1][0] + table["t_hold"])
+    assert rst[-1][1] == 0 and rst[-1][0] == pytest.approx(table["t_rst"] + 2e-9)
+    # SETTLE high from rest through the first t_sample of the autozero
+    assert settle[0][1] == 1.8 and settle[-1][1] == 0
+    assert settle[-1][0] == pytest.approx(table["t_gap"] + table["t_sample"] + 2e-9)
+    assert " settle " in deck.split("Xafe", 1)[1].split("\n", 1)[0]
+
+
+def test_offset_from_log_needs_both_lines_and_its_window():
+    log = "integrate_from = 1.028e-05\nioff = -5.2e-14\n"
+    assert trim_bench.offset_from_log(log) == pytest.approx(-5.2e-14, rel=1e-12)
+    assert trim_bench.offset_from_log(log.replace("-5.2e-14", "3.1e-13")) == pytest.approx(3.1e-13)
+    with pytest.raises(RuntimeError):
+        trim_bench.offset_from_log("integrate_from = 2e-4\nioff = -5.2e-14\n")
+    with pytest.raises(RuntimeError):
+        trim_bench.offset_from_log("integrate_from = 1.028e-05\n")
+    with pytest.raises(RuntimeError):
+        trim_bench.offset_from_log("ioff = -5.2e-14\n")
 
 
 # ---- characterisation fit T = t_d + Cf V_eff / |I| ----
@@ -166,12 +313,13 @@ def test_input_fingers_schematic_and_extracted():
 X19 d1 x VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2
 X20 azb PHI_AZ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 X23 d1 x VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2
+X24 VSS x d1 VSS sky130_fd_pr__nfet_01v8 w=10 l=2
 X58 x azb x VTR sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
 .ends litint_integ
 .subckt other A B
 X1 d1 x VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1
 .ends other
 """
-    assert noise_bench.input_fingers(ext) == ["x19", "x23"]
+    assert noise_bench.input_fingers(ext) == ["x19", "x23", "x24"]
     with pytest.raises(RuntimeError):
         noise_bench.input_fingers(".subckt litint_integ A\n.ends\n")

@@ -171,10 +171,10 @@ def test_inl_garbled_fails(pts):
 # ---- dead time from the sequencer's parameters ----
 
 def test_dead_time_known_answer():
-    # (4 + 80 + 4 + 64) clocks + 2.5 clocks of sync at 31.25 ns, + 0.30 us + 0.96 us
+    # (4 + 384 + 4 + 64) clocks + 2.5 clocks of sync at 31.25 ns, + 0.30 us + 0.79 us
     assert h.T_CLK == approx(31.25e-9, rel=1e-12)
-    assert h.RESET_CLOCKS == 152
-    assert h.T_DEAD_NOM == approx(4.828125e-6 + 1.26e-6, rel=1e-9)
+    assert h.RESET_CLOCKS == 456
+    assert h.T_DEAD_NOM == approx(14.328125e-6 + 1.09e-6, rel=1e-9)
 
 
 def test_dead_time_follows_the_rtl_parameters():
@@ -206,15 +206,15 @@ def test_one_microamp_reads_overrange_of_its_sign(sign, want):
 
 @pytest.mark.parametrize("sign", [1, 0])
 def test_overrange_edge_is_the_dead_time(sign):
-    last = int(h.T_DEAD_NOM // h.T_CLK)            # 194 clocks: 6.0625 us against 6.088 us
+    last = int(h.T_DEAD_NOM // h.T_CLK)            # 493 clocks: 15.40625 us against 15.418 us
     assert h.read_period(h.RESET_CLOCKS + 1, sign).overrange   # comparator high through reset
     assert h.read_period(last, sign).overrange
     first = h.read_period(last + 1, sign)
     assert not first.overrange
-    # one clock past the dead time: 0.3 pC over 5.6 ns
+    # one clock past the dead time: 0.3 pC over less than a clock, so at least 9.6 uA
     want = h.K_NOM / ((last + 1) * h.T_CLK - h.T_DEAD_NOM)
     assert first.current == approx(want if sign else -want, rel=1e-9)
-    assert 40e-6 < abs(first.current) < 70e-6
+    assert abs(first.current) >= h.K_NOM / h.T_CLK
 
 
 def test_overrange_through_a_trim_and_the_reader():
@@ -289,22 +289,33 @@ def test_trim_refuses_overrange_trim_periods():
 
 # ---- the first period after RST_N ----
 
+# The first period counts from the counter's 0, one clock into the settle step (128 clocks),
+# where a regular period counts from its gap (4 clocks): it is 123 clocks longer.
+FIRST_EXTRA = 123
+
+
 def test_first_latch_after_reset_gives_no_reading():
     n = period_for(10e-9)
     reader = h.Reader()
     # The first latch's COUNT counts from the release: no reading, only COUNT_prev.
-    assert reader.latch(n - 5, 0, 1) is None
-    second = reader.latch((2 * n - 5) % 2 ** 16, 0, 1)
+    assert reader.latch(n + FIRST_EXTRA, 0, 1) is None
+    second = reader.latch((2 * n + FIRST_EXTRA) % 2 ** 16, 0, 1)
     assert second.current == approx(10e-9, rel=1e-3)
     # after another reset the first latch again gives none
     reader.reset()
-    assert reader.latch(n - 5, 0, 0) is None
-    assert reader.latch((2 * n - 5) % 2 ** 16, 0, 0).current == approx(-10e-9, rel=1e-3)
+    assert reader.latch(n + FIRST_EXTRA, 0, 0) is None
+    assert reader.latch((2 * n + FIRST_EXTRA) % 2 ** 16, 0, 0).current == approx(-10e-9, rel=1e-3)
+
+
+def test_first_extra_follows_the_rtl_parameters():
+    from host import litint_seq_params as seq
+    assert FIRST_EXTRA == seq.N_SETTLE - 1 - seq.N_GAP
 
 
 def test_read_latches_skips_the_first_latch():
     n = period_for(10e-9)
-    latches = [(n - 5, 0, 1), ((2 * n - 5) % 2 ** 16, 0, 1), ((3 * n - 5) % 2 ** 16, 0, 0, 0)]
+    latches = [(n + FIRST_EXTRA, 0, 1), ((2 * n + FIRST_EXTRA) % 2 ** 16, 0, 1),
+               ((3 * n + FIRST_EXTRA) % 2 ** 16, 0, 0, 0)]
     readings = h.read_latches(latches)
     assert len(readings) == 2
     assert readings[0] == approx(10e-9, rel=1e-3)

@@ -83,10 +83,10 @@ def conv_log(err_p=0.0, err_n=0.0, sign_p=1, latches_p=None, gap_n=None, wrong_i
         edges = cumulative(host.RESET_CLOCKS, [n_over] * (count - 1))
         signs = [sign] * len(edges)
         if wrong_in_overrange and sign == 1:
-            signs[3] = 0
+            signs[1] = 0
         if gap_n is not None and sign == 0:
             skip = round(gap_n / host.T_CLK) // n_over
-            edges = edges[:4] + edges[4 + skip:]
+            edges = edges[:1] + edges[1 + skip:]
             signs = signs[:len(edges)]
         lines += channel(t0 + 3e-6, edges, signs)
     return "\n".join(lines) + "\n"
@@ -114,7 +114,10 @@ def test_conv_worse_polarity_in_both_orders(err_p, err_n, worst):
 
 
 def test_conv_counts_wrong_sign_and_gaps():
-    assert int(conv_report(conv_log(wrong_in_overrange=True))["wrong_sign_pulses"]) == 1
+    # An overrange period is about 11 us, so the right-sign pulses on either side of a wrong-sign
+    # one are more than 20 us apart: the pulse and the gap count one each.
+    assert 10e-6 < (host.RESET_CLOCKS + 20) * host.T_CLK < 20e-6
+    assert int(conv_report(conv_log(wrong_in_overrange=True))["wrong_sign_pulses"]) == 2
     assert int(conv_report(conv_log(gap_n=25e-6))["wrong_sign_pulses"]) == 1
     assert int(conv_report(conv_log(gap_n=45e-6))["wrong_sign_pulses"]) == 2
 
@@ -425,12 +428,15 @@ def test_noise_ramp_term_of_a_white_spectrum(f_c):
 
 def test_noise_terms_known_answers():
     c_in, f_c, v_n = 22.5e-12, 180e3, 60e-6
-    terms = noise_bench.noise_terms(KT, c_in, F_GRID, np.full_like(F_GRID, S_WHITE), f_c, v_n)
+    flat = np.full_like(F_GRID, S_WHITE)
+    terms = noise_bench.noise_terms(KT, c_in, F_GRID, 4 * flat, flat, f_c, v_n)
     assert list(terms) == ["r1g", "in_reset", "az", "ramp", "cmp", "quant"]
     assert terms["r1g"] == approx(52.56e-15, rel=1e-3)
-    assert terms["in_reset"] == approx(math.sqrt(KT * c_in) / T, rel=1e-12)
-    # white from 1/T to 1 GHz: v_az = sqrt(S x 1 GHz)
-    assert terms["az"] == approx(c_in * math.sqrt(S_WHITE * 1e9) / T, rel=1e-3)
+    # the reset sample through the sensor's 20 pF alone, not C_IN
+    assert terms["in_reset"] == approx(math.sqrt(KT * 20e-12) / T, rel=1e-12)
+    # white from 1/T to 1 GHz: v_az = sqrt(S x 1 GHz), from the first spectrum only
+    assert terms["az"] == approx(c_in * math.sqrt(4 * S_WHITE * 1e9) / T, rel=1e-3)
+    assert terms["ramp"] == approx(noise_bench.ramp_term(F_GRID, flat, c_in, f_c), rel=1e-12)
     assert terms["cmp"] == approx(1e-12 * math.sqrt(2) * v_n / T, rel=1e-12)
     # 100 pA x 31.25 ns / (sqrt 6 x 3 ms) = 0.425 fA at 32 MHz
     assert terms["quant"] == approx(0.4253e-15, rel=1e-3)
@@ -440,10 +446,76 @@ def test_noise_terms_known_answers():
 
 
 def test_noise_capacitance_and_corner():
-    # 20 pF + 1 pF + (50 pF in series with 1 pF) + 30 fF
-    assert noise_bench.input_capacitance(1e-12) == approx(21.03e-12 + 50 / 51 * 1e-12, rel=1e-12)
-    # 500 uS x 1 pF / (2 pi x 20 pF x 22.5 pF)
-    assert noise_bench.loop_corner(500e-6, 22.5e-12) == approx(176.84e3, rel=1e-4)
+    # 20 pF + 1 pF + (125 pF in series with 1 pF) + 30 fF
+    assert noise_bench.input_capacitance(1e-12) == approx(21.03e-12 + 125 / 126 * 1e-12, rel=1e-12)
+    # 500 uS x 1 pF / (2 pi x 12.4 pF x 22.5 pF)
+    assert noise_bench.loop_corner(500e-6, 22.5e-12) == approx(285.23e3, rel=1e-4)
+
+
+def test_noise_ramp_counts_only_the_devices_of_integrate():
+    flat = np.full_like(F_GRID, S_WHITE)
+    groups = {"input device": flat, "load": 2 * flat, "S_az": 100 * flat, "S_rin": 100 * flat,
+              "reference": 100 * flat, "bias": 3 * flat}
+    assert np.allclose(noise_bench.ramp_spectrum(groups), 6 * flat)
+    with pytest.raises(RuntimeError, match="input device"):
+        noise_bench.ramp_spectrum({"load": flat})
+
+
+INTEG = {"xm1": (["d1", "x", "vss", "vss"], "n"), "x7": (["vss", "x", "d1", "vss"], "n"),
+         "xm2": (["out", "vcn", "d1", "vss"], "n"), "xm3": (["out", "vcp", "d4", "vdd"], "p"),
+         "xm4": (["d4", "vbpf", "vdd", "vdd"], "p"), "xbs": (["vbpf", "stt", "vbp", "vbpf"], "n"),
+         "xsa1": (["x", "azt", "m", "vtr"], "n"), "xza1": (["out", "azt", "oz", "vss"], "n"),
+         "xri1": (["in", "rst", "vref", "vref"], "n"), "xfb1": (["f", "int", "out", "vss"], "n"),
+         "xda1": (["azb", "phi_az", "vss", "vss"], "n")}
+
+
+@pytest.mark.parametrize("name, group", [
+    ("m.xafe.xint.xm1.msky130_fd_pr__nfet_01v8", "input device"),
+    ("m.xafe.xint.x7.msky130_fd_pr__nfet_01v8", "input device"),
+    ("m.xafe.xint.xm2.msky130_fd_pr__nfet_01v8", "cascodes"),
+    ("m.xafe.xint.xm3.msky130_fd_pr__pfet_01v8", "cascodes"),
+    ("m.xafe.xint.xm4.msky130_fd_pr__pfet_01v8", "load"),
+    ("m.xafe.xint.xbs.msky130_fd_pr__nfet_01v8", "load sample switch"),
+    ("m.xafe.xint.xsa1.msky130_fd_pr__nfet_01v8", "S_az"),
+    ("m.xafe.xint.xza1.msky130_fd_pr__nfet_01v8", "S_azc"),
+    ("m.xafe.xint.xri1.msky130_fd_pr__nfet_01v8", "S_rin"),
+    ("m.xafe.xint.xfb1.msky130_fd_pr__nfet_01v8", "S_rf and S_fb"),
+    ("m.xafe.xint.xda1.msky130_fd_pr__nfet_01v8", "phase drivers"),
+    ("m.xafe.xbias.xmn0.msky130_fd_pr__nfet_01v8", "bias"),
+    ("m.xafe.xcl.xm1.msky130_fd_pr__pfet_01v8_lvt", "comparators"),
+    ("rref", "reference"),
+])
+def test_noise_device_groups(name, group):
+    assert noise_bench.device_group(name, INTEG) == group
+
+
+def test_noise_unknown_device_fails():
+    with pytest.raises(RuntimeError):
+        noise_bench.device_group("m.xafe.xint.x99.msky130_fd_pr__nfet_01v8", INTEG)
+    with pytest.raises(RuntimeError):
+        noise_bench.device_group("m.xother.xm1.msky130_fd_pr__nfet_01v8", INTEG)
+
+
+def test_noise_difference_cancels_what_x_and_in_share(tmp_path):
+    # tests/cases/noise_difference.sp: R1 moves IN and X alike, R2 charges C2 between them.
+    # V(X) - V(IN) holds only R2's kT/C2 (1 nF: 2.03 uV at 300 K); V(X) alone both.
+    body = (ROOT / "tests" / "cases" / "noise_difference.sp").read_text()
+    f, total, devices = noise_bench.noise_run(tmp_path, "diff", body, "x", "in", "vsrc", cells=False)
+    kt_c = noise_bench.K_B * 300.15 / 1e-9
+    assert set(devices) >= {"r1", "r2"}
+    assert noise_bench.band(f, devices["r2"], 1, 1e9) == approx(kt_c, rel=0.02)
+    assert noise_bench.band(f, devices["r1"], 1, 1e9) < 1e-6 * kt_c
+    assert noise_bench.band(f, total, 1, 1e9) == approx(kt_c, rel=0.02)
+    f, total, devices = noise_bench.noise_run(tmp_path, "alone", body, "x", "", "vsrc", cells=False)
+    assert noise_bench.band(f, devices["r1"], 1, 1e9) == approx(kt_c, rel=0.02)
+    assert noise_bench.band(f, total, 1, 1e9) == approx(2 * kt_c, rel=0.02)
+
+
+def test_noise_raw_file_garbled_fails(tmp_path):
+    bad = tmp_path / "bad.raw"
+    bad.write_text("Title: x\nNo. Variables: 2\nNo. Points: 60\nVariables:\n 0 frequency f\n")
+    with pytest.raises(RuntimeError):
+        noise_bench.read_ascii_raw(bad)
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -466,14 +538,23 @@ def test_noise_comparator_known_answer():
 
 def test_noise_report_names_and_values():
     cmp_lo, cmp_hi = (60e-6, 18e-6, 1000.0), (40e-6, 10e-6, 900.0)
-    lines = noise_bench.report(KT, 500e-6, 1e-12, F_GRID, np.full_like(F_GRID, S_WHITE),
-                               [cmp_lo, cmp_hi])
+    flat = np.full_like(F_GRID, S_WHITE)
+    groups = {"input device": flat, "S_az": flat}
+    lines = noise_bench.report(KT, 500e-6, 1e-12, F_GRID, 2 * flat, groups, [cmp_lo, cmp_hi],
+                               {"xmn0": 0.5 * flat})
     fig = dict(line.split(" = ") for line in lines)
     assert list(fig) == ["c_in_pf", "gm_in_us", "f_c_khz", "v_az_uv", "en_1khz_nv", "v_cmp_uv",
-                         "v_thr_uv", "r1g_fa", "in_reset_fa", "az_fa", "ramp_fa", "cmp_fa",
-                         "quant_fa", "irms_fa"]
+                         "v_thr_uv", "share_s_az_az_fa", "share_s_az_ramp_fa",
+                         "share_input_device_az_fa", "share_input_device_ramp_fa", "share_bias_xmn0_az_fa",
+                         "share_bias_xmn0_ramp_fa", "r1g_fa", "in_reset_fa", "az_fa", "ramp_fa",
+                         "cmp_fa", "quant_fa", "irms_fa"]
     assert fig["v_cmp_uv"] == "60.00" and fig["v_thr_uv"] == "18.00"
+    # the ramp's spectrum leaves S_az out: 100 nV/rtHz
     assert fig["en_1khz_nv"] == "100.00"
+    assert fig["share_s_az_ramp_fa"] == "0.00"
+    assert float(fig["ramp_fa"]) == approx(float(fig["share_input_device_ramp_fa"]), abs=0.02)
+    assert float(fig["az_fa"]) ** 2 == approx(
+        float(fig["share_input_device_az_fa"]) ** 2 + float(fig["share_s_az_az_fa"]) ** 2, rel=1e-3)
     assert fig["quant_fa"] == "0.43"
     parts = [float(fig[k]) for k in ("r1g_fa", "in_reset_fa", "az_fa", "ramp_fa", "cmp_fa", "quant_fa")]
     assert float(fig["irms_fa"]) == approx(math.sqrt(sum(p * p for p in parts)), abs=0.02)

@@ -6,6 +6,7 @@
 //   din[0] clk   din[1] cmp_hi_a  din[2] cmp_lo_a  din[3] cmp_hi_b  din[4] cmp_lo_b  din[5] rst_n
 //   dout[2:0]  channel a: phi_az, phi_rst, phi_int     dout[5:3] channel b: the same
 //   dout[7:6]  channel a: sign, valid                   dout[9:8] channel b: sign, valid
+//   dout[10]   channel a: settle                        dout[11]  channel b: settle
 //
 // Pulse logs, as litint_seq_cosim writes them (<time_ns> <count> <wraps> <sign> <ovf>, time of
 // the latch edge): pulses_a.txt and pulses_b.txt in ngspice's working folder.
@@ -14,25 +15,26 @@
 
 module litint_seq_cosim2 (din, dout);
   input  wire [5:0] din;
-  output wire [9:0] dout;
+  output wire [11:0] dout;
 
-  wire        az_a, rst_a, int_a, sign_a, valid_a, ovf_a;
-  wire        az_b, rst_b, int_b, sign_b, valid_b, ovf_b;
+  wire        az_a, rst_a, int_a, settle_a, sign_a, valid_a, ovf_a;
+  wire        az_b, rst_b, int_b, settle_b, sign_b, valid_b, ovf_b;
   wire [15:0] count_a, count_b;
   wire [9:0]  wraps_a, wraps_b;
 
   litint_seq u_a (
     .clk(din[0]), .rst_n(din[5]), .cmp_hi(din[1]), .cmp_lo(din[2]),
-    .phi_az(az_a), .phi_rst(rst_a), .phi_int(int_a),
+    .phi_az(az_a), .phi_rst(rst_a), .phi_int(int_a), .settle(settle_a),
     .sign(sign_a), .valid(valid_a), .ovf(ovf_a), .count(count_a), .wraps(wraps_a)
   );
   litint_seq u_b (
     .clk(din[0]), .rst_n(din[5]), .cmp_hi(din[3]), .cmp_lo(din[4]),
-    .phi_az(az_b), .phi_rst(rst_b), .phi_int(int_b),
+    .phi_az(az_b), .phi_rst(rst_b), .phi_int(int_b), .settle(settle_b),
     .sign(sign_b), .valid(valid_b), .ovf(ovf_b), .count(count_b), .wraps(wraps_b)
   );
 
-  assign dout = {valid_b, sign_b, valid_a, sign_a, int_b, rst_b, az_b, int_a, rst_a, az_a};
+  assign dout = {settle_b, settle_a, valid_b, sign_b, valid_a, sign_a, int_b, rst_b, az_b, int_a,
+                  rst_a, az_a};
 
   integer  fa, fb;
   realtime t_edge;

@@ -6,7 +6,9 @@ each pulse against a 32 MHz clock. It is meant for industrial flame and UV monit
 sensor is a photodiode of about 20 pF with 1 GOhm of shunt resistance.
 
 The input current is integrated on Cf = 1 pF by an autozeroed cascoded-inverter stage that holds
-IN at VREF = 0.9 V. When OUT has moved 0.3 V from VREF, one of two comparators trips, the
+IN at VREF = 0.9 V. The stage's load takes its bias as a sample, held through each ramp, so the
+autozero stores whatever noise the bias chain carried; with 250 pF at the autozero node this keeps
+a reading at 100 pA to about 140 fA rms. When OUT has moved 0.3 V from VREF, one of two comparators trips, the
 sequencer latches its free-running counter, and a three-phase reset (autozero, hold, preset)
 clears Cf and starts the next ramp from VREF. A positive current (into IN) ramps OUT down to
 VTH_LO and ends with SIGN = 1; a negative current ramps OUT up to VTH_HI and ends with SIGN = 0.
@@ -14,7 +16,7 @@ The host computes the current from the time between two latches. The technique f
 "Ultra-low Current Measurements with Silicon-on-sapphire Integrator Circuits" (Culurciello, Kim,
 Montanaro), section II for the integrator and its reset and equation 1 for the reading.
 
-![litint_integ, the drawn integrator core (352 x 174 um)](litint_integ.png)
+![litint_integ, the drawn integrator core (775.5 x 305.6 um)](litint_integ.png)
 
 ## Pins
 
@@ -54,17 +56,19 @@ with T_clk = 31.25 ns, Cf_nom = 1 pF, G+ and G- the stored gains and I_0 the sto
 Photocurrent is lost from the threshold crossing until the next ramp starts, so the dead time
 t_d,nom is subtracted from the period:
 
-    t_d,nom = (4 + 80 + 4 + 64 + 2.5) x 31.25 ns + 0.30 us + 0.96 us = 6.088 us
+    t_d,nom = (4 + 384 + 4 + 64 + 2.5) x 31.25 ns + 0.30 us + 0.79 us = 15.418 us
 
-that is the reset's 152 clocks, the synchroniser's 2.5 clocks on average, and the nominal
+that is the reset's 456 clocks, the synchroniser's 2.5 clocks on average, and the nominal
 comparator and loop delays. For example, at +1 nA with both codes at 16 a part latches about
-9,900 clocks at tt, and 1 pF x 0.3 V / (9,900 x 31.25 ns - 6.088 us) = 0.99 nA before the trim's
-gain.
+10,200 clocks at tt, and 1 pF x 0.3 V / (10,200 x 31.25 ns - 15.418 us) = 0.99 nA before the
+trim's gain.
 
 The host's rules (host/litint_host.py, which also runs on the production tester):
 
 - The first latch after RST_N gives no reading, since its period began at the reset's release.
-- A period of 194 clocks or fewer (no longer than t_d,nom) is overrange, with the pulse's sign.
+  The first ramp starts about 18.2 us after RST_N rises: a 4 us settle step, in which the load's
+  bias is charged, comes before the first whole autozero.
+- A period of 493 clocks or fewer (no longer than t_d,nom) is overrange, with the pulse's sign.
 - A period that ends with OVF = 1 is underrange (an input below about 0.14 pA), read as 0.
 - One period is one reading. At 100 pA a period is 3 ms, at 10 pA 30 ms.
 
@@ -97,26 +101,46 @@ since ngspice has no periodic noise analysis and its devices are silent in a tra
 
 | parameter | source | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| reading error after trim, +1 nA / -1 nA | transistors | +/-2 % | 0.06 / 0.09 % | 0.02 / -1.13 % | 0.08 / -0.02 % |
-| reading error after trim, +10 nA / -10 nA | transistors | +/-2 % | -0.06 / -0.01 % | 0.36 / -0.74 % | -0.47 / -0.58 % |
-| positive minus negative gain error after trim | transistors | +/-1 % | -0.05 % | **1.15 %** | 0.10 % |
-| nonlinearity, 10 pA to 10 nA, % of reading | model | 0.5 % | 0.05 % | 0.46 % | 0.35 % |
-| model against transistors, pulse rate at +1 nA | model | +/-2 % | 0.08 % | -0.03 % | -0.07 % |
-| offset current at zero input, before subtraction | transistors | +/-10 pA | 0.052 pA | 0.030 pA | 0.162 pA |
-| virtual-ground excursion over full ramps | transistors | 2 mV | 0.56 mV | 0.46 mV | 0.62 mV |
-| noise of one reading at 100 pA (estimate) | transistors | 150 fA rms | **316 fA** | | |
-| analog power, one period at +1 nA | transistors | 120 uW | 69.3 uW | | |
-| untrimmed reading error at +/-1 nA, codes 16 | transistors | +/-20 % | -1.84 % | -13.2 % | +11.3 % |
+| reading error after trim, +1 nA / -1 nA | transistors | +/-2 % | 0.08 / 0.12 % | 0.09 / 0.19 % | 0.12 / 0.02 % |
+| reading error after trim, +10 nA / -10 nA | transistors | +/-2 % | 0.00 / 0.00 % | 0.42 / 0.37 % | -0.26 / -0.36 % |
+| positive minus negative gain error after trim | transistors | +/-1 % | -0.04 % | -0.09 % | 0.10 % |
+| nonlinearity, 10 pA to 10 nA, % of reading | model | 0.5 % | 0.03 % | 0.36 % | 0.32 % |
+| model against transistors, pulse rate at +1 nA | model | +/-2 % | 0.05 % | 0.04 % | 0.10 % |
+| offset current at zero input, before subtraction | transistors | +/-10 pA | 0.039 pA | 0.028 pA | 0.104 pA |
+| virtual-ground excursion over full ramps | transistors | 2 mV | 0.38 mV | 0.37 mV | 0.45 mV |
+| noise of one reading at 100 pA (estimate) | transistors | 150 fA rms | 139.9 fA | | |
+| analog power, one period at +1 nA | transistors | 120 uW | 85.5 uW | | |
+| untrimmed reading error at +/-1 nA, codes 16 | transistors | +/-20 % | -1.69 % | -12.0 % | +11.6 % |
 | wrong-sign pulses at +/-1 nA and +/-1 uA | transistors | 0 | 0 | 0 | 0 |
-| reset release to the first pulse at +/-10 nA | transistors | 60 us | 36.6 us | 40.1 us | 33.3 us |
-| phase margin, integrating loop / autozero loop | transistors | 60 / 45 deg | 89.9 / 85.8 deg | 89.9 / 68.5 deg | 89.9 / 102.5 deg |
+| reset release to the first pulse at +/-10 nA | transistors | 60 us | 49.9 us | 53.4 us | 46.6 us |
+| phase margin, integrating loop / autozero loop | transistors | 60 / 45 deg | 89.5 / 80.5 deg | 89.4 / 83.7 deg | 89.5 / 97.1 deg |
+| gain stage A, worse half of the swing | transistors | | 80.0 dB | 78.1 dB | 80.1 dB |
 | trim codes, positive / negative input | transistors | | 15 / 14 | 4 / 3 | 28 / 27 |
 
-With five mismatch samples at tt, each trimmed on its own, the largest reading error was 0.08 to
-0.13 %; with ten, the offset was 0.049 to 0.054 pA. At 85 C the offset stays under 0.17 pA on every
-process corner. The sequencer was routed on sky130hd (4,240 um2 of cells at 52 % utilisation,
-from the final report of `make flow`) with 4.2 ns of setup and 0.085 ns of hold slack at the slow
-and fast corners with a 5 % derate, and no route violation.
+With five mismatch samples at tt, each trimmed on its own, the largest reading error was 0.13 to
+0.17 %; with ten, the offset was 0.036 to 0.039 pA. At 85 C the offset stays under 0.11 pA on every
+process corner. The sequencer was routed on sky130hd with 4.26 ns of setup and 0.088 ns of hold
+slack at the slow and fast corners with a 5 % derate, and no route violation.
+
+### Noise at 100 pA
+
+The noise of one reading at 100 pA (T = 3 ms) is an estimate from .noise of the transistors at tt
+(`noise`, litint_integ extracted), term by term, in fA rms:
+
+| term | what it is | fA |
+|---|---|---|
+| r1g | the sensor's 1 GOhm | 52.6 |
+| in_reset | IN's reset sample, kT/C through the sensor's 20 pF | 96.0 |
+| az | the autozero sample, V(X) - V(IN) when S_az opens, referred through C_IN = 26.5 pF | 59.2 |
+| ramp | the gain stage during the ramp, up to the integrating loop's 270 kHz | 59.3 |
+| cmp | the worse comparator and its threshold (47.5 and 17.7 uV) | 23.9 |
+| quant | the 32 MHz count | 0.4 |
+| total | rss | 139.9 |
+
+Of the autozero term the input device gives 42.5 fA, S_az 26.1, S_rin 22.6, the load 18.8 and
+the bias 9.9; of the ramp term the input device 53.9, the load 22.2 and the bias 11.1 (mostly
+the cascode gates' legs). The load's gate is held during the ramp, so the bias mirrors that it
+copies 25 times add nothing there.
 
 ### Plots
 
@@ -137,7 +161,8 @@ generated files.
 ## Long records on the model
 
 These run on the model outside CI (`make model-records`), with the parameters that the model
-bench extracted at the corner.
+bench extracted at the corner. The figures below are from the run before the noise revision
+(autozero 2.5 us, Cs 50 pF); the records were not run again on this release.
 
 | record | tt | ff_hot |
 |---|---|---|
@@ -157,20 +182,11 @@ to one clock of ramp (0.1 %) however many periods are averaged.
 
 ## What is not met
 
-- **Noise at 100 pA**: 316 fA rms against 150 fA (estimate from .noise at tt). The autozero sample
-  and the gain stage's ramp term dominate, mostly flicker of the input device and of the bias
-  mirrors that the load copies 25 times. A noise revision of the core (a low-passed load gate,
-  about 200 pF at the autozero node, a quieter input device) is planned and not built.
-- **Polarity mismatch at ss_cold**: 1.15 % against 1 %. After a negative ramp at 1.62 V and
-  -40 C the autozero loop leaves X about 0.1 mV high at the end of the hold, so negative ramps
-  start about 3 mV low at that corner but not at the trim's 27 C and 1.8 V. A 5 us autozero mends
-  it in a probe deck and comes with the noise revision.
-- **Dead time at ss_cold**: the fitted dead time is 0.16 to 0.18 us short of t_d,nom at ss_cold
-  (budget 0.15 us), because the integrating loop is faster at -40 C. It gives most of the 0.46 %
-  nonlinearity there, which meets its 0.5 % limit.
-- **Gain stage at ff, 85 C, 1.62 V**: a crossing of the corners outside the three that are
-  judged. A drops to 71.6 dB over the upper half of the swing, against the 80 dB that the polarity
-  mismatch budget assumes.
-
-The specification's noise and polarity-mismatch rows stay open on `signoff/pending` with these
-figures, so the sign-off verdict is SIGNOFF OPEN.
+- **Stretch noise**: 139.9 fA against the stretch goal of 80 fA. The 1 GOhm (52.6 fA) and the reset
+  kT/C through 20 pF (96.0 fA) alone come to 109.5 fA, so the goal is below the floor that the
+  specification's own terms set.
+- **Gain stage at low supply and 85 C**: A over the upper half of the swing is 74.9 dB at ff,
+  85 C, 1.62 V (`make crossings`) and 78.1 dB at ss_cold, against the 80 dB that the plan's
+  polarity-mismatch budget assumes. The load and its cascode share 0.42 V above OUT = 1.2 V
+  there, and the held load gate follows the load's drain through its C_gd. No row judges that
+  crossing, and every supply-temperature point of `make trim` meets the gain and mismatch limits.

@@ -331,3 +331,88 @@ from probe decks in build/ that are not committed where a note says so.
     signoff/litint.toml took 611 s, most of it the model bench again at every corner under
     fault_circuit_1.
 
+
+## The noise revision
+
+Figures in this part are from `signoff sim signoff/litint.toml BENCH --corner C` on the tree of
+the revision, litint_integ extracted unless a note says schematic, and from probe decks in build/
+or /tmp that are not committed where a note says so.
+
+56. **The noise bench counted what X and IN share (attempt 4 on the noise row).** The autozero
+    term took the noise of V(X) alone, so the reference's 20 Ohm and S_rin's noise, which move IN
+    and X together through Cs, counted as stored charge. It is now V(X) - V(IN) with the phases
+    held at autozero, the reset term is kT/C through the sensor's 20 pF, and the ramp term sums
+    only the devices that act in integrate (gain stage and bias, not the open switches). Every
+    device's share is printed. A test deck (tests/cases/noise_difference.sp) checks that a
+    resistor moving X and IN alike drops out of the difference. Probes on the first cut's
+    schematic with these terms: 305 fA, the bench's old form 316 fA.
+57. **The input device's fingers were half counted.** The bench found the input device's fingers
+    by drain D1 and gate X, but the extraction names either side of a finger its drain, so it
+    summed 32 of 64 fingers (and 8 of 16 before this revision): gm 278 uS instead of 557 uS, and
+    f_c and C_IN too low. Fix: D1 on either side; a test holds both orders.
+58. **A pseudo-resistor on the load's gate could not be made about 1 GOhm.** A weak-inversion NMOS
+    biased by a replica at its own V_GS gave 17 to 70 MOhm at tt in a probe: the narrow resistor
+    device conducts several times what the replica's W/L predicts, and a PMOS version would need
+    its gate below VSS (VBP is 0.27 to 0.88 V over the corners). Fix: the gate is sampled instead
+    (XBS, driven by SETTLE in the gap and the first part of autozero) and held on its own
+    capacitance, so the autozero stores whatever it carries. With the load's gate held, the first
+    cut's 305 fA became 168 fA in the probe, and the bias chain's share of the ramp term went from
+    most of it to 20 fA (the cascode gates' legs).
+59. **Cs, the autozero capacitor and the input device (probes, schematic, tt).** Cumulative on the
+    held gate: Cs 100 pF and C_AZ 100 pF 153 fA (az 69, ramp 75); input device W = 320 148 fA;
+    W = 640 with Cs and C_AZ 125 pF each 141 fA (az 62, ramp 56). W = 960 or L = 3 and 4 gave no
+    more: the gate adds to C_IN through Cs as fast as its flicker falls. S_az at W = 0.5 and 2
+    moved the total by under 1 fA.
+60. **The comparators' input noise is kT / (C_X A0).** Wider pairs (W = 50, L = 2) took cmp_lo
+    from 61 to 59 uV; the pair's and mirror's thermal noise over the first stage's own bandwidth
+    dominate, so the first stage's gain sets it. L = 4 (W/L kept): 48 and 40 uV (cmp_lo, cmp_hi),
+    the comparator term 23.9 fA. Delays at 1 mV/us 0.42 to 0.47 us, under the 0.5 us budget.
+61. **Phase lines beside the held gate.** The first drawing ran S_azc's gate lines from the S_az
+    driver along the load's 166 um gate bar; on the extracted core the held VBPF stepped
+    -0.54 mV when autozero ended (-0.06 mV on the schematic), a 1.4 % step of the load current
+    into every ramp, and -0.32 mV when SETTLE fell. Fix: S_azc gets its own driver beside it, and
+    XBS a half-size dummy on VBPF; `settle` now shows the load within 0.01 % of VBP's current.
+62. **The held gate lowered A.** The load's gate follows its drain through the intrinsic C_gd
+    once it is held: with SETTLE high the stage's A at tt was 81.1 dB, held 77.4 dB, and at tt,
+    85 C, 1.62 V 75.4 and 68.9 dB (`stab` at a crossing, `make crossings`'s configuration with a
+    tt point). A longer or wider load did not help (the coupling scales with the load's own gate),
+    nor did a longer cascode. Fix: C_B, 40 pF of MIM from VBPF to VDD (80.3 dB at tt, 74.8 dB at
+    tt, 85 C, 1.62 V). On its own it stopped start-up: the bias mirror's 1 uA could not pull 54 pF
+    down within 90 us. The VBP diode and its sink now run at 10 uA (ten units), which settles the
+    node 16 us after the supply ramp starts; the analog power rose from 69 to 85 uW.
+63. **The autozero's tail at 85 C and 1.62 V.** With 8 us of autozero, the ramp after a negative
+    ramp started 2.1 mV lower than after a positive one at tt, 85 C, 1.62 V (loop deck: -2.40 and
+    -4.50 mV against VREF), since OUT meets C_AZ at 1.2 V and the autozero loop is slowest there
+    (166 kHz). `make trim` showed -10 nA 2.7 % low at that point. Autozero 12 us (384 clocks):
+    -2.07 and -2.10 mV. The same change mends gain_pn_mismatch at ss_cold (item 41): -0.07 %.
+64. **The loop's nominal delay.** C_IN and the input device grew, so the integrating loop's lag at
+    tt was 1.20 and 1.23 us (loop deck, C_L 20 pF), not 0.96 us; the model's nonlinearity at tt
+    read 0.61 % with the old constant. T_LOOP_NOM followed (item 66).
+65. **The overrange gap count and the longer reset.** conv counts one wrong pulse for each 20 us
+    without a right-sign pulse at +/-1 uA. From a segment's start, RST_N low, the settle step and
+    a whole reset now take 21 us, and an overrange period is 14.9 us, so the count starts at the
+    first ramp's earliest start; the conv deck's segments are longer to leave the 1 nA periods
+    their margin at ss_cold.
+66. **C_L set the spread of the dead time.** With the loop's lag at 1.20 us at tt it was 1.00 us at
+    ss_cold and 1.39 us at ff_hot (C_IN C_L / (Cf gm), and gm follows 1/T in weak inversion), so
+    the model's nonlinearity at ss_cold was 0.51 % against 0.5 %. C_L 20 to 12.4 pF: lags of 0.80,
+    0.67 and 0.94 us (positive polarity), nonlinearity 0.03, 0.36, 0.32 % in the whole run, the
+    ramp term 56.7 to 59.3 fA and the total 137.7 to 139.9 fA at tt (the loop's bandwidth is wider).
+    T_LOOP_NOM is 0.79 us, the middle of the characterised spread: with 0.81 us (the tt lag) the
+    characterisation put ss_cold's positive dead time 0.163 us short of t_d,nom, less the bench's
+    30 ns, and ff_hot's 0.118 us long.
+67. **The trim over supply and temperature (`make trim`, before item 66's last step, with
+    T_LOOP_NOM = 0.81 us).** After the trim at 27 C and 1.8 V every one of the twelve points (tt, ss
+    and ff, each at 1.62 and 1.98 V and at -40 and 85 C) met the gain and mismatch limits; the
+    worst were -0.98 % at -10 nA and a mismatch of +0.72 % at ff, 1.62 V, 85 C. Before items 62
+    and 63 the same target put six figures outside, up to -2.69 % at -10 nA (tt, 1.62 V, 85 C).
+68. **A at the crossings (`make crossings`).** The stage's A over the upper half of the swing is
+    78.1 dB at ss_cold, 74.9 dB at ff_hot_low, 77.6 dB at ss_low_rc and 80.6 dB at ff_high_rc; the
+    lower half is 81 dB or more at each. At ff, 85 C, 1.62 V the load and the cascode share 0.42 V
+    above OUT = 1.2 V: with the gate unfiltered the stage reached 75.4 dB at tt there, so
+    headroom, not the held gate, now sets it. It stays listed (a_ff_hot_low), since the 80 dB of the
+    plan's budget is not reached; every point of item 67 meets its limits.
+69. **The noise row, attempt 4 and the result.** Attempts 1 to 3 (640, 349, 343 fA, items 4 and
+    earlier) changed the bias mirrors only. This revision, in the order of items 56 to 66, took
+    the estimate at tt from 316 fA to 139.9 fA on the extracted core (`signoff run`): autozero 59.2,
+    ramp 59.3, comparator 23.9 fA beside the 1 GOhm's 52.6 and the reset's 96.0 fA.

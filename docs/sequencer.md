@@ -7,8 +7,14 @@ synchronisers. When an armed comparator reads 1, it latches a free-running 16-bi
 for one clock, and steps through gap, autozero, hold and preset before the next ramp starts. The
 host turns two successive latches into a period and then into a current.
 
-The count clock is 32 MHz (31.25 ns). Every step is a parameter in clocks, and the defaults below
-keep the lengths in microseconds that the design was built around at 8 MHz.
+The gain stage's load takes its gate from a sampled bias, which follows VBP while SETTLE is high
+and is held on the gate's own capacitance while SETTLE is low. SETTLE is high through the gap and
+the first N_SAMPLE clocks of every autozero, so the bias is refreshed once a period and the rest
+of autozero stores what the held gate carries. After a reset the sequencer first runs a settle
+step with SETTLE high, so that the bias chain and the load's gate come up before the first
+autozero.
+
+The count clock is 32 MHz (31.25 ns), and every step is a parameter in clocks.
 
 ## Ports
 
@@ -21,6 +27,7 @@ keep the lengths in microseconds that the design was built around at 8 MHz.
 | phi_az | out | 1 | S_az closed (X tied to OUT) |
 | phi_rst | out | 1 | S_rin and S_rf closed (IN and F held at VREF) |
 | phi_int | out | 1 | S_fb closed (Cf in the loop) |
+| settle | out | 1 | the load's gate sampled from VBP |
 | sign | out | 1 | 1 for a cmp_lo pulse, 0 for a cmp_hi pulse |
 | valid | out | 1 | high for exactly one clock after each latch edge |
 | ovf | out | 1 | the period in progress has overflowed WRAPS |
@@ -33,36 +40,45 @@ while VALID is high. Every output is a flop, so no decode glitch reaches the swi
 | parameter | default | meaning |
 |---|---|---|
 | N_GAP | 4 | gap, clocks |
-| N_AZ | 80 | autozero, clocks |
+| N_AZ | 384 | autozero, clocks |
 | N_HOLD | 4 | hold, clocks |
 | N_PRESET | 64 | preset, clocks |
+| N_SETTLE | 128 | settle step after a reset, clocks |
+| N_SAMPLE | 160 | clocks of each autozero with SETTLE high; at most N_AZ / 2, checked at elaboration |
 | K_ARM | 16 | reads after integrate starts in which a 1 counts without arming |
 | COUNT_WIDTH | 16 | counter and COUNT width |
 | WRAPS_WIDTH | 10 | WRAPS width |
 
 ## Reset sequence
 
-| step | clocks | at 32 MHz | PHI_INT | PHI_AZ | PHI_RST | what happens |
-|---|---|---|---|---|---|---|
-| integrate | to a pulse | | 1 | 0 | 0 | OUT ramps from VREF |
-| gap | 4 | 0.125 us | 0 | 0 | 0 | S_fb opens before anything else closes |
-| autozero | 80 | 2.5 us | 0 | 1 | 1 | X settles at the trip point, Cf is cleared with both plates at VREF |
-| hold | 4 | 0.125 us | 0 | 0 | 1 | S_az opens first, IN still held |
-| preset | 64 | 2 us | 1 | 0 | 1 | S_fb closes, so F = OUT = VREF before the ramp |
+| step | clocks | at 32 MHz | PHI_INT | PHI_AZ | PHI_RST | SETTLE | what happens |
+|---|---|---|---|---|---|---|---|
+| integrate | to a pulse | | 1 | 0 | 0 | 0 | OUT ramps from VREF |
+| gap | 4 | 0.125 us | 0 | 0 | 0 | 1 | S_fb opens before anything else closes, the load's gate follows VBP |
+| autozero | 384 | 12 us | 0 | 1 | 1 | 1 for 160 clocks, then 0 | X settles at the trip point, Cf is cleared with both plates at VREF |
+| hold | 4 | 0.125 us | 0 | 0 | 1 | 0 | S_az opens first, IN still held |
+| preset | 64 | 2 us | 1 | 0 | 1 | 0 | S_fb closes, so F = OUT = VREF before the ramp |
 
-The latch edge is the clock edge on which the integrate step ends. PHI_RST falls 152 clocks
-(4.75 us) after it, and the next ramp starts there.
+The latch edge is the clock edge on which the integrate step ends. PHI_RST falls 456 clocks
+(14.25 us) after it, and the next ramp starts there. SETTLE rises on the latch edge and falls
+164 clocks (5.125 us) after it, which leaves 224 clocks of autozero with the gate held.
+
+The decks that run the phases from PWL sources instead of the co-simulated sequencer take these
+lengths in seconds from `benches/reset_table.inc`, which `scripts/gen_seq_params.py` writes from
+the RTL's parameter defaults together with the host's constants. Its names are t_clk, t_gap,
+t_az, t_sample, t_hold and t_pre, with the sums t_rst (gap to the end of preset) and t_rst_az
+(a reset from rest, which starts in autozero).
 
 ## Latencies
 
 A comparator edge reaches the latch on the third rising clock edge after it: two synchroniser
 flops, then the registered detect. That is 2 to 3 clocks (62.5 to 93.75 ns) with the edge's
 phase, 2.5 clocks on average, and one clock more when the edge falls in the first flop's
-aperture. From a comparator edge to the start of the next ramp we therefore lose 154.5 clocks
-(4.83 us) on average.
+aperture. From a comparator edge to the start of the next ramp we therefore lose 458.5 clocks
+(14.33 us) on average.
 
 A comparator that is still high when integrate starts pulses at the first read of integrate, one
-clock after PHI_RST falls. The shortest period is therefore 153 clocks (4.78 us), and an input
+clock after PHI_RST falls. The shortest period is therefore 457 clocks (14.28 us), and an input
 that keeps a comparator high through the whole reset (overrange) pulses at that period.
 
 ## Period identity
@@ -82,17 +98,18 @@ The host reads I = sign G Cf 0.3 V / (N T_clk - t_d,nom) - I_0. Photocurrent is 
 threshold crossing until PHI_RST falls, so
 
     t_d,nom = (N_GAP + N_AZ + N_HOLD + N_PRESET + 2.5) T_clk + T_CMP_NOM + T_LOOP_NOM
-            = 154.5 x 31.25 ns + 0.30 us + 0.96 us = 6.088 us
+            = 458.5 x 31.25 ns + 0.30 us + 0.79 us = 15.418 us
 
 where T_CMP_NOM and T_LOOP_NOM are the comparator's and the integrating loop's nominal delays at
 tt. The host, the model and the trim all take this one value from `host/litint_host.py`. Its
 clock counts come from `host/litint_seq_params.py`, which `scripts/gen_seq_params.py` writes from
 the parameter defaults in the RTL. We chose a committed, generated module over reading the RTL at
 run time because the host maths also runs on the production tester, where the RTL is not
-installed. After a parameter change, run `make seq-params`; a test fails while the module is
-stale, and the generator stops on a parameter that is missing or not a plain decimal.
+installed. After a parameter change, run `make seq-params`; a test fails while the module or
+the reset table is stale, and the generator stops on a parameter that is missing or not a plain
+decimal.
 
-A period no longer than t_d,nom (194 clocks or fewer) has no integrating time left. The host
+A period no longer than t_d,nom (370 clocks or fewer) has no integrating time left. The host
 then returns an overrange reading of the pulse's sign instead of a current. At +/-1 uA the
 period is only some 20 clocks longer than the reset, so it reads as overrange.
 
@@ -126,33 +143,44 @@ outcome defined.
 
 ## Reset behaviour
 
-While rst_n is low the outputs hold autozero (PHI_AZ = PHI_RST = 1, PHI_INT = 0), and VALID,
-OVF, SIGN, COUNT, WRAPS and the counter are 0. rst_n is released through two flops. The counter
-leaves reset on the second clock edge after rst_n rises and counts from the third. Autozero then
-runs its 80 clocks, followed by hold and preset, and PHI_RST falls on the 150th edge after rst_n
-rises (149 to 150 clocks, 4.66 to 4.69 us).
+While rst_n is low the outputs hold autozero with SETTLE high (PHI_AZ = PHI_RST = SETTLE = 1,
+PHI_INT = 0), and VALID, OVF, SIGN, COUNT, WRAPS and the counter are 0. rst_n is released
+through two flops. The counter leaves reset on the second clock edge after rst_n rises and
+counts from the third. The settle step then holds the same outputs for 128 clocks, a whole
+autozero of 384 clocks follows with SETTLE high for its first 160, then hold and preset, and
+PHI_RST falls on the 582nd edge after rst_n rises (581 to 582 clocks, 18.16 to 18.19 us).
 
-The first period after a release is special. COUNT_prev is the counter's 0, which sits 147
-clocks before PHI_RST falls instead of the 152 of a regular period, so the first period is 5
-clocks short and would read 0.5 % high at 10 nA. The host therefore takes no reading from the
-first latch after RST_N and only uses its COUNT to start the next period.
+| from the rst_n rise | clocks | PHI_INT | PHI_AZ | PHI_RST | SETTLE |
+|---|---|---|---|---|---|
+| synchroniser | 1 to 2 | 0 | 1 | 1 | 1 |
+| settle | 128 | 0 | 1 | 1 | 1 |
+| autozero | 384 | 0 | 1 | 1 | 1 for 160 clocks, then 0 |
+| hold | 4 | 0 | 0 | 1 | 0 |
+| preset | 64 | 1 | 0 | 1 | 0 |
+
+The first period after a release is special. COUNT_prev is the counter's 0, which sits one
+clock into the settle step, where a regular period starts at its gap, so the first period is
+123 clocks (N_SETTLE - 1 - N_GAP) long and would read about 8 % low at 10 nA. The host
+therefore takes no reading from the first latch after RST_N and only uses its COUNT to start the
+next period.
 
 ## Verification
 
 `make tb` runs the self-checking testbench in Icarus. It checks every step's length and order,
-VALID and OVF timing, COUNT against its own counter and N against the edges between latches,
+SETTLE in reset, through the settle step and in the gap and first N_SAMPLE clocks of each
+autozero, the whole first autozero after the settle step, VALID and OVF timing, COUNT against its own counter and N against the edges between latches,
 the latencies, arming, overrange and sign, periods of 2^16 - 1, 2^16 + 1 and 2^17 + 1 clocks,
 and wraps on and one edge before the latch edge. A second sequencer with a 4-bit counter and the
 full 10-bit WRAPS shows 1023 wraps without OVF and 1024 with it in 16 k clocks, since 2^26
 clocks would take Icarus several minutes. `make cosim-smoke` runs the sequencer inside ngspice
-through d_cosim and checks that PHI_RST falls 4750 ns after VALID.
+through d_cosim and checks that PHI_RST falls t_rst (14.25 us) and SETTLE t_gap + t_sample
+(5.125 us) after VALID, both taken from the reset table.
 
 `make logic` runs the sign-off bench of the logic (scripts/logic_bench.py), two testbenches with
 the real-number channel model (model/litint_afe_model.sv) as the sequencer's analog. The channel
 testbench (tb/litint_channel_tb.sv) converts currents of both signs from 100 pA to 1 uA and checks
 every step, SIGN against the input, the latch 2 to 3 clocks after the model's comparator edge,
 N against the edges between latches and against the time between the model's crossings, a
-counter wrap, OVF with a 4-bit counter, a reset in the middle of a ramp and the first periods
-after a release. The reset test (tb/litint_reset_tb.sv) holds RST_N low from time zero and counts
-the outputs that are ever unknown from their first sample on. In `signoff run
-signoff/litint.toml` the two made 1,041 checks with no failure and found no unknown output.
+counter wrap, OVF with a 4-bit counter, a reset in the middle of a ramp, SETTLE as above and the
+first periods after a release. The reset test (tb/litint_reset_tb.sv) holds RST_N low from time
+zero and counts the outputs, SETTLE among them, that are ever unknown from their first sample on.
