@@ -31,14 +31,13 @@ a wrong reading or a wrong figure in a special case.
      - serious
      - t_d,nom = 456 reset clocks + 2.5 sync clocks + 0.30 us (comparator) + 0.79 us (loop), one
        constant in host/, computed from the RTL's parameters (host/litint_seq_params.py, generated)
-     - Testbench: every step's length and order (626 checks, 0 failed). Logic bench: the same
-       around the model, the latch 2 to 3 clocks after each comparator edge and PHI_RST 152 clocks
-       after the latch (1,041 checks, 0 failed). Model: nonlinearity from the dead time at each
-       corner, 0.05, 0.46, 0.35 %. Characterisation, dead
-       time minus t_d,nom (positive, negative): +0.02/+0.04 us at tt, -0.13/-0.15 us at ss_cold
-       (+0.06/+0.04 us at the trim's 27 C, 1.8 V), +0.18/+0.16 us at ff_hot. Less the bench's 30 ns,
-       ss_cold is 0.16 to 0.18 us short of t_d,nom, over the 0.15 us budget, which is open on
-       signoff/pending (dr1_dead_time_ss_cold)
+     - Testbench: every step's length and order (864 checks, 0 failed). Logic bench: the same
+       around the model, the latch 2 to 3 clocks after each comparator edge and PHI_RST 456 clocks
+       after the latch (1,321 checks, 0 failed). Model: nonlinearity from the dead time at each
+       corner, 0.08, 0.31, 0.37 %. Characterisation, dead time minus t_d,nom (positive, negative),
+       the bench's 30 ns included: +0.02/+0.06 us at tt, -0.11/-0.05 us at ss_cold, +0.17/+0.15 us
+       at ff_hot; less the 30 ns, -0.01/+0.03, -0.14/-0.08 and +0.14/+0.12 us, within the 0.15 us
+       budget at every corner
    * - DR-2
      - -10 pA against +3 pA at ff_hot: a period beyond 2^16 clocks
      - serious
@@ -73,7 +72,7 @@ a wrong reading or a wrong figure in a special case.
      - serious
      - CLK at 32 MHz (DR-12)
      - staircase below; host test with a known period. The model counts the same 32 MHz clock, so
-       the staircase is in the model's nonlinearity (0.03, 0.36, 0.32 %)
+       the staircase is in the model's nonlinearity (0.08, 0.31, 0.37 %)
    * - DR-7
      - tt, 100 pA: the noise budget left out flicker
      - serious
@@ -107,9 +106,9 @@ a wrong reading or a wrong figure in a special case.
      - serious
      - CLK at 32 MHz, reset steps kept in microseconds, WRAPS 10 bits; the host reads one period
      - staircase at tt: 11 currents from 10.000 to 10.010 nA latch 1167 clocks, the last 1166;
-       the readings spread by 0.092 %, within one step of the staircase (0.103 %). Model records
-       at tt: 12 currents from 10.000 to 10.011 nA latch 1156 clocks, then 1155; the readings
-       spread by 0.094 % against one clock of ramp (0.104 %)
+       the readings spread by 0.092 %, within one step of the staircase (0.103 %), before the noise
+       revision. Model records at tt of this release: 12 currents from 10.000 to 10.011 nA latch
+       1454 clocks, then 1453; the readings spread by 0.094 % against one clock of ramp (0.104 %)
    * - DR-13
      - tt, +10 nA with S_rin on PHI_AZ: photocurrent of hold and preset reaches Cf
      - serious
@@ -160,7 +159,8 @@ a wrong reading or a wrong figure in a special case.
      - ss_cold, 10 nA with S_rin on PHI_AZ: a head start from the preset that grows with current
      - serious
      - S_rin stays on PHI_RST (DR-13 withdrawn)
-     - Characterisation, dead time minus t_d,nom: DR1_CHAR
+     - Characterisation (DR-1): dead time minus t_d,nom within 0.15 us at all three corners, less
+       the bench's 30 ns; conv at +/-1 uA unchanged (DR-19)
    * - DR-21
      - Start-up at ss_cold with the load's gate filtered: the first pulse near 70 to 80 us
      - serious
@@ -193,7 +193,7 @@ a wrong reading or a wrong figure in a special case.
      - The model takes each polarity's loop delay (benches/loop.sp) and each comparator's delay
        (benches/cmp.sp) at the corner, not the host's nominal
      - Model: loop delays 0.80/0.83, 0.67/0.68, 0.94/0.97 us (positive/negative), comparator
-       delays at 10 mV/us 0.26 to 0.32 us; nonlinearity 0.03, 0.36, 0.32 %. The loop's unity gain
+       delays at 10 mV/us 0.26 to 0.32 us; nonlinearity 0.08, 0.31, 0.37 %. The loop's unity gain
        from stab: 196, 238, 167 kHz, so 1/(2 pi f) is 0.81, 0.67 and 0.95 us
    * - Case 2
      - Polarity mismatch at 10 nA on one clock phase

@@ -47,7 +47,7 @@ CLK 32 MHz, RST_N -> litint_seq (SystemVerilog) <-------------------------------
 
 ## Results
 
-Every figure below is from `signoff run signoff/litint.toml` of this tree, with litint_integ
+Every figure below is from `signoff run signoff/litint.toml` of this tree (the run inside CI), with litint_integ
 extracted from its layout (capacitance only) and the other blocks simulated from their
 schematics, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff,
 1.98 V, 85 C, low R and C). The source column says what was simulated: transistors (the
@@ -59,13 +59,13 @@ analysis). Every binding row is met and the verdict is SIGNOFF PASS; the stretch
 
 | row | source | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| convert_tt: untrimmed reading error at +/-1 nA, mid codes | transistors | +/-5 % at tt | -1.69 % | | | met |
-| convert: the same at every corner | transistors | +/-20 % | -1.69 % | -12.0 % | +11.6 % | met |
+| convert_tt: untrimmed reading error at +/-1 nA, mid codes | transistors | +/-5 % at tt | -1.70 % | | | met |
+| convert: the same at every corner | transistors | +/-20 % | -1.70 % | -12.0 % | +11.6 % | met |
 | convert_sign: wrong-sign pulses, +/-1 nA and +/-1 uA | transistors | 0 | 0 | 0 | 0 | met |
-| gain_p1n / gain_n1n after trim | transistors | +/-2 % | 0.08 / 0.12 % | 0.09 / 0.19 % | 0.12 / 0.02 % | met |
-| gain_p10n / gain_n10n after trim | transistors | +/-2 % | 0.00 / 0.00 % | 0.42 / 0.37 % | -0.26 / -0.36 % | met |
+| gain_p1n / gain_n1n after trim | transistors | +/-2 % | 0.11 / 0.15 % | 0.12 / 0.21 % | 0.15 / 0.05 % | met |
+| gain_p10n / gain_n10n after trim | transistors | +/-2 % | -0.03 / -0.03 % | 0.39 / 0.33 % | -0.29 / -0.39 % | met |
 | gain_pn_mismatch after trim | transistors | +/-1 % | -0.04 % | -0.09 % | 0.10 % | met |
-| gain_trim_mismatch, 5 mismatch samples at tt | transistors | 2 % | 0.13 to 0.17 % | | | met |
+| gain_trim_mismatch, 5 mismatch samples at tt | transistors | 2 % | 0.16 to 0.19 % | | | met |
 | offset at zero input | transistors | +/-10 pA | 0.039 pA | 0.028 pA | 0.104 pA | met (stretch 3 pA at 85 C: 0.10 pA, met) |
 | offset_mismatch, 10 samples at tt | transistors | +/-10 pA | 0.036 to 0.039 pA | | | met |
 | vg_excursion over full ramps | transistors | 2 mV | 0.38 mV | 0.37 mV | 0.45 mV | met |
@@ -75,7 +75,7 @@ analysis). Every binding row is met and the verdict is SIGNOFF PASS; the stretch
 | stability_autozero, phase margin (estimate, see benches/stab.sp) | transistors | 45 deg | 80.5 deg | 83.7 deg | 97.1 deg | met |
 | startup, reset release to first right-sign pulse at +/-10 nA | transistors | 60 us | 49.9 us | 53.4 us | 46.6 us | met |
 | model_agreement, pulse rate at +1 nA | model against transistors | +/-2 % | 0.05 % | 0.04 % | 0.10 % | met |
-| nonlinearity, 10 pA to 10 nA after trim | model | 0.5 % | 0.03 % | 0.36 % | 0.32 % | met |
+| nonlinearity, 10 pA to 10 nA after trim | model | 0.5 % | 0.08 % | 0.31 % | 0.37 % | met |
 | logic_bench / logic_checks / logic_reset | Icarus | 0 / >= 100 / 0 | 0 / 1,321 / 0 | | | met |
 | flow_setup / flow_hold, worst slack | flow | >= 0 ns | 4.259 / 0.088 ns | | | met |
 | flow_route / flow_derate | flow | 0 / >= 5 % | 0 / 5 % | | | met |
@@ -109,9 +109,9 @@ Magic, netgen, OpenROAD, Yosys and OpenROAD-flow-scripts in `$FLOW_HOME`, the sk
 
 The project needs `signoff`, the sign-off tool of the machine image (`signoff help`). Its last line
 is the verdict; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-on the list `signoff/pending`, which CI prints. CI (`.ci/run`) took 42 minutes (2,538 s) on a clean
-clone with two cores and an empty HOME (`taskset -c 0,1 bash .ci/run`); the model bench and its
-planted fault, which reruns it at every corner, added about 10 minutes and the flow about 3.
+on the list `signoff/pending`, which CI prints. CI (`.ci/run`) took 51 minutes (3,045 s) on a clean
+clone with two cores and an empty HOME (`taskset -c 0,1 bash .ci/run`, while other runs used the
+machine's remaining cores); the trim bench is half of it (2,490 s summed over its eight runs).
 
 Runs outside CI, each a make target whose results are recorded in `docs/design-notes.md`:
 

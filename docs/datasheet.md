@@ -7,7 +7,7 @@ sensor is a photodiode of about 20 pF with 1 GOhm of shunt resistance.
 
 The input current is integrated on Cf = 1 pF by an autozeroed cascoded-inverter stage that holds
 IN at VREF = 0.9 V. The stage's load takes its bias as a sample, held through each ramp, so the
-autozero stores whatever noise the bias chain carried; with 250 pF at the autozero node this keeps
+autozero stores whatever noise the bias chain carried; with about 260 pF at the autozero node this keeps
 a reading at 100 pA to about 140 fA rms. When OUT has moved 0.3 V from VREF, one of two comparators trips, the
 sequencer latches its free-running counter, and a three-phase reset (autozero, hold, preset)
 clears Cf and starts the next ramp from VREF. A positive current (into IN) ramps OUT down to
@@ -16,7 +16,7 @@ The host computes the current from the time between two latches. The technique f
 "Ultra-low Current Measurements with Silicon-on-sapphire Integrator Circuits" (Culurciello, Kim,
 Montanaro), section II for the integrator and its reset and equation 1 for the reading.
 
-![litint_integ, the drawn integrator core (775.5 x 305.6 um)](litint_integ.png)
+![litint_integ, the drawn integrator core (775.5 x 305.6 um, 0.237 mm2)](litint_integ.png)
 
 ## Pins
 
@@ -87,7 +87,29 @@ The trim runs at 27 C and 1.8 V, one part at a time, at the process of the part:
    host reads +5 nA, -5 nA and 0 exactly.
 
 `make trim` runs these steps on transistors (litint_integ extracted) at each process corner, then
-reads +/-1 nA and +/-10 nA at the corner's supply and temperature with the stored constants.
+reads +/-1 nA and +/-10 nA with the stored constants at the corner's own supply and temperature
+and at 1.62 and 1.98 V, each at -40 and 85 C. The trim holds at all twelve points: every reading
+error is within +/-2 % and every polarity mismatch within +/-1 % (`make trim` of this release,
+reading errors in %, positive minus negative the larger in size of the 1 nA and 10 nA pairs):
+
+| process | supply, temperature | +1 nA | -1 nA | +10 nA | -10 nA | positive minus negative |
+|---|---|---|---|---|---|---|
+| tt | 1.62 V, -40 C | +0.09 | +0.16 | +0.39 | +0.39 | -0.07 |
+| tt | 1.62 V, 85 C | +0.15 | -0.22 | -0.45 | -0.86 | +0.41 |
+| tt | 1.98 V, -40 C | +0.10 | +0.28 | +0.49 | +0.49 | -0.18 |
+| tt | 1.98 V, 85 C | +0.15 | +0.04 | -0.34 | -0.55 | +0.21 |
+| ss | 1.62 V, -40 C | +0.12 | +0.22 | +0.39 | +0.34 | -0.10 |
+| ss | 1.62 V, 85 C | +0.15 | -0.07 | -0.45 | -0.71 | +0.26 |
+| ss | 1.98 V, -40 C | +0.12 | +0.32 | +0.49 | +0.55 | -0.20 |
+| ss | 1.98 V, 85 C | +0.15 | +0.06 | -0.45 | -0.60 | +0.16 |
+| ff | 1.62 V, -40 C | +0.06 | +0.11 | +0.33 | +0.33 | -0.05 |
+| ff | 1.62 V, 85 C | +0.14 | -0.47 | -0.29 | -1.01 | +0.72 |
+| ff | 1.98 V, -40 C | +0.06 | +0.26 | +0.44 | +0.54 | -0.20 |
+| ff | 1.98 V, 85 C | +0.15 | +0.05 | -0.29 | -0.40 | +0.10 |
+
+The worst point is ff at 1.62 V and 85 C, where the negative polarity reads about 1 % low at
+10 nA. The gain stage's A over the upper half of the swing is lowest there (What is not met).
+The trim codes were 15/14 (tt), 4/3 (ss) and 28/27 (ff), positive/negative input.
 
 ## Performance
 
@@ -101,24 +123,24 @@ since ngspice has no periodic noise analysis and its devices are silent in a tra
 
 | parameter | source | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| reading error after trim, +1 nA / -1 nA | transistors | +/-2 % | 0.08 / 0.12 % | 0.09 / 0.19 % | 0.12 / 0.02 % |
-| reading error after trim, +10 nA / -10 nA | transistors | +/-2 % | 0.00 / 0.00 % | 0.42 / 0.37 % | -0.26 / -0.36 % |
+| reading error after trim, +1 nA / -1 nA | transistors | +/-2 % | 0.11 / 0.15 % | 0.12 / 0.21 % | 0.15 / 0.05 % |
+| reading error after trim, +10 nA / -10 nA | transistors | +/-2 % | -0.03 / -0.03 % | 0.39 / 0.33 % | -0.29 / -0.39 % |
 | positive minus negative gain error after trim | transistors | +/-1 % | -0.04 % | -0.09 % | 0.10 % |
-| nonlinearity, 10 pA to 10 nA, % of reading | model | 0.5 % | 0.03 % | 0.36 % | 0.32 % |
+| nonlinearity, 10 pA to 10 nA, % of reading | model | 0.5 % | 0.08 % | 0.31 % | 0.37 % |
 | model against transistors, pulse rate at +1 nA | model | +/-2 % | 0.05 % | 0.04 % | 0.10 % |
 | offset current at zero input, before subtraction | transistors | +/-10 pA | 0.039 pA | 0.028 pA | 0.104 pA |
 | virtual-ground excursion over full ramps | transistors | 2 mV | 0.38 mV | 0.37 mV | 0.45 mV |
 | noise of one reading at 100 pA (estimate) | transistors | 150 fA rms | 139.9 fA | | |
 | analog power, one period at +1 nA | transistors | 120 uW | 85.5 uW | | |
-| untrimmed reading error at +/-1 nA, codes 16 | transistors | +/-20 % | -1.69 % | -12.0 % | +11.6 % |
+| untrimmed reading error at +/-1 nA, codes 16 | transistors | +/-20 % | -1.70 % | -12.0 % | +11.6 % |
 | wrong-sign pulses at +/-1 nA and +/-1 uA | transistors | 0 | 0 | 0 | 0 |
 | reset release to the first pulse at +/-10 nA | transistors | 60 us | 49.9 us | 53.4 us | 46.6 us |
 | phase margin, integrating loop / autozero loop | transistors | 60 / 45 deg | 89.5 / 80.5 deg | 89.4 / 83.7 deg | 89.5 / 97.1 deg |
 | gain stage A, worse half of the swing | transistors | | 80.0 dB | 78.1 dB | 80.1 dB |
 | trim codes, positive / negative input | transistors | | 15 / 14 | 4 / 3 | 28 / 27 |
 
-With five mismatch samples at tt, each trimmed on its own, the largest reading error was 0.13 to
-0.17 %; with ten, the offset was 0.036 to 0.039 pA. At 85 C the offset stays under 0.11 pA on every
+With five mismatch samples at tt, each trimmed on its own, the largest reading error was 0.16 to
+0.19 %; with ten, the offset was 0.036 to 0.039 pA. At 85 C the offset stays under 0.11 pA on every
 process corner. The sequencer was routed on sky130hd with 4.26 ns of setup and 0.088 ns of hold
 slack at the slow and fast corners with a 5 % derate, and no route violation.
 
@@ -148,8 +170,9 @@ copies 25 times add nothing there.
 
 The reading after the production trim against the input current, from the model at each corner
 (ten currents from 10 pA to 10 nA in steps of 1, 2 and 5, both polarities, one period each as the
-host reads it). Below 100 pA the offset current shows, up to 0.6 % at 10 pA. At tt it is not
-subtracted at all, because its zero-input period overflows and the trim stores I_0 = 0.
+host reads it). Below 100 pA the offset current shows, up to about 1.3 % at 10 pA at ff_hot
+(0.10 pA). It is not subtracted at all, because the zero-input period at the trim's 27 C
+overflows and the trim stores I_0 = 0.
 
 ![Gain errors after trim per corner, transistors](plots/gain_errors.png)
 
@@ -161,13 +184,12 @@ generated files.
 ## Long records on the model
 
 These run on the model outside CI (`make model-records`), with the parameters that the model
-bench extracted at the corner. The figures below are from the run before the noise revision
-(autozero 2.5 us, Cs 50 pF); the records were not run again on this release.
+bench extracted at the corner (`make model-records` of this release).
 
 | record | tt | ff_hot |
 |---|---|---|
-| zero-input period (the offset alone, first ramp after RST_N) | no latch within 2^26 clocks (OVF), so I_0 = 0 | 0.53 s at an offset of 0.16 pA and 0.066 pA into X |
-| 1,000 periods at 100 pA with the sensor's noise: rms of the readings | 105.5 fA | 114.9 fA |
+| zero-input period (the offset alone, first ramp after RST_N) | no latch within 2^26 clocks (OVF), so I_0 = 0 | 1.25 s at an offset of 0.10 pA |
+| 1,000 periods at 100 pA with the sensor's noise: rms of the readings | 105.7 fA | 114.3 fA |
 | the same, expected from the 1 GOhm and the reset kT/C of 20 pF | 109.4 fA | 119.5 fA |
 | 10 nA stepped by 0.01 % over 0.11 %: spread of the readings | 0.094 % | 0.094 % |
 | one clock of a 10 nA ramp | 0.104 % | 0.104 % |
@@ -175,8 +197,8 @@ bench extracted at the corner. The figures below are from the run before the noi
 The model's noise holds only the sensor resistor's current noise and the kT/C of IN's reset
 sample, so the record shows the floor that the specification counts in its noise row, with the
 count's quantization; the circuit's own noise is in the .noise estimate above. At ff_hot the
-zero-input ramp is shorter than the offset alone would give (1.9 s), because the leakage into X
-walks IN and the 1 GOhm turns that walk into a current that grows along the ramp. The staircase
+zero-input ramp of 1.25 s is shorter than the offset alone would give (about 2.9 s for
+0.3 pC), because IN's walk through the 1 GOhm adds to it along the ramp. The staircase
 shows that every period latches a whole number of clocks, so a reading at 10 nA can be off by up
 to one clock of ramp (0.1 %) however many periods are averaged.
 

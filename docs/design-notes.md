@@ -396,16 +396,17 @@ or /tmp that are not committed where a note says so.
 66. **C_L set the spread of the dead time.** With the loop's lag at 1.20 us at tt it was 1.00 us at
     ss_cold and 1.39 us at ff_hot (C_IN C_L / (Cf gm), and gm follows 1/T in weak inversion), so
     the model's nonlinearity at ss_cold was 0.51 % against 0.5 %. C_L 20 to 12.4 pF: lags of 0.80,
-    0.67 and 0.94 us (positive polarity), nonlinearity 0.03, 0.36, 0.32 % in the whole run, the
+    0.67 and 0.94 us (positive polarity), nonlinearity 0.03, 0.36, 0.32 % in the whole run (0.08,
+    0.31, 0.37 % once T_LOOP_NOM was 0.79 us, CI's run), the
     ramp term 56.7 to 59.3 fA and the total 137.7 to 139.9 fA at tt (the loop's bandwidth is wider).
     T_LOOP_NOM is 0.79 us, the middle of the characterised spread: with 0.81 us (the tt lag) the
     characterisation put ss_cold's positive dead time 0.163 us short of t_d,nom, less the bench's
     30 ns, and ff_hot's 0.118 us long.
-67. **The trim over supply and temperature (`make trim`, before item 66's last step, with
-    T_LOOP_NOM = 0.81 us).** After the trim at 27 C and 1.8 V every one of the twelve points (tt, ss
-    and ff, each at 1.62 and 1.98 V and at -40 and 85 C) met the gain and mismatch limits; the
-    worst were -0.98 % at -10 nA and a mismatch of +0.72 % at ff, 1.62 V, 85 C. Before items 62
-    and 63 the same target put six figures outside, up to -2.69 % at -10 nA (tt, 1.62 V, 85 C).
+67. **The trim over supply and temperature (`make trim`).** After the trim at 27 C and 1.8 V every
+    one of the twelve points (tt, ss and ff, each at 1.62 and 1.98 V and at -40 and 85 C) meets the
+    gain and mismatch limits; the worst are -1.01 % at -10 nA and a mismatch of +0.72 % at ff,
+    1.62 V, 85 C (-0.98 % and +0.72 % with T_LOOP_NOM = 0.81 us). Before items 62 and 63 the same
+    target put six figures outside, up to -2.69 % at -10 nA (tt, 1.62 V, 85 C).
 68. **A at the crossings (`make crossings`).** The stage's A over the upper half of the swing is
     78.1 dB at ss_cold, 74.9 dB at ff_hot_low, 77.6 dB at ss_low_rc and 80.6 dB at ff_high_rc; the
     lower half is 81 dB or more at each. At ff, 85 C, 1.62 V the load and the cascode share 0.42 V
@@ -416,3 +417,21 @@ or /tmp that are not committed where a note says so.
     earlier) changed the bias mirrors only. This revision, in the order of items 56 to 66, took
     the estimate at tt from 316 fA to 139.9 fA on the extracted core (`signoff run`): autozero 59.2,
     ramp 59.3, comparator 23.9 fA beside the 1 GOhm's 52.6 and the reset's 96.0 fA.
+70. **Dead time per corner (`make characterise`, T_LOOP_NOM = 0.79 us).** Dead time minus t_d,nom
+    (positive, negative), less the bench's 30 ns: -0.01/+0.03 us at tt, -0.14/-0.08 us at
+    ss_cold, +0.14/+0.12 us at ff_hot, within the 0.15 us budget at every corner (item 40 had
+    ss_cold 0.16 to 0.18 us short). Each polarity's effective swing moves by 0.31 mV or less from
+    the trim's conditions to the corner's (4.4 mV on the negative side at ss_cold in item 40).
+71. **CI on two cores after the noise revision.** `taskset -c 0,1 bash .ci/run` on a clean clone
+    with an empty HOME took 3,045 s (51 minutes), against 2,538 s before, while `make trim`,
+    `make characterise` and `make model-records` ran on the other six cores. Summed run times:
+    trim 2,490 s (the 12 us autozero lengthens every period by 9.5 us and C_AZ and Cs add 200 pF to
+    the extracted core), model 616 s, conv 437 s, offset 297 s, stab 295 s, flow 166 s, startup
+    162 s, vg 148 s, power 44 s, noise 21 s; the three planted faults of signoff/litint.toml took
+    602 s.
+72. **Long records on the model (`make model-records`, tt and ff_hot).** The zero-input ramp at tt
+    latches nothing within 2^26 clocks (I_0 = 0); at ff_hot it takes 1.25 s at 0.10 pA of offset.
+    1,000 periods at 100 pA with the sensor resistor's and IN's reset noise read 105.7 fA rms at
+    tt and 114.3 fA at ff_hot, against 109.4 and 119.5 fA from the two terms' formulas. 10 nA
+    stepped by 0.01 % latches 1454 then 1453 clocks at tt, a spread of 0.094 % (one clock of
+    ramp is 0.104 %).
