@@ -109,9 +109,9 @@ Magic, netgen, OpenROAD, Yosys and OpenROAD-flow-scripts in `$FLOW_HOME`, the sk
 
 The project needs `signoff`, the sign-off tool of the machine image (`signoff help`). Its last line
 is the verdict; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-on the list `signoff/pending`, which CI prints. CI (`.ci/run`) took 51 minutes (3,045 s) on a clean
-clone with two cores and an empty HOME (`taskset -c 0,1 bash .ci/run`, while other runs used the
-machine's remaining cores); the trim bench is half of it (2,490 s summed over its eight runs).
+on the list `signoff/pending`, which CI prints. CI (`.ci/run`) took 51 minutes (3,045 s) and, on the next commit, 57 minutes (3,446 s) on a
+clean clone with two cores and an empty HOME (`taskset -c 0,1 bash .ci/run`), close to the
+60-minute aim; the trim bench is half of it (2,490 s summed over its eight runs).
 
 Runs outside CI, each a make target whose results are recorded in `docs/design-notes.md`:
 

@@ -428,7 +428,8 @@ or /tmp that are not committed where a note says so.
     trim 2,490 s (the 12 us autozero lengthens every period by 9.5 us and C_AZ and Cs add 200 pF to
     the extracted core), model 616 s, conv 437 s, offset 297 s, stab 295 s, flow 166 s, startup
     162 s, vg 148 s, power 44 s, noise 21 s; the three planted faults of signoff/litint.toml took
-    602 s.
+    602 s. The same command on the next commit (docs only) took 3,446 s (57 minutes), close to the
+    60-minute aim: the trim bench is the place to shorten next.
 72. **Long records on the model (`make model-records`, tt and ff_hot).** The zero-input ramp at tt
     latches nothing within 2^26 clocks (I_0 = 0); at ff_hot it takes 1.25 s at 0.10 pA of offset.
     1,000 periods at 100 pA with the sensor resistor's and IN's reset noise read 105.7 fA rms at
