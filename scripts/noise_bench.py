@@ -197,11 +197,15 @@ def integ_group(nets: list[str]) -> str:
     return "phase drivers"
 
 
+def instance_path(name: str) -> list[str]:
+    """A device vector's name (as .noise names it) as its instance path's parts."""
+    path = name.lower()
+    return (path[2:] if path.startswith(("m.", "r.")) else path).split(".")
+
+
 def device_group(name: str, integ: dict[str, tuple[list[str], str]]) -> str:
     """The group of a device vector's name (its instance path, as .noise names it)."""
-    path = name.lower()
-    path = path[2:] if path.startswith(("m.", "r.")) else path
-    parts = path.split(".")
+    parts = instance_path(name)
     if parts[:2] == ["xafe", "xint"] and len(parts) > 2:
         if parts[2] not in integ:
             raise RuntimeError(f"{name}: no device {parts[2]} in litint_integ")
@@ -220,7 +224,8 @@ def device_group(name: str, integ: dict[str, tuple[list[str], str]]) -> str:
 
 
 def bias_device(name: str) -> str | None:
-    parts = name.lower().lstrip("m.").split(".")
+    """litint_bias's instance name of a device vector, or None for a device elsewhere."""
+    parts = instance_path(name)
     return parts[2] if parts[:2] == ["xafe", "xbias"] and len(parts) > 2 else None
 
 
@@ -291,8 +296,9 @@ echo "op_dv = $&r_dv"
     for name, s in devices.items():
         key = device_group(name, integ)
         groups[key] = groups.get(key, 0) + s
-        if bias_device(name):
-            bias[bias_device(name)] = s
+        unit = bias_device(name)
+        if unit:
+            bias[unit] = s
     return value(log, "gm"), abs(value(log, "cgg")), value(log, "op_dv"), f, s_total, groups, bias
 
 
