@@ -1,17 +1,18 @@
-# layout.mk: the drawn core, included from the top Makefile (paths from the repo root).
+# layout.mk: the drawn leaves, included from the top Makefile (paths from the repo root).
 #
-#   make layout       build/gds/litint_integ.gds from layout/litint_integ.py
+#   make layout       build/gds/CELL.gds for each layout/litint_*.py
 #   make layout-png   docs/litint_integ.png from the GDS
 
 PYTHON_EXE  ?= python3
-LAYOUT_GDS  := build/gds/litint_integ.gds
+LEAVES      := $(patsubst layout/%.py,%,$(wildcard layout/litint_*.py))
+LAYOUT_GDS  := $(LEAVES:%=build/gds/%.gds)
 
 .PHONY: layout layout-png
 
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS): layout/litint_integ.py
-	$(PYTHON_EXE) layout/litint_integ.py $@
+build/gds/%.gds: layout/%.py layout/primitives.py
+	$(PYTHON_EXE) layout/$*.py $@
 
-layout-png: $(LAYOUT_GDS)
-	$(PYTHON_EXE) layout/png.py $(LAYOUT_GDS) docs/litint_integ.png
+layout-png: build/gds/litint_integ.gds
+	$(PYTHON_EXE) layout/png.py build/gds/litint_integ.gds docs/litint_integ.png
