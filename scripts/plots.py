@@ -3,10 +3,10 @@ from __future__ import annotations
 
 import argparse
 import math
+import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_RUN = Path("build/signoff/litint")
 DEFAULT_OUT = Path("docs/plots")
 
@@ -286,10 +286,22 @@ def draw_noise_terms(terms: dict, source: str, path: Path) -> None:
 
 # Command line
 
+def commit_of(run: Path) -> str:
+    """The short hash of the commit checked out in the work tree that holds `run`."""
+    try:
+        done = subprocess.run(["git", "-C", str(run), "rev-parse", "--short", "HEAD"],
+                              capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as exc:
+        raise InputError(f"{run}: no commit to name ({exc}); give --commit") from exc
+    return done.stdout.strip()
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=Path, default=DEFAULT_RUN,
                         help=f"signoff run folder (default {DEFAULT_RUN})")
+    parser.add_argument("--commit", help="the commit that the run was made on (default: the "
+                        "commit checked out where the run folder is)")
     parser.add_argument("--out", type=Path, default=DEFAULT_OUT,
                         help=f"folder for the PNGs (default {DEFAULT_OUT})")
     args = parser.parse_args(argv)
@@ -303,10 +315,7 @@ def main(argv=None) -> int:
     noise = read_noise_terms(spec / "noise" / "tt" / "command.log",
                              [name for name, _ in NOISE_TERMS] + [NOISE_TOTAL])
 
-    if run.resolve() == (ROOT / DEFAULT_RUN).resolve():
-        origin = "signoff run signoff/litint.toml"
-    else:
-        origin = f"run folder {run}"
+    origin = f"signoff run signoff/{run.name}.toml at {args.commit or commit_of(run)}"
     # signoff names a run "schematic" while any block is a schematic; the integrator core is
     # extracted in every whole-channel bench (its layout key in signoff/litint.toml)
     netlists = ", ".join(sorted(gain_netlists | mismatch_netlists))

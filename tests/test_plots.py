@@ -178,3 +178,22 @@ def test_incomplete_run_exits_with_the_file(tmp_path):
     assert done.returncode != 0
     assert str(run / "spec" / "noise" / "tt" / "command.log") in done.stderr
     assert not out.exists()
+
+
+# the commit named in the footers
+def test_commit_known_answer(tmp_path):
+    subprocess.run(["git", "init", "-q", str(tmp_path)], check=True)
+    (tmp_path / "f").write_text("x\n")
+    env = ["-c", "user.name=t", "-c", "user.email=t@t"]
+    subprocess.run(["git", "-C", str(tmp_path), "add", "f"], check=True)
+    subprocess.run(["git", *env, "-C", str(tmp_path), "commit", "-qm", "x"], check=True)
+    head = subprocess.run(["git", "-C", str(tmp_path), "rev-parse", "--short", "HEAD"],
+                          capture_output=True, text=True, check=True).stdout.strip()
+    run = tmp_path / "build" / "signoff" / "litint"
+    run.mkdir(parents=True)
+    assert plots.commit_of(run) == head
+
+
+def test_commit_outside_a_repository(tmp_path):
+    with pytest.raises(plots.InputError, match="no commit"):
+        plots.commit_of(tmp_path)
