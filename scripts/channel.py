@@ -16,6 +16,9 @@ from conv_post import read_pulses  # noqa: E402
 
 T_RESET = 3e-6           # RST_N low at each segment's start
 BOOST_BELOW = 2e-9       # segments below this current start at ten times it
+BOOST = 10               # a program's unread ramps run at ten times the next current
+# RST_N's release to the first ramp's start (synchroniser, settle and a whole reset), with margin
+T_START = (2 + host.seq.N_SETTLE + host.seq.N_AZ + host.seq.N_HOLD + host.seq.N_PRESET) * host.T_CLK + 10e-6
 
 
 def bits(code: int) -> list[str]:
@@ -119,9 +122,99 @@ def periods(folder: Path, name: str, text: str, windows) -> list[int]:
     return [first_period(pulses, w) for w in windows]
 
 
+def program(currents) -> tuple[list[float], list[int]]:
+    """The sensor's current from one latch to the next, for a run that reads each of `currents`
+    in one period: positive currents first, then negative, each group in the given order. The
+    first ramp and the first ramp after the sign changes run at ten times the next current and
+    are not read, so each period read follows a ramp of its own sign. Returns the program and,
+    for each current in the given order, the index of its entry."""
+    order = [k for k, i in enumerate(currents) if i > 0] + [k for k, i in enumerate(currents) if i < 0]
+    if len(order) != len(currents):
+        raise ValueError(f"a current of 0 A in {list(currents)!r} never ends its ramp")
+    entries, where, last_sign = [], [0] * len(currents), 0
+    for k in order:
+        i_in = currents[k]
+        if (i_in > 0) != (last_sign > 0) or not entries:
+            entries.append(BOOST * i_in)
+        last_sign = i_in
+        where[k] = len(entries)
+        entries.append(i_in)
+    return entries, where
+
+
+def program_deck(title: str, entries, code_p: int, code_n: int, *, temp=None, vdd=None,
+                 save: str = "vdd xafe.out") -> str:
+    """A deck whose sensor current is entries[0] from RST_N's release (after T_RESET) and
+    entries[k] from the k-th VALID on. A shift register of flip-flops clocked by VALID counts the
+    latches, and the run stops 200 ns after the latch that ends the last entry's ramp."""
+    stages = len(entries)
+    flops = ["* stage k of the shift register is high from the k-th VALID (stage 1 is `first`)"]
+    for k in range(2, stages + 1):
+        prev = "first_d" if k == 2 else f"q{k - 1}_d"
+        flops.append(f"aq{k} {prev} valid_d NULL rstb_d q{k}_d NULL dff")
+    analog = ["first"] + [f"q{k}" for k in range(2, stages + 1)]
+    digital = ["first_d"] + [f"q{k}_d" for k in range(2, stages + 1)]
+    flops.append(".model dlate d_buffer(rise_delay = 200n fall_delay = 1n)")
+    flops.append(f"alate {digital[-1]} done_d dlate")
+    flops.append(f"adacq [{' '.join(digital[1:] + ['done_d'])}] [{' '.join(analog[1:] + ['done'])}] dbridge")
+    terms = [f"{entries[0] * 1e9:.6g}"]
+    for k in range(1, stages):
+        step = (entries[k] - entries[k - 1]) * 1e9
+        terms.append(f"(v({analog[k - 1]}) > 0.5 * v(vdd) ? {step:.6g} : 0)")
+    current = " + ".join(terms)
+    t_stop = T_RESET + T_START + sum(1.2 * (host.K_NOM / abs(i) + host.T_DEAD_NOM) for i in entries)
+    over = ""
+    if temp is not None:
+        over += f"\n.temp {temp:g}"
+    if vdd is not None:
+        over += f"\n.param vdd={vdd:g}"
+    newline = "\n"
+    return f"""* litint channel run: {title}
+.include {os.environ['SIGNOFF_HEADER']}{over}
+.include {os.environ['SIGNOFF_NETLIST']}
+.include {ROOT}/spice/litint_afe.spice
+.include {ROOT}/benches/channel.inc
+.model seq d_cosim simulation = "ivlng" delay = {{cosim_delay}}
++ sim_args = [ "{ROOT}/build/rtl/litint_seq_cosim.vvp" ]
+{newline.join(flops)}
+* sensor current in nA: the program's entries, each from its VALID on. It starts with RST_N's
+* release: 10 nA or more into IN at the operating point, with every switch open, forward-biases
+* IN's junctions, and ngspice then needs source stepping to find the point.
+Bsen vref in I = 1e-9 * (v(rst_n) > 0.5 * v(vdd) ? {current} : 0)
+Vrst rst_n_s 0 pwl(0 0 {T_RESET:.9g} 0 {T_RESET + 2e-9:.9g} {{vdd}})
+* TP sets VTH_HI, the negative input's threshold, and TN sets VTH_LO, the positive input's
+Xafe vdd 0 in vref vrh ibias paz prst pint settle {' '.join(bits(code_n))} {' '.join(bits(code_p))} chi clo litint_afe
+.option klu
+.control
+save {save} done
+stop when v(done) > 0.5
+tran 25n {t_stop:.9g}
+.endc
+.end
+"""
+
+
+def program_periods(pulses, entries) -> list[int]:
+    """Clocks of each entry's period (None for entry 0): the latches in order, latch k ending the
+    ramp of entries[k - 1] with its sign and without OVF."""
+    if len(pulses) < len(entries):
+        raise RuntimeError(f"{len(pulses)} latches for a program of {len(entries)} ramps")
+    periods = [None]
+    for k, i_in in enumerate(entries):
+        sign = 1 if i_in > 0 else 0
+        if pulses[k][3] != sign or pulses[k][4]:
+            raise RuntimeError(f"latch {k + 1} has sign {pulses[k][3]} and OVF {pulses[k][4]} "
+                               f"after a ramp at {i_in:g} A")
+        if k:
+            periods.append(host.period_clocks(pulses[k][1], pulses[k - 1][1], pulses[k][2]))
+    return periods
+
+
 def run_currents(folder: Path, name: str, currents, code_p: int, code_n: int,
                  **deck_args) -> list[int]:
-    """One transient with a segment at each current; each segment's first whole period."""
-    segments = [(i, segment_length(i)) for i in currents]
-    text, windows = deck(name, segments, code_p, code_n, **deck_args)
-    return periods(folder, name, text, windows)
+    """One transient that reads each current in one whole period; the periods in clocks."""
+    entries, where = program(list(currents))
+    ngspice(folder, name, program_deck(name, entries, code_p, code_n, **deck_args))
+    pulses = read_pulses((folder / name / "litint_pulses.txt").read_text())
+    periods = program_periods(pulses, entries)
+    return [periods[k] for k in where]

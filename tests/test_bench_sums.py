@@ -279,6 +279,38 @@ def test_first_period_skips_ovf_period():
     assert channel.first_period(pulses, (0.0, 1e-3, -1e-9)) == 30
 
 
+def test_program_groups_signs_and_boosts_unread_ramps():
+    entries, where = channel.program([10e-9, -10e-9, 1e-9, -1e-9])
+    assert entries == pytest.approx([100e-9, 10e-9, 1e-9, -100e-9, -10e-9, -1e-9])
+    assert where == [1, 4, 2, 5]
+    entries, where = channel.program([-5e-9, 5e-9])
+    assert entries == pytest.approx([50e-9, 5e-9, -50e-9, -5e-9])
+    assert where == [3, 1]
+    with pytest.raises(ValueError):
+        channel.program([1e-9, 0.0])
+
+
+def test_program_periods_from_the_latches_in_order():
+    entries = [100e-9, 10e-9, 1e-9, -100e-9, -10e-9]
+    pulses = [pulse(25e-6, 700, 1), pulse(70e-6, 2150, 1), pulse(390e-6, 12250, 1),
+              pulse(400e-6, 12800, 0), pulse(450e-6, 14250, 0)]
+    assert channel.program_periods(pulses, entries) == [None, 1450, 10100, 550, 1450]
+    # a wrap between two latches
+    wrapped = pulses[:2] + [pulse(390e-6, 1000, 1, wraps=1)] + pulses[3:]
+    assert channel.program_periods(wrapped, entries[:3])[2] == 65536 + 1000 - 2150
+
+
+def test_program_periods_missing_or_wrong_latch_fails():
+    entries = [100e-9, 10e-9, 1e-9]
+    pulses = [pulse(25e-6, 700, 1), pulse(70e-6, 2150, 1), pulse(390e-6, 12250, 1)]
+    with pytest.raises(RuntimeError, match="2 latches"):
+        channel.program_periods(pulses[:2], entries)
+    with pytest.raises(RuntimeError, match="latch 2"):
+        channel.program_periods([pulses[0], pulse(70e-6, 2150, 0), pulses[2]], entries)
+    with pytest.raises(RuntimeError, match="OVF"):
+        channel.program_periods(pulses[:2] + [pulse(390e-6, 12250, 1, ovf=1)], entries)
+
+
 def test_bits_lsb_first_and_range():
     assert channel.bits(16) == ["0", "0", "0", "0", "one"]
     assert channel.bits(1) == ["one", "0", "0", "0", "0"]
