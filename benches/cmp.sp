@@ -3,6 +3,7 @@
 * threshold up and down at 1 mV/us (1 nA), reached at 10 mV/us. OUT is driven through 1 kOhm
 * with 20 pF on it (the integrator's output); each INM comes from its threshold through 40 kOhm
 * with a 10 pF decap (the ladder). Each CMP is loaded with 10 fF (a flop input and a short wire).
+* The bias is litint_bias's, taken as litint_afe takes it: VBN for cmp_hi, VBPC for cmp_lo.
 * Figures:
 *   <cmp>_trip_<dir>_mv     V(INP) - V(INM) when CMP crosses mid-supply, at 1 mV/us
 *   <cmp>_trip_<dir>_10_mv  the same at 10 mV/us
@@ -27,9 +28,9 @@
 *                           gain: the noise in stage 1's own small-signal bandwidth
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../spice/litint_bias.spice
-.include ../spice/litint_cmp_hi.spice
-.include ../spice/litint_cmp_lo.spice
+.include $ROOT/spice/litint_bias.spice
+.include $ROOT/spice/litint_cmp_hi.spice
+.include $ROOT/spice/litint_cmp_lo.spice
 
 Vdd vdd 0 {vdd}
 * Ammeter of the two comparators under test (the bias and the noise copies are fed apart).
@@ -52,7 +53,7 @@ Cthl inml 0 10p
 
 Xhi vddc 0 inp inmh vbn cmph litint_cmp_hi
 Chl cmph 0 10f
-Xlo vddc 0 inp inml vbp cmpl litint_cmp_lo
+Xlo vddc 0 inp inml vbpc cmpl litint_cmp_lo
 Cll cmpl 0 10f
 
 * Copies for the noise on ideal inputs: the ladder's and OUT's resistors add no noise of their own.
@@ -62,7 +63,7 @@ Xhn vdd 0 nhp nhm vbn nhc litint_cmp_hi
 Cnh nhc 0 10f
 Vnlp nlp 0 dc 0.6 ac 1
 Vnlm nlm 0 0.6
-Xln vdd 0 nlp nlm vbp nlc litint_cmp_lo
+Xln vdd 0 nlp nlm vbpc nlc litint_cmp_lo
 Cnl nlc 0 10f
 
 .control

@@ -2,7 +2,7 @@
 # litint_bias layout (sky130A), drawn with klayout.db
 import sys
 
-from primitives import (DG, GB, GBH, SD, TAP, Mos, box, label, stack, start, tap_ring, via1,
+from primitives import (DG, GB, GBH, SD, TAP, Mos, box, label, row, stack, start, tap_ring, via1,
                         wire, write)
 
 
@@ -47,7 +47,7 @@ def tie(net, x, y=None):
     on_track(net, x)
 
 
-def riser(x, low, high):
+def join_tracks(x, low, high):
     # met3 between two tracks of one net
     for net in (low, high):
         stack(x, tracks[net], 2, 3)
@@ -55,20 +55,11 @@ def riser(x, low, high):
     wire("met3", x, tracks[low], x, tracks[high], 0.3)
 
 
-def unit_row(x, y, kind, names, w, l, flip):
-    # one unit for each name, a diffusion gap apart
-    units = []
-    for name in names:
-        units.append((name, Mos(x, y, kind, w, l, flip=flip)))
-        x = units[-1][1].right + DG
-    return units
-
-
 # ---- NMOS row and its ring
 n_length = len(NROW) * (UN_L + 2 * SD) + (len(NROW) - 1) * DG
 nring = (0, 0, n_length + 2 * (MARGIN + TAP), UN_W + GB + GBH + 2 * (MARGIN + TAP))
 YN = nring[1] + TAP + MARGIN
-nunits = unit_row(nring[0] + TAP + MARGIN, YN, "n", NROW, UN_W, UN_L, False)
+nunits = list(zip(NROW, row(nring[0] + TAP + MARGIN, YN, "n", UN_W, UN_L, len(NROW))))
 tap_ring(*nring, "p")
 y_vss = nring[1] + TAP / 2
 tracks.update({"IBIAS": YN + UN_W + GB + GBH / 2,
@@ -93,7 +84,7 @@ pring_y = nring[3] + 1.0 + 0.4
 YP = pring_y + TAP + MARGIN + GBH + GB          # diffusion bottom
 p_length = len(PROW) * (UP_L + 2 * SD) + (len(PROW) - 1) * DG
 xp = (nunits[0][1].x + nunits[-1][1].right) / 2 - p_length / 2
-punits = unit_row(xp, YP, "p", PROW, UP_W, UP_L, True)
+punits = list(zip(PROW, row(xp, YP, "p", UP_W, UP_L, len(PROW), flip=True)))
 
 # VCP self-cascode at the row's right end, tops aligned
 yp_top = YP + UP_W
@@ -164,10 +155,10 @@ for x in (sring[0] + TAP / 2, sring[2] - TAP / 2):
     wire("met1", x, y_vss_s, x, nring[3] - TAP / 2, 0.5)
 
 # ---- between the rows: VBP, VCP and VBPC from the NMOS drains up
-riser(nunits[5][1].x - DG / 2, "VBP_N", "VBP")
-riser(nunits[7][1].x - DG / 2, "VCP_N", "VCP")
-riser(nunits[8][1].right + DG / 2, "VBPC_N", "VBPC")
-riser(nunits[13][1].right + DG / 2, "VBP_N", "VBP")
+join_tracks(nunits[5][1].x - DG / 2, "VBP_N", "VBP")
+join_tracks(nunits[7][1].x - DG / 2, "VCP_N", "VCP")
+join_tracks(nunits[8][1].right + DG / 2, "VBPC_N", "VBPC")
+join_tracks(nunits[13][1].right + DG / 2, "VBP_N", "VBP")
 
 # ---- tracks, ports at the right edge
 x_edge = nring[2]

@@ -246,6 +246,71 @@ def mim_array(x0, y0, side, units, cols):
     return x0, y0, x0 + width, y0 + rows * pitch - CAP_GAP
 
 
+def split_row(x, y, kind, w, l, sides, lvt=False):
+    """Fingers on one diffusion, each gate contacted on its own: sides[i] is "t" (contact above
+    the diffusion) or "b" (below). Returns the strips' x and each gate's (x_left, x_right, y)."""
+    nf = len(sides)
+    length = nf * l + (nf + 1) * SD
+    box("diff", x, y, x + length, y + w)
+    box("nsdm" if kind == "n" else "psdm", x - 0.125, y - 0.125, x + length + 0.125, y + w + 0.125)
+    if lvt:
+        box("lvtn", x - 0.18, y - 0.18, x + length + 0.18, y + w + 0.18)
+    gates = []
+    for i, side in enumerate(sides):
+        gx = x + SD + i * (l + SD)
+        if side == "t":
+            box("poly", gx, y - ENDCAP, gx + l, y + w + GB + GBH)
+            cy = y + w + GB + GBH / 2
+        else:
+            box("poly", gx, y - GB - GBH, gx + l, y + w + ENDCAP)
+            cy = y - GB - GBH / 2
+        xs = [gx + c for c in contact_rows(l)]
+        for cx in xs:
+            cut("licon", cx, cy, 0.17)
+            cut("mcon", cx, cy, 0.17)
+        box("npc", xs[0] - 0.185, cy - 0.185, xs[-1] + 0.185, cy + 0.185)
+        box("li", xs[0] - 0.165, cy - 0.085, xs[-1] + 0.165, cy + 0.085)
+        box("met1", xs[0] - 0.145, cy - 0.115, xs[-1] + 0.145, cy + 0.115)
+        gates.append((xs[0], xs[-1], cy))
+    rows = contact_rows(w)
+    strips = []
+    for i in range(nf + 1):
+        sx = x + SD / 2 + i * (l + SD)
+        for ry in rows:
+            cut("licon", sx, y + ry, 0.17)
+            cut("mcon", sx, y + ry, 0.17)
+        box("li", sx - 0.085, y + rows[0] - 0.165, sx + 0.085, y + rows[-1] + 0.165)
+        box("met1", sx - 0.13, y, sx + 0.13, y + w)
+        strips.append(sx)
+    return strips, gates
+
+
+def row(x, y, kind, w, l, count, lvt=False, flip=False):
+    # `count` equal one-finger devices at a pitch of DG
+    devices = []
+    for _ in range(count):
+        devices.append(Mos(x, y, kind, w, l, lvt=lvt, flip=flip))
+        x = devices[-1].right + DG
+    return devices
+
+
+def tie_off(m, strip, y_rail):
+    # a dummy: gate and both strips on one met1 net, taken to the rail at y_rail
+    gx, _, gy = m.gate
+    edge = m.gy(m.w)
+    wire("met1", m.sx(strip), edge, m.sx(strip), gy, 0.26)
+    wire("met1", m.sx(strip), gy, gx, gy, 0.26)
+    m.strip(0, y_rail)
+    m.strip(1, y_rail)
+
+
+def riser(x, y1, y2, w=0.3):
+    # met3 between two via2 points on met2
+    via2(x, y1)
+    via2(x, y2)
+    wire("met3", x, y1, x, y2, w)
+
+
 def write(path):
     """Writes the layout to `path`, making its folder."""
     import os

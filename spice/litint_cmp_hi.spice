@@ -29,10 +29,4 @@ XM8 Z Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=
 XM9 Z Y VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XM10 CMP Z VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XM11 CMP Z VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* Wire loads (estimated): X runs ~20 um of met1 from the pair to the mirror and stage 2,
-* D, Y and Z ~10 um each, at ~0.1 fF/um (0.14 um met1: area plus fringe).
-CX X VSS 2f
-CD D VSS 1f
-CY Y VSS 1f
-CZ Z VSS 1f
 .ends litint_cmp_hi

@@ -26,9 +26,4 @@ XM7 Y VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16
 * (ff_hot) while Y passes mid-supply, and it still drives 10 fF in ns.
 XM8 CMP Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XM9 CMP Y VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* Wire loads (estimated): X ~20 um of met1 from the pair to the mirror and stage 2, D and
-* Y ~10 um each, at ~0.1 fF/um (0.14 um met1: area plus fringe).
-CX X VSS 2f
-CD D VSS 1f
-CY Y VSS 1f
 .ends litint_cmp_lo

@@ -1,0 +1,176 @@
+#!/usr/bin/env python3
+# litint_cmp_hi layout (sky130A), drawn with klayout.db
+import sys
+
+from primitives import (DG, GB, GBH, SD, TAP, Mos, box, label, riser, row, split_row, stack, start,
+                        tap_ring, tap_strip, tie_off, via1, wire, write)
+
+# ---- device sizes, equal to spice/litint_cmp_hi.spice (um)
+PAIR_W, PAIR_L = 25, 4                  # XM1, XM2: two fingers each
+TAIL_W, TAIL_L = 2, 4                   # XM3A, XM3B, XM7
+MIR_W, MIR_L = 3, 3                     # XM4, XM5, XM6
+INV_WN, INV_WP, INV_L = 0.42, 0.84, 1   # XM8 to XM11
+MARGIN = 0.6                            # device to ring
+WM2 = 0.32                              # met2 wires
+
+
+start("litint_cmp_hi")
+
+# ======================================================================================
+# floorplan, bottom to top: in the p-tap ring the tail row and the input pair (output inverters'
+# NMOS on the right), then in the n-well ring the mirror row (inverters' PMOS on the right).
+# Horizontal wiring on met2, vertical on met3.
+dummy_length = PAIR_L + 2 * SD
+pair_length = 4 * PAIR_L + 5 * SD
+x_pair_row = TAP + MARGIN
+xc = x_pair_row + dummy_length + DG + pair_length / 2          # the rows' common centre
+
+y_tail = TAP + MARGIN + 0.2
+y_tail_gate = y_tail + TAIL_W + GB + GBH / 2
+y_tap = y_tail + TAIL_W + GB + GBH + 0.85                     # p-tap strip between the rows
+y_pair = y_tap + TAP + 0.85 + GB + GBH
+y_pair_top = y_pair + PAIR_W
+y_ptop = y_pair_top + GB + GBH + MARGIN                       # p-ring top strip, inner edge
+y_nring = y_ptop + TAP + 0.5 + 0.4                            # n-ring, outer bottom
+y_mirror = y_nring + TAP + MARGIN + GB + GBH
+y_ntop = y_mirror + MIR_W + MARGIN                            # n-ring top strip, inner edge
+
+# ---- input pair: A B B A (A = XM2 on INM, B = XM1 on INP), a dummy finger at each end
+# XM1 takes the inner fingers, so X is the one middle strip and the two outer strips, with the
+# longer wire between them, go to D, the diode's low-impedance node.
+dummy_left = Mos(x_pair_row, y_pair, "n", PAIR_W, PAIR_L, lvt=True)
+x = dummy_left.right + DG
+strips, gates = split_row(x, y_pair, "n", PAIR_W, PAIR_L, "bttb", lvt=True)
+dummy_right = Mos(x + pair_length + DG, y_pair, "n", PAIR_W, PAIR_L, lvt=True)
+x_pair_right = dummy_right.right
+
+# INP on the gates' top bar, INM on the bottom one: equal bars, equal lines to the left edge
+x_bar = (gates[0][0] - 0.145, gates[3][1] + 0.145)
+y_inp, y_inm = gates[1][2], gates[0][2]
+for net, y in (("INP", y_inp), ("INM", y_inm)):
+    box("met1", x_bar[0], y - 0.115, x_bar[1], y + 0.115)
+    via1(gates[0][0], y)
+    wire("met2", 0, y, gates[0][0], y, WM2)
+    label("met2", 0.25, y, net)
+
+# drains and sources: S low, D in the middle, X high
+y_s, y_d, y_x = y_pair + 1.0, y_pair + PAIR_W / 2, y_pair + PAIR_W - 1.0
+for i in (1, 3):
+    via1(strips[i], y_s)
+wire("met2", strips[1], y_s, strips[3], y_s, WM2)
+for i in (0, 4):
+    via1(strips[i], y_d)
+wire("met2", strips[0], y_d, strips[4], y_d, WM2)
+stack(strips[2], y_x, 1, 3)
+
+# dummies: gate and both strips joined, then out to the ring's side
+y_tie = y_pair - GB - GBH / 2
+for m, inner, outer in ((dummy_left, 1, 0), (dummy_right, 0, 1)):
+    gx, _, gy = m.gate
+    wire("met1", m.sx(outer), m.y + m.w, m.sx(outer), gy, 0.26)
+    wire("met1", m.sx(outer), gy, gx, gy, 0.26)
+    wire("met1", m.sx(inner), y_tie, m.sx(inner), m.y + 1.0, 0.26)
+    wire("met1", m.sx(0), y_tie, m.sx(1), y_tie, 0.26)
+    wire("met1", m.sx(outer), y_tie, m.sx(outer), m.y + 1.0, 0.26)
+
+# ---- tail row: XM3A, XM7, XM3B between dummies (sources left, drains right)
+tail_length = 5 * (TAIL_L + 2 * SD) + 4 * DG
+tail = row(xc - tail_length / 2, y_tail, "n", TAIL_W, TAIL_L, 5)
+m3a, m7, m3b = tail[1:4]
+for m in tail[1:4]:
+    m.strip(0, TAP / 2)
+for m, strip in ((tail[0], 0), (tail[4], 1)):
+    tie_off(m, strip, TAP / 2)
+box("met1", m3a.gate[0] - 0.145, y_tail_gate - 0.115, m3b.gate[1] + 0.145, y_tail_gate + 0.115)
+via1(m3a.gate[0], y_tail_gate)
+wire("met2", 0, y_tail_gate, m3a.gate[0], y_tail_gate, WM2)
+label("met2", 0.25, y_tail_gate, "VBN")
+y_tail_s, y_tail_y = y_tail + 1.5, y_tail + 0.5
+via1(m3a.sx(1), y_tail_s)
+via1(m3b.sx(1), y_tail_s)
+wire("met2", m3a.sx(1), y_tail_s, m3b.sx(1), y_tail_s, WM2)
+riser(xc, y_tail_s, y_s)
+
+# ---- output inverters' NMOS, right of the pair
+x_y = x_pair_right + DG
+y_inv_n = y_pair_top - INV_WN
+m8 = Mos(x_y + 0.9, y_inv_n, "n", INV_WN, INV_L)
+m10 = Mos(m8.right + DG, y_inv_n, "n", INV_WN, INV_L)
+x_right = m10.right + MARGIN + TAP
+
+# ---- p-tap ring (VSS); the pair's dummies tie to its sides
+tap_ring(0, 0, x_right, y_ptop + TAP, "p")
+label("met1", TAP / 2, TAP / 2, "VSS")
+# Magic wants every N diffusion within 15 um of a p-tap: the 25 um pair needs a strip below it.
+tap_strip(TAP, y_tap, x_right - TAP, y_tap + TAP, "p")
+box("met1", TAP / 2, y_tap + TAP / 2 - 0.16, x_right - TAP / 2, y_tap + TAP / 2 + 0.16)
+y_side = y_pair + 5.0
+wire("met1", TAP / 2, y_side, dummy_left.sx(0), y_side, 0.26)
+wire("met1", dummy_right.sx(1), y_side, x_right - TAP / 2, y_side, 0.26)
+for m in (m8, m10):
+    m.strip(0, y_ptop + TAP / 2)
+
+# ---- mirror row: XM5, XM4 (the diode), XM6 between dummies, hanging from the VDD side
+mir_length = 5 * (MIR_L + 2 * SD) + 4 * DG
+mirror = row(xc - mir_length / 2, y_mirror, "p", MIR_W, MIR_L, 5, lvt=True, flip=True)
+m5, m4, m6 = mirror[1:4]
+y_nring_top = y_ntop + TAP / 2
+for m in mirror[1:4]:
+    m.strip(0, y_nring_top)
+for m, strip in ((mirror[0], 0), (mirror[4], 1)):
+    tie_off(m, strip, y_nring_top)
+y_mir_gate = m4.gate[2]
+# D: XM4's drain to its gate, then XM5's gate, and down to the pair
+wire("met1", m4.sx(1), y_mir_gate, m4.sx(1), m4.at(0.5), 0.26)
+wire("met1", m5.gate[0], y_mir_gate, m4.sx(1), y_mir_gate, 0.26)
+y_md = m4.at(0.2)
+via1(m4.sx(1), y_md)
+riser(m4.sx(1), y_d, y_md)
+# X: XM5's drain to XM6's gate, and down to the pair's middle strip
+y_mx = m5.at(0.5)
+via1(m5.sx(1), y_mx)
+wire("met2", m5.sx(1), y_mx, m6.gate[0], y_mx, WM2)
+wire("met2", m6.gate[0], y_mx, m6.gate[0], y_mir_gate, WM2)
+via1(m6.gate[0], y_mir_gate)
+riser(xc, y_x, y_mx)
+
+# ---- output inverters' PMOS above their NMOS
+m9 = Mos(m8.x, y_mirror, "p", INV_WP, INV_L, flip=True)
+m11 = Mos(m10.x, y_mirror, "p", INV_WP, INV_L, flip=True)
+for m in (m9, m11):
+    m.strip(0, y_nring + TAP / 2)
+
+# Y: XM6's drain, XM7's drain (a riser right of the pair) and the first inverter's gates
+y_my = y_mirror + 0.6
+via1(m6.sx(1), y_my)
+wire("met2", m6.sx(1), y_my, m9.gate[0], y_my, WM2)
+via1(m7.sx(1), y_tail_y)
+wire("met2", m7.sx(1), y_tail_y, x_y, y_tail_y, WM2)
+riser(x_y, y_tail_y, y_my)
+via1(m8.gate[0], m8.gate[2])
+via1(m9.gate[0], m9.gate[2])
+wire("met2", m9.gate[0], y_my, m8.gate[0], m8.gate[2], WM2)
+
+# Z and CMP: drains joined on met2, Z across to the second inverter's gates
+y_between = y_ptop + TAP + 0.45
+for n, p in ((m8, m9), (m10, m11)):
+    via1(n.sx(1), n.at(0.5))
+    via1(p.sx(1), p.at(0.5))
+    wire("met2", n.sx(1), n.at(0.5), p.sx(1), p.at(0.5), WM2)
+via1(m10.gate[0], m10.gate[2])
+via1(m11.gate[0], m11.gate[2])
+wire("met2", m10.gate[0], m10.gate[2], m11.gate[0], m11.gate[2], WM2)
+wire("met2", m8.sx(1), y_between, m10.gate[0], y_between, WM2)
+wire("met2", m10.sx(1), y_between, x_right, y_between, WM2)
+label("met2", x_right - 0.25, y_between, "CMP")
+
+# ---- n-tap ring (VDD) in its n-well
+tap_ring(0, y_nring, x_right, y_ntop + TAP, "n")
+box("nwell", -0.4, y_nring - 0.4, x_right + 0.4, y_ntop + TAP + 0.4)
+label("met1", TAP / 2, y_ntop + TAP / 2, "VDD")
+height = y_ntop + TAP + 0.4
+
+if __name__ == "__main__":
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/litint_cmp_hi.gds"
+    write(out)
+    print(f"{out}: {x_right + 0.8:.1f} x {height:.1f} um")
