@@ -210,3 +210,27 @@ a wrong reading or a wrong figure in a special case.
      - serious
      - N = WRAPS 2^16 + COUNT - COUNT_prev with a signed difference
      - Testbench (wrap on and one edge before the latch edge); host tests
+   * - DR-28
+     - The analog top fails LVS while its schematic holds the estimated wire loads between the
+       blocks, which are ideal capacitors
+     - moderate
+     - In part. The leaves are drawn and their own estimated loads have left spice/litint_cmp_hi,
+       litint_cmp_lo and litint_ladder (the extraction gives them now). The loads between the
+       blocks stay in spice/litint_afe.spice until the top is drawn; they then become an include
+       generated from the top's extraction less the leaves'. Not met yet, and listed on
+       signoff/pending (dr28_top_wire_loads)
+     - Each leaf's own configuration (signoff/litint_cmp_hi.toml, litint_cmp_lo.toml,
+       litint_bias.toml, litint_ladder.toml): LVS matched, its own row met. The top's LVS waits for
+       the top
+   * - Note 1
+     - The comparator deck biased cmp_lo from VBP, the macro from VBPC
+     - minor
+     - benches/cmp.sp biases cmp_lo and its noise copy from VBPC, as litint_afe does
+     - cmp deck in signoff/litint_cmp_lo.toml (extracted): delay at 10 mV/us within its 0.5 us row
+       at every corner (figures in the README)
+   * - Note 2
+     - A configuration of a drawn leaf with no locked limits
+     - minor
+     - The four leaves' configurations carry their own rows and corners, not locked; signoff's lock
+       check passes them
+     - ``signoff run`` of each leaf's configuration: lock passed

@@ -1,7 +1,7 @@
 # layout.mk: the drawn leaves, included from the top Makefile (paths from the repo root).
 #
 #   make layout       build/gds/CELL.gds for each layout/litint_*.py
-#   make layout-png   docs/litint_integ.png from the GDS
+#   make layout-png   docs/litint_integ.png and docs/litint_leaves.png from the GDS
 
 PYTHON_EXE  ?= python3
 LEAVES      := $(patsubst layout/%.py,%,$(wildcard layout/litint_*.py))
@@ -14,5 +14,8 @@ layout: $(LAYOUT_GDS)
 build/gds/%.gds: layout/%.py layout/primitives.py
 	$(PYTHON_EXE) layout/$*.py $@
 
-layout-png: build/gds/litint_integ.gds
-	$(PYTHON_EXE) layout/png.py build/gds/litint_integ.gds docs/litint_integ.png
+LEAVES_PNG := litint_cmp_hi litint_cmp_lo litint_bias litint_ladder
+
+layout-png: $(LAYOUT_GDS)
+	$(PYTHON_EXE) layout/png.py docs/litint_integ.png build/gds/litint_integ.gds
+	$(PYTHON_EXE) layout/png.py docs/litint_leaves.png $(LEAVES_PNG:%=build/gds/%.gds)

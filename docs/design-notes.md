@@ -436,3 +436,46 @@ or /tmp that are not committed where a note says so.
     tt and 114.3 fA at ff_hot, against 109.4 and 119.5 fA from the two terms' formulas. 10 nA
     stepped by 0.01 % latches 1454 then 1453 clocks at tt, a spread of 0.094 % (one clock of
     ramp is 0.104 %).
+
+## The leaves drawn
+
+73. **One module of primitives.** The MOS, contacts, vias, taps, rings and MIM units that
+    layout/litint_integ.py drew with went into layout/primitives.py, which every block's script
+    imports. KLayout's LayoutDiff of the core's GDS before and after the move finds the two equal
+    (shapes, texts and layers). The row and split-gate helpers that the two comparators both
+    drew with went into the same module later, with the same check on each block's GDS.
+74. **The trim bench was half of CI.** Each reading was a segment of its own: RST_N, start-up and a
+    first ramp, then one whole period, then 20 % of margin, so at tt a trim ran 1,912 us of
+    transient for 1,025 us of periods that it read; it now runs 1,168 us. The transients are now
+    current programs (scripts/channel.py): the sensor current steps at each VALID, counted by a
+    shift register of XSPICE flip-flops, and `stop when` ends the run 200 ns after the last latch.
+    Positive currents go first, then negative ones, and the first ramp and the first after the sign
+    change run at ten times the next current and are not read, so every period read follows a ramp
+    of its own sign, as before. `signoff sim signoff/litint.toml trim --corner tt` (the corner and
+    its five mismatch samples) took 1,380 CPU-s against 2,343, and latched the same periods within
+    one clock (n1n 10,071 against 10,072). The model bench's transistor run and the staircase use
+    the same programs. A first version drove 100 nA into IN from the operating point, with every
+    switch open, and ngspice needed source stepping to find it; the program's current now starts at
+    RST_N's release.
+75. **cmp_lo's delay on the drawn pair.** With the pair's inner fingers on INM, X sat on the two
+    outer strips joined by a met2 line across the pair: 16 fF of wiring on X against the 2 fF
+    estimate, and a delay at 10 mV/us of 0.454 us at tt on the extracted block (0.30 us on the
+    schematic). INP now takes the inner fingers, so X is the one middle strip and D, the diode's
+    low-impedance node, takes the outer strips: X carries 9.3 fF (hi) and 10.5 fF (lo), and the
+    delays are 0.328 us (hi) and 0.381 us (lo) at tt. Magic's LU.2 (N diffusion more than 15 um from
+    a p-tap) flagged the middle of the 25 um pair in cmp_hi; a p-tap strip between the tail row and
+    the pair mends it (an n-tap strip in cmp_lo).
+76. **VTR's replica in fingers.** litint_bias draws XMN4 (W = 25.6, L = 2) as four fingers of 6.4 um
+    to keep its ring low. The kit bins the narrower fingers apart from the schematic's single
+    finger, so VTR sits 1.2 to 2.5 mV higher on the extracted block (`bias` bench of
+    signoff/litint_bias.toml); the offset bench at tt then puts VTR 0.91 mV above X at the end of
+    autozero (1.41 mV at 85 C), inside DR-22's 3 mV.
+77. **A planted circuit fault must reach the extracted netlist.** With every leaf drawn, the whole
+    channel simulates the leaves' extractions, so a patch of a schematic alone no longer changes
+    what is simulated (and fails LVS besides). The two circuit faults (cmp_lo's narrow tail, the
+    VCN self-cascode's gate on VDD) now patch the layout script too, with `build = "make layout"`;
+    on a copy, both blocks still pass LVS with the slip in both views.
+78. **The comparator deck biased cmp_lo as the macro does not.** benches/cmp.sp took cmp_lo's tail
+    from VBP, the macro from VBPC. On VBPC, with the wire estimates gone, lo_delay_10 at tt is
+    0.296 us against 0.319 us (schematic, `signoff sim signoff/litint.toml cmp`), and the model's
+    lag at 10 mV/us 0.293 us against 0.316 us.
