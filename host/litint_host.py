@@ -42,11 +42,12 @@ RESET_CLOCKS = seq.N_GAP + seq.N_AZ + seq.N_HOLD + seq.N_PRESET
 # From a comparator's edge to the latch edge: the two-flop synchroniser and the detect register,
 # 2 to 3 clocks with the edge's phase, 2.5 on average.
 SYNC_CLOCKS_MEAN = 2.5
-# Nominal analog delays at tt: the comparator's, threshold crossing to CMP edge (0.28 to 0.32 us
-# at 10 mV/us), and the integrating loop's lag. The loop deck gives 0.80 and 0.83 us at tt, 0.67 and
+# Nominal analog delays at tt: the comparator's, threshold crossing to CMP edge (0.33 us for the
+# drawn cmp_hi and 0.38 us for cmp_lo at 10 mV/us, each within 0.04 us over the corners), and
+# the integrating loop's lag. The loop deck gives 0.80 and 0.83 us at tt, 0.67 and
 # 0.68 us at ss_cold and 0.94 and 0.97 us at ff_hot; 0.79 us puts the characterised dead time of
 # every corner within 0.15 us of t_d,nom (the middle of the spread, not tt).
-T_CMP_NOM = 0.30e-6
+T_CMP_NOM = 0.35e-6
 T_LOOP_NOM = 0.79e-6
 T_DEAD_NOM = (RESET_CLOCKS + SYNC_CLOCKS_MEAN) * T_CLK + T_CMP_NOM + T_LOOP_NOM
 

@@ -171,10 +171,10 @@ def test_inl_garbled_fails(pts):
 # ---- dead time from the sequencer's parameters ----
 
 def test_dead_time_known_answer():
-    # (4 + 384 + 4 + 64) clocks + 2.5 clocks of sync at 31.25 ns, + 0.30 us + 0.79 us
+    # (4 + 384 + 4 + 64) clocks + 2.5 clocks of sync at 31.25 ns, + 0.35 us + 0.79 us
     assert h.T_CLK == approx(31.25e-9, rel=1e-12)
     assert h.RESET_CLOCKS == 456
-    assert h.T_DEAD_NOM == approx(14.328125e-6 + 1.09e-6, rel=1e-9)
+    assert h.T_DEAD_NOM == approx(14.328125e-6 + 1.14e-6, rel=1e-9)
 
 
 def test_dead_time_follows_the_rtl_parameters():
@@ -206,7 +206,7 @@ def test_one_microamp_reads_overrange_of_its_sign(sign, want):
 
 @pytest.mark.parametrize("sign", [1, 0])
 def test_overrange_edge_is_the_dead_time(sign):
-    last = int(h.T_DEAD_NOM // h.T_CLK)            # 493 clocks: 15.40625 us against 15.418 us
+    last = int(h.T_DEAD_NOM // h.T_CLK)            # 494 clocks: 15.4375 us against 15.468 us
     assert h.read_period(h.RESET_CLOCKS + 1, sign).overrange   # comparator high through reset
     assert h.read_period(last, sign).overrange
     first = h.read_period(last + 1, sign)

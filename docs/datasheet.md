@@ -56,11 +56,11 @@ with T_clk = 31.25 ns, Cf_nom = 1 pF, G+ and G- the stored gains and I_0 the sto
 Photocurrent is lost from the threshold crossing until the next ramp starts, so the dead time
 t_d,nom is subtracted from the period:
 
-    t_d,nom = (4 + 384 + 4 + 64 + 2.5) x 31.25 ns + 0.30 us + 0.79 us = 15.418 us
+    t_d,nom = (4 + 384 + 4 + 64 + 2.5) x 31.25 ns + 0.35 us + 0.79 us = 15.468 us
 
 that is the reset's 456 clocks, the synchroniser's 2.5 clocks on average, and the nominal
 comparator and loop delays. For example, at +1 nA with both codes at 16 a part latches about
-10,200 clocks at tt, and 1 pF x 0.3 V / (10,200 x 31.25 ns - 15.418 us) = 0.99 nA before the
+10,200 clocks at tt, and 1 pF x 0.3 V / (10,200 x 31.25 ns - 15.468 us) = 0.99 nA before the
 trim's gain.
 
 The host's rules (host/litint_host.py, which also runs on the production tester):

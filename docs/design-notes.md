@@ -479,3 +479,12 @@ or /tmp that are not committed where a note says so.
     from VBP, the macro from VBPC. On VBPC, with the wire estimates gone, lo_delay_10 at tt is
     0.296 us against 0.319 us (schematic, `signoff sim signoff/litint.toml cmp`), and the model's
     lag at 10 mV/us 0.293 us against 0.316 us.
+79. **The drawn comparators moved the nonlinearity at ff_hot to 0.5005 %.** On their extractions
+    the comparators' delays at 10 mV/us are 0.33 us (cmp_hi) and 0.37 to 0.38 us (cmp_lo) at every
+    corner, against 0.28 to 0.32 us on the schematics that set T_CMP_NOM = 0.30 us, so every
+    corner's dead time grew by about 0.05 us against t_d,nom. The model bench read a nonlinearity
+    of 0.215, 0.158 and 0.5005 % at tt, ss_cold and ff_hot (0.08, 0.31 and 0.37 % before), the
+    ff_hot figure over the 0.5 % limit. The comparators' delays are flat over the corners, so
+    nothing in them drifts: the host's nominal was stale. T_CMP_NOM is now 0.35 us, the mean of the
+    two drawn comparators at tt, and t_d,nom 15.468 us: the model bench then reads 0.091, 0.281
+    and 0.377 % (`signoff sim signoff/litint.toml model --corner C`, the ladder still a schematic).

@@ -98,7 +98,7 @@ The host reads I = sign G Cf 0.3 V / (N T_clk - t_d,nom) - I_0. Photocurrent is 
 threshold crossing until PHI_RST falls, so
 
     t_d,nom = (N_GAP + N_AZ + N_HOLD + N_PRESET + 2.5) T_clk + T_CMP_NOM + T_LOOP_NOM
-            = 458.5 x 31.25 ns + 0.30 us + 0.79 us = 15.418 us
+            = 458.5 x 31.25 ns + 0.35 us + 0.79 us = 15.468 us
 
 where T_CMP_NOM and T_LOOP_NOM are the comparator's and the integrating loop's nominal delays at
 tt. The host, the model and the trim all take this one value from `host/litint_host.py`. Its
