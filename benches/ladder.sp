@@ -9,7 +9,7 @@
 * (us).
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../spice/litint_ladder.spice
+.include $ROOT/spice/litint_ladder.spice
 
 Vdd vdd 0 {vdd}
 Vrh vrh_s 0 dc 1.35 ac 1

@@ -19,3 +19,6 @@ LEAVES_PNG := litint_cmp_hi litint_cmp_lo litint_bias litint_ladder
 layout-png: $(LAYOUT_GDS)
 	$(PYTHON_EXE) layout/png.py docs/litint_integ.png build/gds/litint_integ.gds
 	$(PYTHON_EXE) layout/png.py docs/litint_leaves.png $(LEAVES_PNG:%=build/gds/%.gds)
+
+# the ladder takes its unit and tap positions from the netlist's generator
+build/gds/litint_ladder.gds: spice/gen/litint_ladder.py
