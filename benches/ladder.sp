@@ -6,7 +6,7 @@
 * each mux path at code 0 (kOhm), each mux's error against its selected string tap (leakage of
 * the off switches; uV, below ~1 uV it is the solver's voltage tolerance), rms noise on each
 * output over 1 Hz..10 GHz (uV, ~sqrt(kT/C)), and settling of a 0 -> 31 code change to 0.1 step
-* (us).
+* (us), and the largest error of any code's output against its tap's share of VRH (mV).
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/spice/litint_ladder.spice
@@ -131,6 +131,31 @@ echo "rmux_p_kohm = $rp"
 echo "rmux_n_kohm = $rn"
 echo "mux_err_p_uv = $&e_p"
 echo "mux_err_n_uv = $&e_n"
+* ---- every code on both sides: each output against its tap's share of VRH (VTH_HI's tap at
+* ---- unit 398 + code, VTH_LO's at 222 - code, of 465 from VSS); a tap one unit off is a step out.
+* ---- The codes count up, so the last one is 31, as the noise below needs.
+set code = 0
+set terr = 0
+repeat 32
+  let b = $code
+  foreach k 0 1 2 3 4
+    let bit = b - 2*floor(b/2)
+    let b = floor(b/2)
+    let lv = bit*$r_vdd
+    set lvs = "$&lv"
+    alter vtp$k dc = $lvs
+    alter vtn$k dc = $lvs
+  end
+  op
+  let e1 = abs(v(vth_hi) - (398 + $code)/465*v(vrh))*1e3
+  let e2 = abs(v(vth_lo) - (222 - $code)/465*v(vrh))*1e3
+  let e = e1*(e1 ge e2) + e2*(e2 gt e1)
+  let t = e*(e gt $terr) + $terr*(e le $terr)
+  set terr = "$&t"
+  let c1 = $code + 1
+  set code = "$&c1"
+end
+echo "tap_err_mv = $terr"
 * ---- rms output noise at code 31 (string and switches), 1 Hz .. 10 GHz: ~sqrt(kT/C)
 noise v(vth_hi) vrh dec 10 1 10g
 let a = onoise_total*1e6
