@@ -488,3 +488,22 @@ or /tmp that are not committed where a note says so.
     nothing in them drifts: the host's nominal was stale. T_CMP_NOM is now 0.35 us, the mean of the
     two drawn comparators at tt, and t_d,nom 15.468 us: the model bench then reads 0.091, 0.281
     and 0.377 % (`signoff sim signoff/litint.toml model --corner C`, the ladder still a schematic).
+80. **The drawn ladder made every whole-channel transient slower.** The first drawing, one array
+    with both trees outside it, extracted 4,390 capacitors: tap wires crossing six rows, facing
+    heads coupling between rows, and 96 dummy devices. The power bench at tt took 51 to 62 s
+    against 33 to 37 s with the ladder's schematic. The string now sits in two arrays with each
+    tree under its own, VSS shields in li and met1 run along and between the rows, and the dummy
+    units are drawn without the resistor marker (66/13, an identifier, not a mask), so they print
+    like the others and extract as part of their VSS frame: 3,228 capacitors on the schematic's
+    549 nets, and 47 to 53 s on the same bench. Most of what is left cannot be shielded (facing
+    poly heads, gate lines crossing the tree wires, and a few hundred couplings under 0.01 fF from
+    the string to the VTH decaps above it).
+81. **LVS cannot see where a tap sits.** netgen merges the string's series units and does not
+    compare resistor bodies, so a tree moved one unit along the string would match, and the
+    code-16 rows (one step of window) might not see it either. The ladder bench now reads every
+    code on both sides against its tap's share of VRH (`tap_err_mv`, 0.0016 mV at tt on the
+    extracted block), with a row at half a step in signoff/litint_ladder.toml.
+82. **Tap contacts off the grid.** Tap strips that started off a 10 nm grid put their contacts'
+    centres on uneven roundings and broke mcon.2 (0.185 um) in KLayout's deck; the ladder's ring
+    and strip ends sit on a 10 nm grid now. In the first cut the tree's tap wires also stopped at
+    the n-tap strip instead of the PMOS strips, and LVS found the taps unmatched.
