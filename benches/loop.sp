@@ -10,6 +10,8 @@
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/spice/litint_afe.spice
+* KLU: the extracted ladder's couplings fill in the default solver's factors (design notes, 83)
+.option klu
 Vdd vdd 0 {vdd}
 Vrefs vrefs 0 0.9
 Rref vrefs vref 20

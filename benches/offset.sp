@@ -7,6 +7,8 @@
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/spice/litint_afe.spice
+* KLU: the extracted ladder's couplings fill in the default solver's factors (design notes, 83)
+.option klu
 * Cf_nom = 1 pF (the host's constant) converts the slope to a current.
 * supplies and references, with the source impedance of the chip's buffers
 Vdd vdd 0 {vdd}

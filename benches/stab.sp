@@ -20,6 +20,8 @@
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/spice/litint_afe.spice
+* KLU: the extracted ladder's couplings fill in the default solver's factors (design notes, 83)
+.option klu
 .option reltol=1e-5 vntol=1e-9 abstol=1e-15
 Vdd vdd 0 {vdd}
 Vrefs vrefs 0 dc 0.9 ac 0

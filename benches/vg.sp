@@ -12,6 +12,8 @@
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/spice/litint_afe.spice
+* KLU: the extracted ladder's couplings fill in the default solver's factors (design notes, 83)
+.option klu
 * supplies and references, with the source impedance of the chip's buffers
 Vdd vdd 0 {vdd}
 Vrefs vrefs 0 0.9

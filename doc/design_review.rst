@@ -135,7 +135,7 @@ a wrong reading or a wrong figure in a special case.
      - +/-1 uA: a period shorter than the dead time raises an error
      - minor
      - The host returns overrange with the pulse's sign
-     - Host tests at the overrange edge (493 and 494 clocks) and at +/-1 uA periods
+     - Host tests at the overrange edge (494 and 495 clocks) and at +/-1 uA periods
    * - DR-17
      - tt trim: the zero-input period is far past OVF
      - minor
@@ -151,9 +151,9 @@ a wrong reading or a wrong figure in a special case.
    * - DR-19
      - +/-1 uA with S_rin on PHI_AZ: t_d,nom falls below the overrange edge
      - serious
-     - S_rin stays on PHI_RST, so the overrange edge stays at the whole reset (493 clocks with the
+     - S_rin stays on PHI_RST, so the overrange edge stays at the whole reset (494 clocks with the
        12 us autozero)
-     - Host tests at the overrange edge (493 and 494 clocks). conv at +/-1 uA: 0 wrong-sign pulses
+     - Host tests at the overrange edge (494 and 495 clocks). conv at +/-1 uA: 0 wrong-sign pulses
        and no 20 us without a right-sign pulse at all three corners
    * - DR-20
      - ss_cold, 10 nA with S_rin on PHI_AZ: a head start from the preset that grows with current

@@ -33,6 +33,7 @@ def offset_deck(code: int) -> str:
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {ROOT}/spice/litint_afe.spice
 .include {RESET_TABLE}
+.option klu
 Vdd vdd 0 {{vdd}}
 Vrefs vrefs 0 0.9
 Rref vrefs vref 20

@@ -68,7 +68,7 @@ The host's rules (host/litint_host.py, which also runs on the production tester)
 - The first latch after RST_N gives no reading, since its period began at the reset's release.
   The first ramp starts about 18.2 us after RST_N rises: a 4 us settle step, in which the load's
   bias is charged, comes before the first whole autozero.
-- A period of 493 clocks or fewer (no longer than t_d,nom) is overrange, with the pulse's sign.
+- A period of 494 clocks or fewer (no longer than t_d,nom) is overrange, with the pulse's sign.
 - A period that ends with OVF = 1 is underrange (an input below about 0.14 pA), read as 0.
 - One period is one reading. At 100 pA a period is 3 ms, at 10 pA 30 ms.
 

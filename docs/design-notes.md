@@ -507,3 +507,16 @@ or /tmp that are not committed where a note says so.
     centres on uneven roundings and broke mcon.2 (0.185 um) in KLayout's deck; the ladder's ring
     and strip ends sit on a 10 nm grid now. In the first cut the tree's tap wires also stopped at
     the n-tap strip instead of the PMOS strips, and LVS found the taps unmatched.
+83. **The extracted ladder slowed the solver, not the time step.** With every leaf extracted,
+    `signoff run signoff/litint.toml` on eight cores took 8,067 CPU-s (27.6 minutes), and the stab
+    bench at tt alone 247 s against 92 s with the ladder's schematic. The same deck, cut to 30 us,
+    took the same 3,651 time points and 8,311 iterations on either ladder; the matrix factor time
+    went from 1.1 to 4.2 s. The extraction holds 2,680 coupling capacitors on the ladder's 549
+    nets (gate lines across the trees, neighbouring taps and heads, and a few hundred under
+    0.01 fF from the string to the VTH plates), which fill in the default sparse solver's factors.
+    Dropping only the couplings to VTH_HI and VTH_LO (a probe, not the design) saved a sixth of
+    the factor time, and a met3 VSS sheet over the whole block changed no coupling, so the
+    couplings stay as drawn. The decks that lacked it (offset, vg, stab, loop and the trim's
+    offset deck) now use KLU, as the transient decks already did: stab at tt 115 s with the same
+    figures (89.47 and 80.46 deg, A 79.6 dB), vg 68 s (0.387 mV), offset 34 s a run (0.0389 pA
+    against 0.0389 pA).
