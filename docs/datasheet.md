@@ -16,7 +16,6 @@ The host computes the current from the time between two latches. The technique f
 "Ultra-low Current Measurements with Silicon-on-sapphire Integrator Circuits" (Culurciello, Kim,
 Montanaro), section II for the integrator and its reset and equation 1 for the reading.
 
-![litint_integ, the drawn integrator core (775.5 x 305.6 um, 0.237 mm2)](litint_integ.png)
 
 ## Pins
 
@@ -180,6 +179,27 @@ overflows and the trim stores I_0 = 0.
 
 The plots are made by `make plots` (scripts/plots.py) from the run's outputs and committed as
 generated files.
+
+## Layout
+
+Every analog block is drawn on sky130A and passes DRC in KLayout and Magic and LVS in netgen; the
+transistor figures above simulate their extracted netlists (capacitance only). The analog top that
+joins them, with its pins and abstract, is not drawn yet, so the macro's final size and pin map
+are still open.
+
+| block | size | area | matching |
+|---|---|---|---|
+| litint_integ | 775.5 x 305.4 um | 236,790 um2 | switches beside their half-size dummies, guard rings on IN and X, 300 pF of MIM |
+| litint_cmp_hi | 36.9 x 40.3 um | 1,488 um2 | input pair A B B A with end dummies, mirror and tail rows with dummies |
+| litint_cmp_lo | 51.5 x 43.8 um | 2,257 um2 | as litint_cmp_hi, PMOS pair |
+| litint_bias | 322.4 x 20.4 um | 6,571 um2 | 1 uA units in common-centroid rows, the reference diode at the NMOS row's centre |
+| litint_ladder | 157.1 x 103.9 um | 16,320 um2 | 465 identical res_high_po units with dummy units and rows, decaps over the string |
+
+The five blocks come to 0.263 mm2 before the top's wiring.
+
+![litint_integ, the drawn integrator core](litint_integ.png)
+
+![litint_cmp_hi, litint_cmp_lo, litint_bias and litint_ladder, left to right](litint_leaves.png)
 
 ## Long records on the model
 

@@ -520,3 +520,7 @@ or /tmp that are not committed where a note says so.
     offset deck) now use KLU, as the transient decks already did: stab at tt 115 s with the same
     figures (89.47 and 80.46 deg, A 79.6 dB), vg 68 s (0.387 mV), offset 34 s a run (0.0389 pA
     against 0.0389 pA).
+84. **Dead time per corner on the drawn leaves (`make characterise`, T_CMP_NOM = 0.35 us).** Dead
+    time minus t_d,nom (positive, negative), less the bench's 30 ns: +0.03/+0.03 us at tt,
+    -0.11/-0.08 us at ss_cold and +0.13/+0.09 us at ff_hot, within the 0.15 us budget at every
+    corner. The effective swings move by 0.3 mV or less from the trim's conditions to the corner's.
