@@ -6,7 +6,7 @@
 * each mux path at code 0 (kOhm), each mux's error against its selected string tap (leakage of
 * the off switches; uV, below ~1 uV it is the solver's voltage tolerance), rms noise on each
 * output over 1 Hz..10 GHz (uV, ~sqrt(kT/C)), and settling of a 0 -> 31 code change to 0.1 step
-* (us), and the largest error of any code's output against its tap's share of VRH (mV).
+* (us), and the largest error of any code's output against its tap's share of VRH (uV).
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/spice/litint_ladder.spice
@@ -147,15 +147,15 @@ repeat 32
     alter vtn$k dc = $lvs
   end
   op
-  let e1 = abs(v(vth_hi) - (398 + $code)/465*v(vrh))*1e3
-  let e2 = abs(v(vth_lo) - (222 - $code)/465*v(vrh))*1e3
+  let e1 = abs(v(vth_hi) - (398 + $code)/465*v(vrh))*1e6
+  let e2 = abs(v(vth_lo) - (222 - $code)/465*v(vrh))*1e6
   let e = e1*(e1 ge e2) + e2*(e2 gt e1)
   let t = e*(e gt $terr) + $terr*(e le $terr)
   set terr = "$&t"
   let c1 = $code + 1
   set code = "$&c1"
 end
-echo "tap_err_mv = $terr"
+echo "tap_err_uv = $terr"
 * ---- rms output noise at code 31 (string and switches), 1 Hz .. 10 GHz: ~sqrt(kT/C)
 noise v(vth_hi) vrh dec 10 1 10g
 let a = onoise_total*1e6

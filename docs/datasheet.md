@@ -85,7 +85,7 @@ The trim runs at 27 C and 1.8 V, one part at a time, at the process of the part:
 4. Take one period at +5 nA and at -5 nA with the chosen codes, and solve G+, G- and I_0 so that the
    host reads +5 nA, -5 nA and 0 exactly.
 
-`make trim` runs these steps on transistors (litint_integ extracted) at each process corner, then
+`make trim` runs these steps on transistors (every leaf extracted) at each process corner, then
 reads +/-1 nA and +/-10 nA with the stored constants at the corner's own supply and temperature
 and at 1.62 and 1.98 V, each at -40 and 85 C. The trim holds at all twelve points: every reading
 error is within +/-2 % and every polarity mismatch within +/-1 % (`make trim` of this release,
@@ -93,18 +93,18 @@ reading errors in %, positive minus negative the larger in size of the 1 nA and 
 
 | process | supply, temperature | +1 nA | -1 nA | +10 nA | -10 nA | positive minus negative |
 |---|---|---|---|---|---|---|
-| tt | 1.62 V, -40 C | +0.09 | +0.16 | +0.39 | +0.39 | -0.07 |
-| tt | 1.62 V, 85 C | +0.15 | -0.22 | -0.45 | -0.86 | +0.41 |
-| tt | 1.98 V, -40 C | +0.10 | +0.28 | +0.49 | +0.49 | -0.18 |
-| tt | 1.98 V, 85 C | +0.15 | +0.04 | -0.34 | -0.55 | +0.21 |
-| ss | 1.62 V, -40 C | +0.12 | +0.22 | +0.39 | +0.34 | -0.10 |
-| ss | 1.62 V, 85 C | +0.15 | -0.07 | -0.45 | -0.71 | +0.26 |
-| ss | 1.98 V, -40 C | +0.12 | +0.32 | +0.49 | +0.55 | -0.20 |
-| ss | 1.98 V, 85 C | +0.15 | +0.06 | -0.45 | -0.60 | +0.16 |
-| ff | 1.62 V, -40 C | +0.06 | +0.11 | +0.33 | +0.33 | -0.05 |
-| ff | 1.62 V, 85 C | +0.14 | -0.47 | -0.29 | -1.01 | +0.72 |
-| ff | 1.98 V, -40 C | +0.06 | +0.26 | +0.44 | +0.54 | -0.20 |
-| ff | 1.98 V, 85 C | +0.15 | +0.05 | -0.29 | -0.40 | +0.10 |
+| tt | 1.62 V, -40 C | +0.19 | +0.16 | +0.47 | +0.36 | +0.10 |
+| tt | 1.62 V, 85 C | +0.25 | -0.24 | -0.36 | -0.78 | +0.49 |
+| tt | 1.98 V, -40 C | +0.19 | +0.27 | +0.47 | +0.57 | -0.11 |
+| tt | 1.98 V, 85 C | +0.24 | +0.02 | -0.36 | -0.47 | +0.22 |
+| ss | 1.62 V, -40 C | +0.21 | +0.21 | +0.36 | +0.31 | +0.05 |
+| ss | 1.62 V, 85 C | +0.25 | -0.08 | -0.47 | -0.73 | +0.33 |
+| ss | 1.98 V, -40 C | +0.21 | +0.33 | +0.47 | +0.52 | -0.12 |
+| ss | 1.98 V, 85 C | +0.25 | +0.03 | -0.47 | -0.62 | +0.22 |
+| ff | 1.62 V, -40 C | +0.09 | +0.12 | +0.36 | +0.31 | +0.05 |
+| ff | 1.62 V, 85 C | +0.19 | -0.47 | -0.36 | -0.93 | +0.66 |
+| ff | 1.98 V, -40 C | +0.10 | +0.26 | +0.47 | +0.63 | -0.16 |
+| ff | 1.98 V, 85 C | +0.19 | +0.04 | -0.36 | -0.41 | +0.15 |
 
 The worst point is ff at 1.62 V and 85 C, where the negative polarity reads about 1 % low at
 10 nA. The gain stage's A over the upper half of the swing is lowest there (What is not met).

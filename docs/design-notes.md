@@ -501,8 +501,8 @@ or /tmp that are not committed where a note says so.
 81. **LVS cannot see where a tap sits.** netgen merges the string's series units and does not
     compare resistor bodies, so a tree moved one unit along the string would match, and the
     code-16 rows (one step of window) might not see it either. The ladder bench now reads every
-    code on both sides against its tap's share of VRH (`tap_err_mv`, 0.0016 mV at tt on the
-    extracted block), with a row at half a step in signoff/litint_ladder.toml.
+    code on both sides against its tap's share of VRH (`tap_err_uv`, 1.6 uV at tt on the
+    extracted block), with a row at half a step (1,450 uV) in signoff/litint_ladder.toml.
 82. **Tap contacts off the grid.** Tap strips that started off a 10 nm grid put their contacts'
     centres on uneven roundings and broke mcon.2 (0.185 um) in KLayout's deck; the ladder's ring
     and strip ends sit on a 10 nm grid now. In the first cut the tree's tap wires also stopped at
