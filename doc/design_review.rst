@@ -1,15 +1,16 @@
 Design review of litint
 =======================
 
-The findings below come from three reviews of the plan by reading: of the first plan (DR-1 to
+The findings below come from four reviews of the plan by reading: of the first plan (DR-1 to
 DR-11, and four cases of a second reading of the plan and the specification), of its revision
 after the first cut (DR-12 to DR-18), and of the noise revision against the built design (DR-19
-to DR-23, which withdrew DR-13). Each gives its failing case, its severity, what
-was done, and the test or run that covers it with its result.
+to DR-23, which withdrew DR-13), and of Stages 5 and 6, the whole macro drawn and its modes
+(DR-24 to DR-28, of which this table holds DR-28 and the notes after it so far). Each gives its
+failing case, its severity, what was done, and the test or run that covers it with its result.
 
-Unless a row says otherwise, a figure is from ``signoff run signoff/litint.toml`` of this tree:
-litint_integ extracted from its layout (capacitance only), the other blocks simulated from their
-schematics, at tt, ss_cold and ff_hot in that order. "Characterisation" is ``make characterise``
+Unless a row says otherwise, a figure is from ``signoff run signoff/litint.toml`` in the CI run of
+commit d427a26: every analog leaf extracted from its layout (capacitance only), at tt, ss_cold
+and ff_hot in that order. "Characterisation" is ``make characterise``
 and "staircase" is ``make staircase``; both are command benches of the same configuration, run
 outside CI. "Model" is the model bench of that run (the real-number model with its parameters
 from block benches at the corner), "logic bench" is its logic bench (the sequencer with the model
@@ -29,15 +30,15 @@ a wrong reading or a wrong figure in a special case.
    * - DR-1
      - +/-10 nA at every corner: the dead time is longer than PHI_RST's 3 us
      - serious
-     - t_d,nom = 456 reset clocks + 2.5 sync clocks + 0.30 us (comparator) + 0.79 us (loop), one
+     - t_d,nom = 456 reset clocks + 2.5 sync clocks + 0.35 us (comparator) + 0.79 us (loop), one
        constant in host/, computed from the RTL's parameters (host/litint_seq_params.py, generated)
      - Testbench: every step's length and order (864 checks, 0 failed). Logic bench: the same
        around the model, the latch 2 to 3 clocks after each comparator edge and PHI_RST 456 clocks
        after the latch (1,321 checks, 0 failed). Model: nonlinearity from the dead time at each
-       corner, 0.08, 0.31, 0.37 %. Characterisation, dead time minus t_d,nom (positive, negative),
-       the bench's 30 ns included: +0.02/+0.06 us at tt, -0.11/-0.05 us at ss_cold, +0.17/+0.15 us
-       at ff_hot; less the 30 ns, -0.01/+0.03, -0.14/-0.08 and +0.14/+0.12 us, within the 0.15 us
-       budget at every corner
+       corner, 0.09, 0.28, 0.38 %. Characterisation (``make characterise`` on the drawn leaves),
+       dead time minus t_d,nom (positive, negative), the bench's 30 ns included: +0.06/+0.06 us at
+       tt, -0.08/-0.05 us at ss_cold, +0.16/+0.12 us at ff_hot; less the 30 ns, +0.03/+0.03,
+       -0.11/-0.08 and +0.13/+0.09 us, within the 0.15 us budget at every corner
    * - DR-2
      - -10 pA against +3 pA at ff_hot: a period beyond 2^16 clocks
      - serious
@@ -51,20 +52,20 @@ a wrong reading or a wrong figure in a special case.
      - Preset step; comparators armed after reading 0; a comparator high at integrate start counts
        as its own pulse
      - conv: 0 wrong-sign pulses at +/-1 nA and +/-1 uA at all three corners. startup: first
-       right-sign pulse after 49.9, 53.4, 46.6 us. vg from the ramp start: 0.38, 0.37, 0.45 mV
+       right-sign pulse after 49.9, 53.4, 46.7 us. vg from the ramp start: 0.39, 0.38, 0.45 mV
    * - DR-4
      - +/-10 pA at ff_hot: leakage into X walks IN
      - serious
      - S_az as a T-switch held at VTR; XSA1, XSA3 and the dummy in an isolated p-well at VTR
        (1.2 pA into X before, design notes item 19)
-     - vg with full +/-10 pA ramps: 0.15/0.07, 0.17/0.06, 0.19/0.09 mV. Model: I_x from the
-       offset deck's drift of X - IN (under 0.01 pA at every corner with Cs 125 pF) walks IN
+     - vg with full +/-10 pA ramps: 0.15/0.07, 0.17/0.06, 0.18/0.11 mV. Model: I_x from the
+       offset deck's drift of X - IN (0.00, 0.00 and 0.03 pA with Cs 125 pF) walks IN
        through the 1 GOhm in every ramp, so the 10 pA readings carry it
    * - DR-5
      - ss_cold and ff_hot: IN settles (VREF - V_trip)/A away, opposite on the two polarities
      - serious
      - A >= 80 dB from the autozero point over OUT 0.55 to 1.25 V
-     - stab, A at the worse half of the swing: 80.0, 78.1, 80.1 dB (1.9 dB short at ss_cold, in
+     - stab, A at the worse half of the swing: 79.6, 77.7, 79.8 dB (2.3 dB short at ss_cold, in
        the upper half). offset, OUT - VREF at the end of the preset: -0.01, -0.10, -0.01 mV. The
        gain stage at the crossings: DR-23 and a_ff_hot_low below
    * - DR-6
@@ -72,24 +73,24 @@ a wrong reading or a wrong figure in a special case.
      - serious
      - CLK at 32 MHz (DR-12)
      - staircase below; host test with a known period. The model counts the same 32 MHz clock, so
-       the staircase is in the model's nonlinearity (0.08, 0.31, 0.37 %)
+       the staircase is in the model's nonlinearity (0.09, 0.28, 0.38 %)
    * - DR-7
      - tt, 100 pA: the noise budget left out flicker
      - serious
      - Every term from .noise with the kit's flicker, no credit for autozeroing
-     - noise (an estimate from .noise, tt): 139.9 fA against 150 fA; every term and each device
+     - noise (an estimate from .noise, tt): 139.6 fA against 150 fA; every term and each device
        group's share printed (DR-14)
    * - DR-8
      - ff_hot, +/-1 nA after the trim at 27 C: no budget for polarity mismatch
      - serious
      - Budget of the terms; leakage into IN and X at ff_hot under 1 pA
-     - trim, positive minus negative gain error: -0.04, -0.09, 0.10 %. ``make trim``: the twelve
+     - trim, positive minus negative gain error: 0.03, 0.05, 0.15 %. ``make trim``: the twelve
        supply-temperature points of the three processes (datasheet, Production trim)
    * - DR-9
      - A zero-input period cannot be simulated in CI
      - serious
      - I_0 from the clock-stopped slope of OUT, converted to the count the tester would store
-     - trim: offsets 0.039, 0.030, 0.050 pA at 27 C; the zero-input period overflows at every
+     - trim: offsets 0.039, 0.031, 0.050 pA at 27 C; the zero-input period overflows at every
        corner, so I_0 = 0 (DR-17)
    * - DR-10
      - Any input: cmp_lo's sense read the wrong way
@@ -108,7 +109,7 @@ a wrong reading or a wrong figure in a special case.
      - staircase at tt: 11 currents from 10.000 to 10.010 nA latch 1167 clocks, the last 1166;
        the readings spread by 0.092 %, within one step of the staircase (0.103 %), before the noise
        revision. Model records at tt of this release: 12 currents from 10.000 to 10.011 nA latch
-       1454 clocks, then 1453; the readings spread by 0.094 % against one clock of ramp (0.104 %)
+       1456 clocks, then 1455; the readings spread by 0.094 % against one clock of ramp (0.104 %)
    * - DR-13
      - tt, +10 nA with S_rin on PHI_AZ: photocurrent of hold and preset reaches Cf
      - serious
@@ -122,15 +123,15 @@ a wrong reading or a wrong figure in a special case.
        in autozero, the input device at 1280 um2, comparator pairs at L = 4; the autozero term on
        V(X) - V(IN), the reset term through 20 pF, and each device's share printed
      - noise at tt (estimate from .noise): autozero 59.2 fA (input device 42.5, S_az 26.1, S_rin
-       22.6, load 18.8, bias 9.9), ramp 59.3 fA (input device 53.9, load 22.2, bias 11.1),
-       comparator 23.9 fA, total 139.9 fA. A test case (tests/cases/noise_difference.sp) checks
+       22.6, load 18.8, bias 9.8), ramp 59.3 fA (input device 53.9, load 22.2, bias 11.1),
+       comparator 21.9 fA, total 139.6 fA. A test case (tests/cases/noise_difference.sp) checks
        that a source shared by X and IN drops out of the difference
    * - DR-15
      - ff_hot, +/-1 nA after the trim: -5.7 pA of leakage at 85 C is 1.1 % of mismatch
      - serious
      - S_rin's wells at VREF (PMOS n-well, NMOS in an isolated p-well), S_rin halved, S_az's
        devices on X at VTR
-     - offset at ff_hot: 0.10 pA (was -5.7 pA before the fix); trim mismatch at ff_hot 0.10 %
+     - offset at ff_hot: 0.18 pA (was -5.7 pA before the fix); trim mismatch at ff_hot 0.15 %
    * - DR-16
      - +/-1 uA: a period shorter than the dead time raises an error
      - minor
@@ -174,8 +175,9 @@ a wrong reading or a wrong figure in a special case.
      - serious
      - VTR's NMOS follows the input device: W = 25.6, L = 2 at 1 uA against W = 640, L = 2 at
        25 uA
-     - offset: VTR minus X at the end of autozero 0.36 mV at ff_hot (-2.2 mV at ss_cold), leakage
-       into X under 0.01 pA at every corner, offset 0.039, 0.028, 0.104 pA
+     - offset: VTR minus X at the end of autozero 0.91, 0.45 and 1.30 mV (VTR's replica drawn in four
+       fingers, design notes item 76), leakage into X 0.00, 0.00 and 0.03 pA, offset 0.039, 0.028,
+       0.178 pA
    * - DR-23
      - ff_hot: a near-open pseudo-resistor lets leakage set the load's gate
      - serious
@@ -192,14 +194,14 @@ a wrong reading or a wrong figure in a special case.
      - serious
      - The model takes each polarity's loop delay (benches/loop.sp) and each comparator's delay
        (benches/cmp.sp) at the corner, not the host's nominal
-     - Model: loop delays 0.80/0.83, 0.67/0.68, 0.94/0.97 us (positive/negative), comparator
-       delays at 10 mV/us 0.26 to 0.32 us; nonlinearity 0.08, 0.31, 0.37 %. The loop's unity gain
-       from stab: 196, 238, 167 kHz, so 1/(2 pi f) is 0.81, 0.67 and 0.95 us
+     - Model: loop delays 0.80/0.83, 0.67/0.69, 0.94/0.97 us (positive/negative), comparator
+       delays at 10 mV/us 0.30 to 0.38 us; nonlinearity 0.09, 0.28, 0.38 %. The loop's unity gain
+       from stab: 196, 236, 167 kHz, so 1/(2 pi f) is 0.81, 0.67 and 0.95 us
    * - Case 2
      - Polarity mismatch at 10 nA on one clock phase
      - serious
      - CLK at 32 MHz; the trim takes the larger of 1 nA and 10 nA
-     - trim at 10 nA, positive minus negative: 0.00, 0.05, 0.10 %; staircase (DR-12)
+     - trim at 10 nA, positive minus negative: 0.00, 0.05, 0.05 %; staircase (DR-12)
    * - Case 3
      - The trim computed the gains before the offset
      - serious
@@ -226,8 +228,8 @@ a wrong reading or a wrong figure in a special case.
      - The comparator deck biased cmp_lo from VBP, the macro from VBPC
      - minor
      - benches/cmp.sp biases cmp_lo and its noise copy from VBPC, as litint_afe does
-     - cmp deck in signoff/litint_cmp_lo.toml (extracted): delay at 10 mV/us within its 0.5 us row
-       at every corner (figures in the README)
+     - cmp deck in signoff/litint_cmp_lo.toml (extracted): delay at 10 mV/us 0.381, 0.373 and
+       0.372 us against its 0.5 us row
    * - Note 2
      - A configuration of a drawn leaf with no locked limits
      - minor

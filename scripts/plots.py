@@ -316,11 +316,11 @@ def main(argv=None) -> int:
                              [name for name, _ in NOISE_TERMS] + [NOISE_TOTAL])
 
     origin = f"signoff run signoff/{run.name}.toml at {args.commit or commit_of(run)}"
-    # signoff names a run "schematic" while any block is a schematic; the integrator core is
-    # extracted in every whole-channel bench (its layout key in signoff/litint.toml)
+    # signoff names the netlists "configured" when signoff/litint.toml sets them, and every leaf
+    # has its layout key there
     netlists = ", ".join(sorted(gain_netlists | mismatch_netlists))
-    if netlists == "schematic":
-        netlists = "litint_integ extracted, the other blocks from schematics"
+    if netlists == "configured":
+        netlists = "every leaf extracted"
 
     args.out.mkdir(parents=True, exist_ok=True)
     draw_readings(readings, f"{origin}, real-number model", args.out / "reading_vs_current.png")

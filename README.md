@@ -44,56 +44,72 @@ CLK 32 MHz, RST_N -> litint_seq (SystemVerilog) <-------------------------------
 | host | `host/litint_host.py` | the reading, the dead-time constant t_d,nom (from the RTL's parameters), overrange, the trim's code choice and constants, the fitted-line nonlinearity |
 | model | `model/litint_afe_model.sv` | real-number model of litint_afe: ramp on each polarity's effective Cf after the loop's delay, IN's walk from leakage into X through the 1 GOhm, comparator trip and slope-dependent delay, reset levels; optional sensor noise |
 
-![litint_integ as drawn](docs/litint_integ.png)
-
 ## Results
 
-Every figure below is from `signoff run signoff/litint.toml` of this tree (the run inside CI), with litint_integ
-extracted from its layout (capacitance only) and the other blocks simulated from their
-schematics, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff,
-1.98 V, 85 C, low R and C). The source column says what was simulated: transistors (the
-whole channel with the extracted core), the model (the real-number model with parameters from
-block benches at the corner), Icarus (the logic with the model) or the flow (ORFS on sky130hd,
-slow and fast Liberty). The noise is an estimate from .noise (ngspice has no periodic noise
-analysis). Every binding row is met and the verdict is SIGNOFF PASS; the stretch noise row
-(80 fA) is missed, as the floor of the 1 GOhm and the reset kT/C alone is 110 fA.
+Every figure below is from `signoff run signoff/litint.toml` in the CI run of commit d427a26 (a
+clean clone on two cores), with every analog leaf extracted from its layout (capacitance only), at
+tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R
+and C). The source column says what was simulated: transistors (the whole channel with the five
+extracted leaves), the model (the real-number model with parameters from block benches at the
+corner), Icarus (the logic with the model) or the flow (ORFS on sky130hd, slow and fast
+Liberty). The noise is an estimate from .noise (ngspice has no periodic noise analysis). Every
+binding row is met and the verdict is SIGNOFF PASS; the stretch noise row (80 fA) is missed, as
+the floor of the 1 GOhm and the reset kT/C alone is 110 fA.
 
 | row | source | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| convert_tt: untrimmed reading error at +/-1 nA, mid codes | transistors | +/-5 % at tt | -1.70 % | | | met |
-| convert: the same at every corner | transistors | +/-20 % | -1.70 % | -12.0 % | +11.6 % | met |
+| convert_tt: untrimmed reading error at +/-1 nA, mid codes | transistors | +/-5 % at tt | -1.71 % | | | met |
+| convert: the same at every corner | transistors | +/-20 % | -1.71 % | -12.0 % | +11.5 % | met |
 | convert_sign: wrong-sign pulses, +/-1 nA and +/-1 uA | transistors | 0 | 0 | 0 | 0 | met |
-| gain_p1n / gain_n1n after trim | transistors | +/-2 % | 0.11 / 0.15 % | 0.12 / 0.21 % | 0.15 / 0.05 % | met |
-| gain_p10n / gain_n10n after trim | transistors | +/-2 % | -0.03 / -0.03 % | 0.39 / 0.33 % | -0.29 / -0.39 % | met |
-| gain_pn_mismatch after trim | transistors | +/-1 % | -0.04 % | -0.09 % | 0.10 % | met |
+| gain_p1n / gain_n1n after trim | transistors | +/-2 % | 0.19 / 0.16 % | 0.21 / 0.21 % | 0.19 / 0.04 % | met |
+| gain_p10n / gain_n10n after trim | transistors | +/-2 % | -0.05 / -0.05 % | 0.36 / 0.31 % | -0.36 / -0.42 % | met |
+| gain_pn_mismatch after trim | transistors | +/-1 % | 0.03 % | 0.05 % | 0.15 % | met |
 | gain_trim_mismatch, 5 mismatch samples at tt | transistors | 2 % | 0.16 to 0.19 % | | | met |
-| offset at zero input | transistors | +/-10 pA | 0.039 pA | 0.028 pA | 0.104 pA | met (stretch 3 pA at 85 C: 0.10 pA, met) |
-| offset_mismatch, 10 samples at tt | transistors | +/-10 pA | 0.036 to 0.039 pA | | | met |
-| vg_excursion over full ramps | transistors | 2 mV | 0.38 mV | 0.37 mV | 0.45 mV | met |
-| noise of a one-period reading at 100 pA (estimate) | transistors | 150 fA | 139.9 fA | | | met (stretch 80 fA: missed) |
+| offset at zero input | transistors | +/-10 pA | 0.039 pA | 0.028 pA | 0.178 pA | met (stretch 3 pA at 85 C: 0.18 pA, met) |
+| offset_mismatch, 10 samples at tt | transistors | +/-10 pA | 0.036 to 0.040 pA | | | met |
+| vg_excursion over full ramps | transistors | 2 mV | 0.39 mV | 0.38 mV | 0.45 mV | met |
+| noise of a one-period reading at 100 pA (estimate) | transistors | 150 fA | 139.6 fA | | | met (stretch 80 fA: missed) |
 | power, one period at +1 nA | transistors | 120 uW | 85.5 uW | | | met |
 | stability_integrate, phase margin | transistors | 60 deg | 89.5 deg | 89.4 deg | 89.5 deg | met |
-| stability_autozero, phase margin (estimate, see benches/stab.sp) | transistors | 45 deg | 80.5 deg | 83.7 deg | 97.1 deg | met |
-| startup, reset release to first right-sign pulse at +/-10 nA | transistors | 60 us | 49.9 us | 53.4 us | 46.6 us | met |
-| model_agreement, pulse rate at +1 nA | model against transistors | +/-2 % | 0.05 % | 0.04 % | 0.10 % | met |
-| nonlinearity, 10 pA to 10 nA after trim | model | 0.5 % | 0.08 % | 0.31 % | 0.37 % | met |
+| stability_autozero, phase margin (estimate, see benches/stab.sp) | transistors | 45 deg | 80.5 deg | 83.8 deg | 96.8 deg | met |
+| startup, reset release to first right-sign pulse at +/-10 nA | transistors | 60 us | 49.9 us | 53.4 us | 46.7 us | met |
+| model_agreement, pulse rate at +1 nA | model against transistors | +/-2 % | 0.06 % | 0.04 % | 0.12 % | met |
+| nonlinearity, 10 pA to 10 nA after trim | model | 0.5 % | 0.09 % | 0.28 % | 0.38 % | met |
 | logic_bench / logic_checks / logic_reset | Icarus | 0 / >= 100 / 0 | 0 / 1,321 / 0 | | | met |
 | flow_setup / flow_hold, worst slack | flow | >= 0 ns | 4.259 / 0.088 ns | | | met |
 | flow_route / flow_derate | flow | 0 / >= 5 % | 0 / 5 % | | | met |
 
-The drawn core alone (`signoff run signoff/litint_integ.toml`, extracted, 775.5 x 305.6 um,
-236,790 um2, most of it the 300 pF of MIM capacitors): DRC clean in KLayout and Magic, LVS matched,
-SIGNOFF PASS; vg_excursion_core, with the bias from litint_bias's schematic and the phases from
-the bench, is 0.35, 0.33 and 0.41 mV against 2 mV. Other figures of the whole-channel run: gain
-stage A (X to OUT) 80.0, 78.1 and 80.1 dB (`stab`, the lower of the two halves of the swing);
-the integrating loop's unity gain at 196, 238 and 167 kHz; OUT - VREF at the end of the preset
--0.01, -0.10 and -0.01 mV (`offset`); trim codes (positive, negative) 15/14, 4/3 and 28/27; the
-model's loop delays 0.80/0.83, 0.67/0.68 and 0.94/0.97 us (positive/negative, benches/loop.sp).
-The comparator deck
-(`make cmp-corners`) finds no wrong-sense state or extra edge at any corner. Four planted faults
-(`tests/faults/`, one a slip in a circuit that the model's nonlinearity catches, one in the
-bias that the virtual-ground row catches, one in the layout script that LVS catches and one in
-the sequencer that the logic bench catches) are each applied to a copy and caught.
+Each drawn leaf also has a configuration of its own, with rows that are the project's own (not
+locked), all met on the extracted block in the same CI run:
+
+| configuration | block size | row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| `signoff/litint_integ.toml` | 775.5 x 305.4 um | vg_excursion_core (bias from litint_bias's schematic, phases from the bench) | 2 mV | 0.35 mV | 0.33 mV | 0.41 mV |
+| `signoff/litint_cmp_hi.toml` | 36.9 x 40.3 um | firing delay at 10 mV/us | 0.5 us | 0.328 us | 0.335 us | 0.300 us |
+| `signoff/litint_cmp_lo.toml` | 51.5 x 43.8 um | firing delay at 10 mV/us (tail from VBPC) | 0.5 us | 0.381 us | 0.373 us | 0.372 us |
+| `signoff/litint_bias.toml` | 322.4 x 20.4 um | VCN | 0.80 to 0.95 V | 0.877 V | 0.919 V | 0.837 V |
+| `signoff/litint_ladder.toml` | 157.1 x 103.9 um | swing_p / swing_n at code 16 | 299.0 to 304.8 mV | 301.5 / 302.2 mV | 301.5 / 302.1 mV | 301.4 / 302.2 mV |
+| | | every code against its tap's share of VRH | 1,450 uV | 1.6 uV | 1.4 uV | 1.6 uV |
+
+Each passes DRC in KLayout and Magic and LVS in netgen (SIGNOFF PASS). The five leaves come to
+0.263 mm2, most of it the core's 300 pF of MIM; the analog top that joins them is not drawn yet
+(signoff/pending).
+
+![litint_integ as drawn](docs/litint_integ.png)
+
+![litint_cmp_hi, litint_cmp_lo, litint_bias and litint_ladder as drawn, left to right](docs/litint_leaves.png)
+
+Other figures of the whole-channel run: gain stage A (X to OUT) 79.6, 77.7 and 79.8 dB (`stab`,
+the lower of the two halves of the swing); the integrating loop's unity gain at 196, 236 and
+167 kHz; OUT - VREF at the end of the preset -0.01, -0.10 and -0.01 mV (`offset`); trim codes
+(positive, negative) 15/14, 4/3 and 28/27; the model's loop delays 0.80/0.83, 0.67/0.69 and
+0.94/0.97 us (positive/negative, benches/loop.sp) and comparator lags at 10 mV/us 0.33/0.38,
+0.34/0.37 and 0.30/0.37 us (cmp_hi/cmp_lo). The comparator deck (`make cmp-corners`) finds no
+wrong-sense state or extra edge at any corner. Nine planted faults (`tests/faults/`) are each
+applied to a copy and caught: a slip in cmp_lo that the model's nonlinearity catches and one in
+the bias that the virtual-ground row catches (each in the schematic and the layout), one in the
+sequencer that the logic bench catches, and one in each drawn leaf's layout script that LVS
+catches.
 
 ## Use
 
@@ -102,17 +118,17 @@ machine image's: ngspice 45, Icarus Verilog 13, KLayout with its Python module i
 Magic, netgen, OpenROAD, Yosys and OpenROAD-flow-scripts in `$FLOW_HOME`, the sky130A kit in
 `$PDK_ROOT`, and `signoff`; pytest and numpy come from PyPI, and matplotlib too for `make plots`):
 
-    make          # the main job: draws the core, then the whole circuit at tt converting
-                  # +1 nA and -1 nA (about 4 CPU-minutes); prints the periods and the readings
+    make          # the main job: draws the leaves, then the whole circuit at tt converting
+                  # +1 nA and -1 nA (about 5 CPU-minutes); prints the periods and the readings
     make test     # the whole check: host and script tests, the sequencer's Icarus bench and
                   # co-simulation smoke test, the comparator deck at each corner, then
                   # `signoff run` on each configuration in signoff/
 
 The project needs `signoff`, the sign-off tool of the machine image (`signoff help`). Its last line
 is the verdict; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-on the list `signoff/pending`, which CI prints. CI (`.ci/run`) took 51 minutes (3,045 s) and, on the next commit, 57 minutes (3,446 s) on a
-clean clone with two cores and an empty HOME (`taskset -c 0,1 bash .ci/run`), close to the
-60-minute aim; the trim bench is half of it (2,490 s summed over its eight runs).
+on the list `signoff/pending`, which CI prints. CI (`.ci/run`) on a clean clone of d427a26 with two
+cores and an empty HOME (`taskset -c 0,1 bash .ci/run`) took 52 minutes (3,141 s), within the
+75-minute bound; the trim bench is still the largest part (1,934 s summed over its eight runs).
 
 Runs outside CI, each a make target whose results are recorded in `docs/design-notes.md`:
 

@@ -112,41 +112,41 @@ The trim codes were 15/14 (tt), 4/3 (ss) and 28/27 (ff), positive/negative input
 
 ## Performance
 
-The figures come from `signoff run signoff/litint.toml` of this release, at three corners: tt
-(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and
-C). "Transistors" is the whole channel in ngspice with the integrator core extracted from its
-layout (capacitance only), the other analog blocks from their schematics and the sequencer
-co-simulated in Icarus. "Model" is the real-number model, whose parameters come from block
-benches of the same transistors at the same corner. The noise is an estimate from .noise,
-since ngspice has no periodic noise analysis and its devices are silent in a transient.
+The figures come from `signoff run signoff/litint.toml` in the CI run of this release (commit
+d427a26), at three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and
+ff_hot (ff, 1.98 V, 85 C, low R and C). "Transistors" is the whole channel in ngspice with every
+analog block extracted from its layout (capacitance only) and the sequencer co-simulated in
+Icarus. "Model" is the real-number model, whose parameters come from block benches of the same
+transistors at the same corner. The noise is an estimate from .noise, since ngspice has no
+periodic noise analysis and its devices are silent in a transient.
 
 | parameter | source | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| reading error after trim, +1 nA / -1 nA | transistors | +/-2 % | 0.11 / 0.15 % | 0.12 / 0.21 % | 0.15 / 0.05 % |
-| reading error after trim, +10 nA / -10 nA | transistors | +/-2 % | -0.03 / -0.03 % | 0.39 / 0.33 % | -0.29 / -0.39 % |
-| positive minus negative gain error after trim | transistors | +/-1 % | -0.04 % | -0.09 % | 0.10 % |
-| nonlinearity, 10 pA to 10 nA, % of reading | model | 0.5 % | 0.08 % | 0.31 % | 0.37 % |
-| model against transistors, pulse rate at +1 nA | model | +/-2 % | 0.05 % | 0.04 % | 0.10 % |
-| offset current at zero input, before subtraction | transistors | +/-10 pA | 0.039 pA | 0.028 pA | 0.104 pA |
-| virtual-ground excursion over full ramps | transistors | 2 mV | 0.38 mV | 0.37 mV | 0.45 mV |
-| noise of one reading at 100 pA (estimate) | transistors | 150 fA rms | 139.9 fA | | |
+| reading error after trim, +1 nA / -1 nA | transistors | +/-2 % | 0.19 / 0.16 % | 0.21 / 0.21 % | 0.19 / 0.04 % |
+| reading error after trim, +10 nA / -10 nA | transistors | +/-2 % | -0.05 / -0.05 % | 0.36 / 0.31 % | -0.36 / -0.42 % |
+| positive minus negative gain error after trim | transistors | +/-1 % | 0.03 % | 0.05 % | 0.15 % |
+| nonlinearity, 10 pA to 10 nA, % of reading | model | 0.5 % | 0.09 % | 0.28 % | 0.38 % |
+| model against transistors, pulse rate at +1 nA | model | +/-2 % | 0.06 % | 0.04 % | 0.12 % |
+| offset current at zero input, before subtraction | transistors | +/-10 pA | 0.039 pA | 0.028 pA | 0.178 pA |
+| virtual-ground excursion over full ramps | transistors | 2 mV | 0.39 mV | 0.38 mV | 0.45 mV |
+| noise of one reading at 100 pA (estimate) | transistors | 150 fA rms | 139.6 fA | | |
 | analog power, one period at +1 nA | transistors | 120 uW | 85.5 uW | | |
-| untrimmed reading error at +/-1 nA, codes 16 | transistors | +/-20 % | -1.70 % | -12.0 % | +11.6 % |
+| untrimmed reading error at +/-1 nA, codes 16 | transistors | +/-20 % | -1.71 % | -12.0 % | +11.5 % |
 | wrong-sign pulses at +/-1 nA and +/-1 uA | transistors | 0 | 0 | 0 | 0 |
-| reset release to the first pulse at +/-10 nA | transistors | 60 us | 49.9 us | 53.4 us | 46.6 us |
-| phase margin, integrating loop / autozero loop | transistors | 60 / 45 deg | 89.5 / 80.5 deg | 89.4 / 83.7 deg | 89.5 / 97.1 deg |
-| gain stage A, worse half of the swing | transistors | | 80.0 dB | 78.1 dB | 80.1 dB |
+| reset release to the first pulse at +/-10 nA | transistors | 60 us | 49.9 us | 53.4 us | 46.7 us |
+| phase margin, integrating loop / autozero loop | transistors | 60 / 45 deg | 89.5 / 80.5 deg | 89.4 / 83.8 deg | 89.5 / 96.8 deg |
+| gain stage A, worse half of the swing | transistors | | 79.6 dB | 77.7 dB | 79.8 dB |
 | trim codes, positive / negative input | transistors | | 15 / 14 | 4 / 3 | 28 / 27 |
 
 With five mismatch samples at tt, each trimmed on its own, the largest reading error was 0.16 to
-0.19 %; with ten, the offset was 0.036 to 0.039 pA. At 85 C the offset stays under 0.11 pA on every
+0.19 %; with ten, the offset was 0.036 to 0.040 pA. At 85 C the offset stays under 0.18 pA on every
 process corner. The sequencer was routed on sky130hd with 4.26 ns of setup and 0.088 ns of hold
 slack at the slow and fast corners with a 5 % derate, and no route violation.
 
 ### Noise at 100 pA
 
 The noise of one reading at 100 pA (T = 3 ms) is an estimate from .noise of the transistors at tt
-(`noise`, litint_integ extracted), term by term, in fA rms:
+(`noise`, every block extracted), term by term, in fA rms:
 
 | term | what it is | fA |
 |---|---|---|
@@ -154,12 +154,12 @@ The noise of one reading at 100 pA (T = 3 ms) is an estimate from .noise of the 
 | in_reset | IN's reset sample, kT/C through the sensor's 20 pF | 96.0 |
 | az | the autozero sample, V(X) - V(IN) when S_az opens, referred through C_IN = 26.5 pF | 59.2 |
 | ramp | the gain stage during the ramp, up to the integrating loop's 270 kHz | 59.3 |
-| cmp | the worse comparator and its threshold (47.5 and 17.7 uV) | 23.9 |
+| cmp | the worse comparator and its threshold (43.2 and 17.1 uV) | 21.9 |
 | quant | the 32 MHz count | 0.4 |
-| total | rss | 139.9 |
+| total | rss | 139.6 |
 
 Of the autozero term the input device gives 42.5 fA, S_az 26.1, S_rin 22.6, the load 18.8 and
-the bias 9.9; of the ramp term the input device 53.9, the load 22.2 and the bias 11.1 (mostly
+the bias 9.8; of the ramp term the input device 53.9, the load 22.2 and the bias 11.1 (mostly
 the cascode gates' legs). The load's gate is held during the ramp, so the bias mirrors that it
 copies 25 times add nothing there.
 
@@ -169,8 +169,8 @@ copies 25 times add nothing there.
 
 The reading after the production trim against the input current, from the model at each corner
 (ten currents from 10 pA to 10 nA in steps of 1, 2 and 5, both polarities, one period each as the
-host reads it). Below 100 pA the offset current shows, up to about 1.3 % at 10 pA at ff_hot
-(0.10 pA). It is not subtracted at all, because the zero-input period at the trim's 27 C
+host reads it). Below 100 pA the offset current shows, up to 0.56 % at +10 pA at tt and 0.46 % at
+ff_hot. It is not subtracted at all, because the zero-input period at the trim's 27 C
 overflows and the trim stores I_0 = 0.
 
 ![Gain errors after trim per corner, transistors](plots/gain_errors.png)
@@ -208,8 +208,8 @@ bench extracted at the corner (`make model-records` of this release).
 
 | record | tt | ff_hot |
 |---|---|---|
-| zero-input period (the offset alone, first ramp after RST_N) | no latch within 2^26 clocks (OVF), so I_0 = 0 | 1.25 s at an offset of 0.10 pA |
-| 1,000 periods at 100 pA with the sensor's noise: rms of the readings | 105.7 fA | 114.3 fA |
+| zero-input period (the offset alone, first ramp after RST_N) | no latch within 2^26 clocks (OVF), so I_0 = 0 | 0.67 s at an offset of 0.18 pA |
+| 1,000 periods at 100 pA with the sensor's noise: rms of the readings | 105.7 fA | 114.4 fA |
 | the same, expected from the 1 GOhm and the reset kT/C of 20 pF | 109.4 fA | 119.5 fA |
 | 10 nA stepped by 0.01 % over 0.11 %: spread of the readings | 0.094 % | 0.094 % |
 | one clock of a 10 nA ramp | 0.104 % | 0.104 % |
@@ -217,18 +217,18 @@ bench extracted at the corner (`make model-records` of this release).
 The model's noise holds only the sensor resistor's current noise and the kT/C of IN's reset
 sample, so the record shows the floor that the specification counts in its noise row, with the
 count's quantization; the circuit's own noise is in the .noise estimate above. At ff_hot the
-zero-input ramp of 1.25 s is shorter than the offset alone would give (about 2.9 s for
+zero-input ramp of 0.67 s is shorter than the offset alone would give (about 1.7 s for
 0.3 pC), because IN's walk through the 1 GOhm adds to it along the ramp. The staircase
 shows that every period latches a whole number of clocks, so a reading at 10 nA can be off by up
 to one clock of ramp (0.1 %) however many periods are averaged.
 
 ## What is not met
 
-- **Stretch noise**: 139.9 fA against the stretch goal of 80 fA. The 1 GOhm (52.6 fA) and the reset
+- **Stretch noise**: 139.6 fA against the stretch goal of 80 fA. The 1 GOhm (52.6 fA) and the reset
   kT/C through 20 pF (96.0 fA) alone come to 109.5 fA, so the goal is below the floor that the
   specification's own terms set.
-- **Gain stage at low supply and 85 C**: A over the upper half of the swing is 74.9 dB at ff,
-  85 C, 1.62 V (`make crossings`) and 78.1 dB at ss_cold, against the 80 dB that the plan's
+- **Gain stage at low supply and 85 C**: A over the upper half of the swing is 74.7 dB at ff,
+  85 C, 1.62 V (`make crossings`) and 77.7 dB at ss_cold, against the 80 dB that the plan's
   polarity-mismatch budget assumes. The load and its cascode share 0.42 V above OUT = 1.2 V
   there, and the held load gate follows the load's drain through its C_gd. No row judges that
   crossing, and every supply-temperature point of `make trim` meets the gain and mismatch limits.

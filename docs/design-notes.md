@@ -469,7 +469,11 @@ or /tmp that are not committed where a note says so.
     to keep its ring low. The kit bins the narrower fingers apart from the schematic's single
     finger, so VTR sits 1.2 to 2.5 mV higher on the extracted block (`bias` bench of
     signoff/litint_bias.toml); the offset bench at tt then puts VTR 0.91 mV above X at the end of
-    autozero (1.41 mV at 85 C), inside DR-22's 3 mV.
+    autozero (1.41 mV at 85 C), inside DR-22's 3 mV. With every leaf drawn the offset at ff_hot
+    is 0.178 pA against 0.104 pA on the schematics, and the leakage into X 0.03 pA against under
+    0.01 pA (CI's `signoff run`); VTR's higher level is a likely part of it, but the runs did not
+    separate it from the other leaves' extractions. Both stay far inside the 10 pA row and the
+    3 pA stretch at 85 C.
 77. **A planted circuit fault must reach the extracted netlist.** With every leaf drawn, the whole
     channel simulates the leaves' extractions, so a patch of a schematic alone no longer changes
     what is simulated (and fails LVS besides). The two circuit faults (cmp_lo's narrow tail, the
@@ -524,3 +528,22 @@ or /tmp that are not committed where a note says so.
     time minus t_d,nom (positive, negative), less the bench's 30 ns: +0.03/+0.03 us at tt,
     -0.11/-0.08 us at ss_cold and +0.13/+0.09 us at ff_hot, within the 0.15 us budget at every
     corner. The effective swings move by 0.3 mV or less from the trim's conditions to the corner's.
+85. **Long records on the drawn leaves (`make model-records`, tt and ff_hot).** The zero-input
+    ramp at tt latches nothing within 2^26 clocks (I_0 = 0); at ff_hot it takes 0.67 s at
+    0.18 pA of offset (1.25 s at 0.10 pA before the leaves were drawn, item 72). 1,000 periods at
+    100 pA read 105.7 and 114.4 fA rms against the 109.4 and 119.5 fA of the two terms' formulas,
+    and 10 nA stepped by 0.01 % latches 1456 then 1455 clocks at tt, a spread of 0.094 %.
+86. **The crossings on the drawn leaves (`make crossings`).** benches/crossings/crossings.toml now
+    takes every leaf's layout, as signoff/litint.toml does. A over the upper half of the swing is
+    77.7 dB at ss_cold, 74.7 dB at ff_hot_low, 77.3 dB at ss_low_rc and 80.2 dB at ff_high_rc
+    (78.1, 74.9, 77.6 and 80.6 dB with the other leaves as schematics); the comparators find no
+    wrong-sense state or extra edge, their delays at 10 mV/us stay at 0.30 to 0.37 us, vg stays
+    at 0.49 mV or less and the offset at 0.14 pA or less. a_ff_hot_low stays listed.
+87. **CI on two cores with every leaf drawn.** `taskset -c 0,1 bash .ci/run` on a clean clone of
+    d427a26, with shared/ beside it, CI=true and an empty HOME: exit 0 in 3,141 s (52 minutes),
+    SIGNOFF PASS on all six configurations. Summed run times: trim 1,934 s, model 638 s, conv
+    611 s, offset 368 s, stab 346 s, startup 261 s, vg 208 s, flow 140 s, power 69 s, noise 42 s;
+    the three planted faults of signoff/litint.toml took 645 s and the five other configurations
+    about 5 minutes together. An earlier run of 40a21a7 took 3,756 s while `make trim` and
+    `make characterise` ran on the other six cores, and failed only the ladder's tap row, whose
+    figure signoff took for a missing unit prefix (0.0016 mV); the bench prints it in uV now.
