@@ -2,7 +2,7 @@
 # litint_cmp_hi layout (sky130A), drawn with klayout.db
 import sys
 
-from primitives import (DG, GB, GBH, SD, TAP, Mos, box, label, riser, row, split_row, stack, start,
+from primitives import (DG, GB, GBH, SD, TAP, Mos, box, diff_pair, label, riser, row, stack, start,
                         tap_ring, tap_strip, tie_off, via1, wire, write)
 
 # ---- device sizes, equal to spice/litint_cmp_hi.spice (um)
@@ -38,20 +38,8 @@ y_ntop = y_mirror + MIR_W + MARGIN                            # n-ring top strip
 # ---- input pair: A B B A (A = XM2 on INM, B = XM1 on INP), a dummy finger at each end
 # XM1 takes the inner fingers, so X is the one middle strip and the two outer strips, with the
 # longer wire between them, go to D, the diode's low-impedance node.
-dummy_left = Mos(x_pair_row, y_pair, "n", PAIR_W, PAIR_L, lvt=True)
-x = dummy_left.right + DG
-strips, gates = split_row(x, y_pair, "n", PAIR_W, PAIR_L, "bttb", lvt=True)
-dummy_right = Mos(x + pair_length + DG, y_pair, "n", PAIR_W, PAIR_L, lvt=True)
+strips, dummy_left, dummy_right = diff_pair(x_pair_row, y_pair, "n", PAIR_W, PAIR_L, "bttb")
 x_pair_right = dummy_right.right
-
-# INP on the gates' top bar, INM on the bottom one: equal bars, equal lines to the left edge
-x_bar = (gates[0][0] - 0.145, gates[3][1] + 0.145)
-y_inp, y_inm = gates[1][2], gates[0][2]
-for net, y in (("INP", y_inp), ("INM", y_inm)):
-    box("met1", x_bar[0], y - 0.115, x_bar[1], y + 0.115)
-    via1(gates[0][0], y)
-    wire("met2", 0, y, gates[0][0], y, WM2)
-    label("met2", 0.25, y, net)
 
 # drains and sources: S low, D in the middle, X high
 y_s, y_d, y_x = y_pair + 1.0, y_pair + PAIR_W / 2, y_pair + PAIR_W - 1.0
@@ -62,16 +50,6 @@ for i in (0, 4):
     via1(strips[i], y_d)
 wire("met2", strips[0], y_d, strips[4], y_d, WM2)
 stack(strips[2], y_x, 1, 3)
-
-# dummies: gate and both strips joined, then out to the ring's side
-y_tie = y_pair - GB - GBH / 2
-for m, inner, outer in ((dummy_left, 1, 0), (dummy_right, 0, 1)):
-    gx, _, gy = m.gate
-    wire("met1", m.sx(outer), m.y + m.w, m.sx(outer), gy, 0.26)
-    wire("met1", m.sx(outer), gy, gx, gy, 0.26)
-    wire("met1", m.sx(inner), y_tie, m.sx(inner), m.y + 1.0, 0.26)
-    wire("met1", m.sx(0), y_tie, m.sx(1), y_tie, 0.26)
-    wire("met1", m.sx(outer), y_tie, m.sx(outer), m.y + 1.0, 0.26)
 
 # ---- tail row: XM3A, XM7, XM3B between dummies (sources left, drains right)
 tail_length = 5 * (TAIL_L + 2 * SD) + 4 * DG

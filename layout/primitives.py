@@ -311,6 +311,37 @@ def riser(x, y1, y2, w=0.3):
     wire("met3", x, y1, x, y2, w)
 
 
+def diff_pair(x, y, kind, w, l, sides, wire_w=0.32):
+    """A matched pair A B B A on one low-Vt diffusion with a dummy device at each end; x is the
+    left dummy's diffusion edge. INP (B) takes the inner fingers, so the middle strip is its drain.
+    INP's gates join on a met1 bar above the diffusion and INM's on one below, each run in met2 to
+    x = 0 and labelled there, so that both inputs see equal wiring. Each dummy has its gate and
+    both strips joined below the diffusion. sides gives each finger's gate contact, "t" on the
+    INP bar or "b" on the INM bar ("bttb" for A B B A). Returns the pair's five strips' x and the
+    two dummies."""
+    dummy_left = Mos(x, y, kind, w, l, lvt=True)
+    x = dummy_left.right + DG
+    strips, gates = split_row(x, y, kind, w, l, sides, lvt=True)
+    dummy_right = Mos(x + 4 * l + 5 * SD + DG, y, kind, w, l, lvt=True)
+
+    x_bar = (gates[0][0] - 0.145, gates[3][1] + 0.145)
+    for net, gy in (("INP", gates[1][2]), ("INM", gates[0][2])):
+        box("met1", x_bar[0], gy - 0.115, x_bar[1], gy + 0.115)
+        via1(gates[0][0], gy)
+        wire("met2", 0, gy, gates[0][0], gy, wire_w)
+        label("met2", 0.25, gy, net)
+
+    y_tie = y - GB - GBH / 2
+    for m, inner, outer in ((dummy_left, 1, 0), (dummy_right, 0, 1)):
+        gx, _, gy = m.gate
+        wire("met1", m.sx(outer), m.y + m.w, m.sx(outer), gy, 0.26)
+        wire("met1", m.sx(outer), gy, gx, gy, 0.26)
+        wire("met1", m.sx(inner), y_tie, m.sx(inner), m.y + 1.0, 0.26)
+        wire("met1", m.sx(0), y_tie, m.sx(1), y_tie, 0.26)
+        wire("met1", m.sx(outer), y_tie, m.sx(outer), m.y + 1.0, 0.26)
+    return strips, dummy_left, dummy_right
+
+
 def write(path):
     """Writes the layout to `path`, making its folder."""
     import os

@@ -40,6 +40,29 @@ def tag(i_in: float) -> str:
     return ("p" if i_in > 0 else "n") + f"{abs(i_in) * 1e9:g}n"
 
 
+def head(title: str, temp, vdd) -> str:
+    """A channel deck's first lines: the corner's models and cells, litint_afe, the bench fixture
+    and the co-simulated sequencer; temp and vdd override the corner's when given."""
+    over = ""
+    if temp is not None:
+        over += f"\n.temp {temp:g}"
+    if vdd is not None:
+        over += f"\n.param vdd={vdd:g}"
+    return f"""* litint channel run: {title}
+.include {os.environ['SIGNOFF_HEADER']}{over}
+.include {os.environ['SIGNOFF_NETLIST']}
+.include {ROOT}/spice/litint_afe.spice
+.include {ROOT}/benches/channel.inc
+.model seq d_cosim simulation = "ivlng" delay = {{cosim_delay}}
++ sim_args = [ "{ROOT}/build/rtl/litint_seq_cosim.vvp" ]"""
+
+
+def afe(code_p: int, code_n: int) -> str:
+    """The channel's instance, with the tap codes on its pins."""
+    return f"""* TP sets VTH_HI, the negative input's threshold, and TN sets VTH_LO, the positive input's
+Xafe vdd 0 in vref vrh ibias paz prst pint settle {' '.join(bits(code_n))} {' '.join(bits(code_p))} chi clo litint_afe"""
+
+
 def deck(title: str, segments, code_p: int, code_n: int, *, temp=None, vdd=None,
          save: str = "vdd xafe.out", control: str = "") -> tuple[str, list]:
     """A deck of segments (current A, length s), each starting with RST_N low for T_RESET.
@@ -60,25 +83,13 @@ def deck(title: str, segments, code_p: int, code_n: int, *, temp=None, vdd=None,
                 f"{end:.9g} {{vdd}}"]
         windows.append((t, t + length, i_in))
         t += length
-    over = ""
-    if temp is not None:
-        over += f"\n.temp {temp:g}"
-    if vdd is not None:
-        over += f"\n.param vdd={vdd:g}"
-    text = f"""* litint channel run: {title}
-.include {os.environ['SIGNOFF_HEADER']}{over}
-.include {os.environ['SIGNOFF_NETLIST']}
-.include {ROOT}/spice/litint_afe.spice
-.include {ROOT}/benches/channel.inc
-.model seq d_cosim simulation = "ivlng" delay = {{cosim_delay}}
-+ sim_args = [ "{ROOT}/build/rtl/litint_seq_cosim.vvp" ]
+    text = f"""{head(title, temp, vdd)}
 * sensor current in nA, times ten until the first VALID in a boosted segment
 Vseg nseg 0 pwl({' '.join(cur)})
 Vbst nbst 0 pwl({' '.join(bst)})
 Bsen vref in I = 1e-9 * v(nseg) * ((v(nbst) > 0.5 && v(first) < 0.5 * v(vdd)) ? 10 : 1)
 Vrst rst_n_s 0 pwl({' '.join(rst)})
-* TP sets VTH_HI, the negative input's threshold, and TN sets VTH_LO, the positive input's
-Xafe vdd 0 in vref vrh ibias paz prst pint settle {' '.join(bits(code_n))} {' '.join(bits(code_p))} chi clo litint_afe
+{afe(code_p, code_n)}
 .option klu
 .control
 save {save}
@@ -113,13 +124,6 @@ def first_period(pulses, window) -> int:
         if a[3] == sign and b[3] == sign and not b[4]:
             return host.period_clocks(b[1], a[1], b[2])
     raise RuntimeError(f"no two adjacent right-sign latches at {i_in:g} A in {t0:g} to {t1:g} s")
-
-
-def periods(folder: Path, name: str, text: str, windows) -> list[int]:
-    """Runs a channel deck and returns each segment's first whole period in clocks."""
-    ngspice(folder, name, text)
-    pulses = read_pulses((folder / name / "litint_pulses.txt").read_text())
-    return [first_period(pulses, w) for w in windows]
 
 
 def program(currents) -> tuple[list[float], list[int]]:
@@ -163,27 +167,15 @@ def program_deck(title: str, entries, code_p: int, code_n: int, *, temp=None, vd
         terms.append(f"(v({analog[k - 1]}) > 0.5 * v(vdd) ? {step:.6g} : 0)")
     current = " + ".join(terms)
     t_stop = T_RESET + T_START + sum(1.2 * (host.K_NOM / abs(i) + host.T_DEAD_NOM) for i in entries)
-    over = ""
-    if temp is not None:
-        over += f"\n.temp {temp:g}"
-    if vdd is not None:
-        over += f"\n.param vdd={vdd:g}"
     newline = "\n"
-    return f"""* litint channel run: {title}
-.include {os.environ['SIGNOFF_HEADER']}{over}
-.include {os.environ['SIGNOFF_NETLIST']}
-.include {ROOT}/spice/litint_afe.spice
-.include {ROOT}/benches/channel.inc
-.model seq d_cosim simulation = "ivlng" delay = {{cosim_delay}}
-+ sim_args = [ "{ROOT}/build/rtl/litint_seq_cosim.vvp" ]
+    return f"""{head(title, temp, vdd)}
 {newline.join(flops)}
 * sensor current in nA: the program's entries, each from its VALID on. It starts with RST_N's
 * release: 10 nA or more into IN at the operating point, with every switch open, forward-biases
 * IN's junctions, and ngspice then needs source stepping to find the point.
 Bsen vref in I = 1e-9 * (v(rst_n) > 0.5 * v(vdd) ? {current} : 0)
 Vrst rst_n_s 0 pwl(0 0 {T_RESET:.9g} 0 {T_RESET + 2e-9:.9g} {{vdd}})
-* TP sets VTH_HI, the negative input's threshold, and TN sets VTH_LO, the positive input's
-Xafe vdd 0 in vref vrh ibias paz prst pint settle {' '.join(bits(code_n))} {' '.join(bits(code_p))} chi clo litint_afe
+{afe(code_p, code_n)}
 .option klu
 .control
 save {save} done
