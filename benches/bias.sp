@@ -4,7 +4,7 @@
 .include ../spice/litint_bias.spice
 Vdd vdd 0 {vdd}
 Ib vdd ibias 1u
-Xb vdd 0 ibias vbn vbp vcn vcp vtr vbpc litint_bias
+Xb vdd 0 ibias vbn vbp vcn vcp vtr vbpc 0 litint_bias
 .control
 op
 let r_vbn = v(vbn)

@@ -1,7 +1,8 @@
 * litint bench fixture: supplies, sensor passives, count clock and sequencer around one litint_afe
-* The deck gives .param vdd, the sensor current into IN, RST_N (node rst_n_s, 2 ns edges), the
-* d_cosim model card `seq` with delay = {cosim_delay} (its image path needs $ROOT, which only the
-* deck gets), Xafe, and a tran step of at most 25 ns (below the output delay).
+* The deck gives .param vdd, the sensor current into IN, RST_N (node rst_n_s, 2 ns edges), PD and
+* TEST (nodes pd, test0, test1), the d_cosim model card `seq` with delay = {cosim_delay} (its image
+* path needs $ROOT, which only the deck gets), Xafe with the pump's phases on pump_in, pump_ref and
+* pump_a, and a tran step of at most 25 ns (below the output delay).
 
 * supplies and references, through the chip buffers' source impedance
 Vdd vdd 0 {vdd}
@@ -43,19 +44,25 @@ aclk clk_ctl clk_d clkosc
 * between analog and event solutions until it gave up. One operating point, then the transient.
 .option noopalter
 
-* sequencer; ivlng maps vectors MSB first:
-* din[3:0] = rst_n cmp_lo cmp_hi clk, dout[6:0] = settle ovf valid sign phi_int phi_rst phi_az
+* sequencer; ivlng maps vectors MSB first: din[6:0] = test1 test0 pd rst_n cmp_lo cmp_hi clk,
+* dout[9:0] = pump_a pump_ref pump_in settle ovf valid sign phi_int phi_rst phi_az. The deck
+* drives PD and TEST on nodes pd, test0 and test1.
 .model abridge adc_bridge(in_low = {vdd/2} in_high = {vdd/2} rise_delay = 1n fall_delay = 1n)
-aadc [chi clo rst_n] [chi_d clo_d rst_n_d] abridge
-acosim [rst_n_d clo_d chi_d clk_d] [set_d ovf_d valid_d sign_d pint_d prst_d paz_d] seq
+aadc [chi clo rst_n pd test0 test1] [chi_d clo_d rst_n_d pd_d test0_d test1_d] abridge
+acosim [test1_d test0_d pd_d rst_n_d clo_d chi_d clk_d]
++ [pa_d pr_d pi_d set_d ovf_d valid_d sign_d pint_d prst_d paz_d] seq
 .model dbridge dac_bridge(out_low = 0 out_high = {vdd} out_undef = {vdd/2} t_rise = 2n t_fall = 2n)
-adac [paz_d prst_d pint_d set_d valid_d first_d] [paz_s prst_s pint_s set_s valid first] dbridge
+adac [paz_d prst_d pint_d set_d pi_d pr_d pa_d valid_d first_d]
++ [paz_s prst_s pint_s set_s pi_s pr_s pa_s valid first] dbridge
 
-* phases and SETTLE through a logic cell's drive
+* phases, SETTLE and the pump's phases through a logic cell's drive
 Raz paz_s paz 1k
 Rrs prst_s prst 1k
 Rin pint_s pint 1k
 Rset set_s settle 1k
+Rpi pi_s pump_in 1k
+Rpr pr_s pump_ref 1k
+Rpa pa_s pump_a 1k
 
 * first-VALID flag: set by the first VALID after a reset, cleared while RST_N is low
 .model dinv d_inverter

@@ -36,7 +36,7 @@ Vdd vdd 0 {vdd}
 * Ammeter of the two comparators under test (the bias and the noise copies are fed apart).
 Vic vdd vddc 0
 Ib vdd ibias 1u
-Xb vdd 0 ibias vbn vbp vcn vcp vtr vbpc litint_bias
+Xb vdd 0 ibias vbn vbp vcn vcp vtr vbpc 0 litint_bias
 
 * OUT: the ramp source, 1 kOhm of integrator output resistance, the 20 pF on OUT.
 Vramp pin 0 dc 0.9 pwl(0 0.9 5u 0.9 45u 1.3 125u 0.5 165u 0.9 175u 0.9
@@ -51,19 +51,19 @@ Vthl thl 0 0.6
 Rthl thl inml 40k
 Cthl inml 0 10p
 
-Xhi vddc 0 inp inmh vbn cmph litint_cmp_hi
+Xhi vddc 0 inp inmh vbn cmph 0 litint_cmp_hi
 Chl cmph 0 10f
-Xlo vddc 0 inp inml vbpc cmpl litint_cmp_lo
+Xlo vddc 0 inp inml vbpc cmpl 0 litint_cmp_lo
 Cll cmpl 0 10f
 
 * Copies for the noise on ideal inputs: the ladder's and OUT's resistors add no noise of their own.
 Vnhp nhp 0 dc 1.2 ac 1
 Vnhm nhm 0 1.2
-Xhn vdd 0 nhp nhm vbn nhc litint_cmp_hi
+Xhn vdd 0 nhp nhm vbn nhc 0 litint_cmp_hi
 Cnh nhc 0 10f
 Vnlp nlp 0 dc 0.6 ac 1
 Vnlm nlm 0 0.6
-Xln vdd 0 nlp nlm vbpc nlc litint_cmp_lo
+Xln vdd 0 nlp nlm vbpc nlc 0 litint_cmp_lo
 Cnl nlc 0 10f
 
 .control

@@ -19,7 +19,11 @@ Iovr vref in pwl(0 0 {s3+1u} 0 {s3+1.01u} 1u {s4+1u} 1u {s4+1.01u} -1u)
 Vrst rst_n_s 0 pwl(0 0 3.03u 0 3.032u {vdd} {s2} {vdd} {s2+2n} 0 {s2+3.03u} 0 {s2+3.032u} {vdd}
 + {s3} {vdd} {s3+2n} 0 {s3+3.03u} 0 {s3+3.032u} {vdd} {s4} {vdd} {s4+2n} 0 {s4+3.03u} 0 {s4+3.032u} {vdd})
 * trim codes 16 and 16 (TP4 = TN4 = 1)
-Xafe vdd 0 in vref vrh ibias paz prst pint settle 0 0 0 0 one 0 0 0 0 one chi clo litint_afe
+Xafe vdd 0 in vref vrh ibias paz prst pint settle 0 0 0 0 one 0 0 0 0 one chi clo pd pump_in pump_ref pump_a litint_afe
+* PD and TEST low
+Vpd pd 0 0
+Vt0 test0 0 0
+Vt1 test1 0 0
 .option klu
 .control
 save vdd in vref xafe.out chi clo valid prst

@@ -41,12 +41,14 @@ aadc [cmp_hi cmp_lo rst_n] [cmp_hi_d cmp_lo_d rst_n_d] abridge
 
 * The sequencer; outputs 1 ns after the clock event (d_cosim's delay, a flop's clk-to-q).
 * ivlng maps each vector MSB first:
-* inputs  din[3:0]  = rst_n cmp_lo cmp_hi clk
-* outputs dout[6:0] = settle ovf valid sign phi_int phi_rst phi_az
+* inputs  din[6:0]  = test[1:0] pd rst_n cmp_lo cmp_hi clk (PD and TEST held low)
+* outputs dout[9:0] = pump_a pump_ref pump_in settle ovf valid sign phi_int phi_rst phi_az
 .model seq d_cosim simulation = "ivlng" delay = 1n
 + sim_args = [ "$ROOT/build/rtl/litint_seq_cosim.vvp" ]
-acosim [rst_n_d cmp_lo_d cmp_hi_d clk_d]
-+ [settle_d ovf_d valid_d sign_d phi_int_d phi_rst_d phi_az_d] seq
+.model dlow d_pulldown
+alow low_d dlow
+acosim [low_d low_d low_d rst_n_d cmp_lo_d cmp_hi_d clk_d]
++ [pump_a_d pump_ref_d pump_in_d settle_d ovf_d valid_d sign_d phi_int_d phi_rst_d phi_az_d] seq
 
 * Digital to analog with real edges, each into a 50 fF load
 .model dbridge dac_bridge(out_low = 0 out_high = {vdd} out_undef = {vdd/2}

@@ -38,7 +38,7 @@ Rtn2 tn2_s tn2 1k
 Rtn3 tn3_s tn3 1k
 Rtn4 tn4_s tn4 1k
 
-Xlad vdd 0 vrh tp0 tp1 tp2 tp3 tp4 tn0 tn1 tn2 tn3 tn4 vth_hi vth_lo litint_ladder
+Xlad vdd 0 vrh tp0 tp1 tp2 tp3 tp4 tn0 tn1 tn2 tn3 tn4 vth_hi vth_lo 0 litint_ladder
 * Test currents (0 but in the on-resistance run): 10 nA into each output.
 Ith 0 vth_hi dc 0
 Itl 0 vth_lo dc 0

@@ -42,7 +42,7 @@ Rset set_s settle 1k
 * trim codes 16 and 16 (TP4 = TN4 = 1), static, through 1 kOhm
 Vone one_s 0 {vdd}
 Rone one_s one 1k
-Xafe vdd 0 in vref vrh ibias paz prst pint settle 0 0 0 0 one 0 0 0 0 one chi clo litint_afe
+Xafe vdd 0 in vref vrh ibias paz prst pint settle 0 0 0 0 one 0 0 0 0 one chi clo 0 0 vdd 0 litint_afe
 * comparator outputs drive flop inputs: ~10 fF each
 Cchi chi 0 10f
 Cclo clo 0 10f

@@ -11,7 +11,11 @@
 + sim_args = [ "$ROOT/build/rtl/litint_seq_cosim.vvp" ]
 Bsen vref in I = v(first) > 0.5*v(vdd) ? 1n : 10n
 Vrst rst_n_s 0 pwl(0 0 3.03u 0 3.032u {vdd})
-Xafe vdd 0 in vref vrh ibias paz prst pint settle 0 0 0 0 one 0 0 0 0 one chi clo litint_afe
+Xafe vdd 0 in vref vrh ibias paz prst pint settle 0 0 0 0 one 0 0 0 0 one chi clo pd pump_in pump_ref pump_a litint_afe
+* PD and TEST low
+Vpd pd 0 0
+Vt0 test0 0 0
+Vt1 test1 0 0
 .option klu
 .control
 save vdd vrefs vrhs valid i(vdd) i(vrefs) i(vrhs)

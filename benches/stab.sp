@@ -50,7 +50,7 @@ Rin pint_s pint 1k
 Rset set_s settle 1k
 Vone one_s 0 {vdd}
 Rone one_s one 1k
-Xafe vdd 0 in vref vrh ibias paz prst pint settle 0 0 0 0 one 0 0 0 0 one chi clo litint_afe
+Xafe vdd 0 in vref vrh ibias paz prst pint settle 0 0 0 0 one 0 0 0 0 one chi clo 0 0 vdd 0 litint_afe
 Cchi chi 0 10f
 Cclo clo 0 10f
 .control

@@ -39,15 +39,19 @@ Rone one_s one 1k
 .model seq2 d_cosim simulation = "ivlng" delay = {cosim_delay}
 + sim_args = [ "$ROOT/build/rtl/litint_seq_cosim2.vvp" ]
 * both sequencers in one image (ngspice loads one ivlng image a process); MSB first:
-* din[5:0] = rst_n clo_n chi_n clo_p chi_p clk
-* dout[11:0] = settle_n settle_p valid_n sign_n valid_p sign_p pint_n prst_n paz_n pint_p prst_p paz_p
+* din[11:0] = test_n[1:0] pd_n test_p[1:0] pd_p rst_n clo_n chi_n clo_p chi_p clk (PD, TEST low)
+* dout[17:0] = pump_n[a ref in] pump_p[a ref in] settle_n settle_p valid_n sign_n valid_p sign_p
+*              pint_n prst_n paz_n pint_p prst_p paz_p (the pumps stay at rest, their pins tied)
 aadc [chip clop chin clon rst_n] [chip_d clop_d chin_d clon_d rst_n_d] abridge
-acos [rst_n_d clon_d chin_d clop_d chip_d clk_d]
-+ [setn_d setp_d validn_d signn_d validp_d signp_d pintn_d prstn_d pazn_d pintp_d prstp_d pazp_d] seq2
+.model dpd d_pulldown
+alow low_d dpd
+acos [low_d low_d low_d low_d low_d low_d rst_n_d clon_d chin_d clop_d chip_d clk_d]
++ [pan_d prn_d pin_d pap_d prp_d pip_d
++ setn_d setp_d validn_d signn_d validp_d signp_d pintn_d prstn_d pazn_d pintp_d prstp_d pazp_d] seq2
 adac [pazp_d prstp_d pintp_d setp_d pazn_d prstn_d pintn_d setn_d]
 + [pazp_s prstp_s pintp_s setp_s pazn_s prstn_s pintn_s setn_s] dbridge
 * copy p (channel a of the image)
-Xafep vdd 0 inp vref vrh ibias pazp prstp pintp settlep 0 0 0 0 one 0 0 0 0 one chip clop litint_afe
+Xafep vdd 0 inp vref vrh ibias pazp prstp pintp settlep 0 0 0 0 one 0 0 0 0 one chip clop 0 0 vdd 0 litint_afe
 Razp pazp_s pazp 1k
 Rrsp prstp_s prstp 1k
 Rinp pintp_s pintp 1k
@@ -55,7 +59,7 @@ Rsetp setp_s settlep 1k
 Cchp chip 0 10f
 Cclp clop 0 10f
 * copy n (channel b)
-Xafen vdd 0 inn vref vrh ibias2 pazn prstn pintn settlen 0 0 0 0 one 0 0 0 0 one chin clon litint_afe
+Xafen vdd 0 inn vref vrh ibias2 pazn prstn pintn settlen 0 0 0 0 one 0 0 0 0 one chin clon 0 0 vdd 0 litint_afe
 Razn pazn_s pazn 1k
 Rrsn prstn_s prstn 1k
 Rinn pintn_s pintn 1k

@@ -15,8 +15,11 @@
 Vdd vdd 0 {vdd}
 Vrefs vrefs 0 0.9
 Rref vrefs vref 20
+* VRH feeds only the self-test pump's plate driver here (TEST off)
+Vrhs vrhs 0 1.35
+Rrh vrhs vrh 100
 Ib vdd ibias 1u
-Xbias vdd 0 ibias vbn vbp vcn vcp vtr vbpc litint_bias
+Xbias vdd 0 ibias vbn vbp vcn vcp vtr vbpc 0 litint_bias
 * bias lines between the blocks, as in litint_afe
 Cwbp vbp 0 30f
 Cwcn vcn 0 30f
@@ -56,7 +59,7 @@ Rrs prst_s prst 1k
 Rin pint_s pint 1k
 Rset set_s settle 1k
 
-Xcore vdd 0 in out vref vbp vcp vcn vtr paz prst pint settle litint_integ
+Xcore vdd 0 in out vref vbp vcp vcn vtr paz prst pint settle vrh 0 vdd 0 litint_integ
 * the two comparator inputs on OUT
 Ccmp out 0 0.1p
 

@@ -5,7 +5,7 @@ The findings below come from four reviews of the plan by reading: of the first p
 DR-11, and four cases of a second reading of the plan and the specification), of its revision
 after the first cut (DR-12 to DR-18), and of the noise revision against the built design (DR-19
 to DR-23, which withdrew DR-13), and of Stages 5 and 6, the whole macro drawn and its modes
-(DR-24 to DR-28, of which this table holds DR-28 and the notes after it so far). Each gives its
+(DR-24 to DR-28, of which this table holds DR-24 to DR-26, DR-28 and the notes after it so far). Each gives its
 failing case, its severity, what was done, and the test or run that covers it with its result.
 
 Unless a row says otherwise, a figure is from ``signoff run signoff/litint.toml`` in the CI run of
@@ -212,6 +212,41 @@ a wrong reading or a wrong figure in a special case.
      - serious
      - N = WRAPS 2^16 + COUNT - COUNT_prev with a signed difference
      - Testbench (wrap on and one edge before the latch edge); host tests
+   * - DR-24
+     - TEST on after the trim, no sensor current, at ss_cold and ff_hot: a TEST reading rests on
+       Ct's absolute value (+17/-15 % at the cap corners) and on the packets a ramp, so a fixed
+       window cannot hold
+     - serious
+     - The trim stores each polarity's TEST reading at 27 C and 1.8 V, and the host's
+       self_test() compares a TEST reading with the stored one (10 % window). Packets of 2.45 fC,
+       0.8 % of the ramp (about 120 a ramp); the pump runs only in integrate and its period
+       restarts at each ramp's start, so the reset loses no packet. Half-size dummies on IN and on
+       plate B
+     - trim: TEST 01 / 10 readings at the corner against the stored ones, {SELFTEST} (limit 5 %;
+       at tt the corner's conditions are the trim's, so the stored reading is compared with
+       itself). Host tests: the window, the sign, overrange and underrange
+   * - DR-25
+     - PD rising late in a ramp kicks IN as a reset does; after a long idle X, OZ, VBPF and the
+       well at VTR start from the rails, and the first autozero after the wake may not settle
+     - serious
+     - IN is judged from 2 us after PD rises. The wake bench starts from the operating point in
+       power-down, where leakage leaves those nodes, and judges the first reading after the wake.
+       The first autozero did not settle with the 4 us settle step of RST_N (a wrong-sign first
+       latch at +10 nA, design notes 90): the settle step after a power-down is 12 us (N_WAKE)
+     - pd: V(IN) - V(VREF) from 2 us after PD rises {INPD} (limit 5 mV); kicks at PD's rise
+       {KPD} and at the wake {KWAKE} against a normal reset's {KRESET}. wake: first reading after
+       the wake at +/-10 nA against the next {WAKE1} (limit 2 %), no wrong-sign pulse, with TEST
+       switched on and off against the sensor in the first ramp. PD falling to the second latch
+       {WAKE2} against 80 us: not met, on signoff/pending (design notes 91)
+   * - DR-26
+     - Idle 0.1 s, wake into +10 nA: the first latch after the wake spans the power-down and
+       reads about 3 pA
+     - serious
+     - PD's release restarts the counter, WRAPS, OVF and arming as RST_N's does; the host drops
+       the first latch after PD (Reader.reset())
+     - Sequencer testbench: the words after a PD pulse against those after an RST_N pulse
+       ({TBCHECKS} checks, 0 failed). Logic bench: PD mid-ramp, no VALID in power-down. Host
+       tests: the first latch after PD dropped, and read across PD it gives under 5 pA
    * - DR-28
      - The analog top fails LVS while its schematic holds the estimated wire loads between the
        blocks, which are ideal capacitors

@@ -12,6 +12,11 @@ t_d,nom is the one dead-time constant: the time from the threshold crossing to t
 reset, during which photocurrent is lost. Its clock counts are the sequencer's own parameter
 defaults (litint_seq_params, generated from the RTL); it lives here and nowhere else.
 G+ and G- are the stored gain constants, I_0 the stored zero-input reading. All values are SI.
+
+The self-test (TEST 01 or 10) pumps a fixed charge into or out of IN every N_PUMP clocks. Its
+reading rests on the pump capacitor's absolute value, which moves 15 to 20 % over the process,
+so the trim stores each polarity's TEST reading at 27 C and 1.8 V and self_test() compares a
+later TEST reading with the stored one.
 """
 from __future__ import annotations
 
@@ -55,6 +60,15 @@ T_DEAD_NOM = (RESET_CLOCKS + SYNC_CLOCKS_MEAN) * T_CLK + T_CMP_NOM + T_LOOP_NOM
 CODE_MIN, CODE_MAX, CODE_MID = 0, 31, 16
 SWING_CODE0 = 0.255              # V at code 0
 SWING_STEP = 0.0029              # V a code
+
+
+# ---- self-test pump: Ct (VRH - VREF) a packet, one packet every N_PUMP clocks ----
+Q_TEST_NOM = 2.45e-15            # C, 5.45 fF at 0.45 V
+F_TEST = F_CLK / seq.N_PUMP      # Hz
+I_TEST_NOM = Q_TEST_NOM * F_TEST # A, about 4.9 nA
+# A TEST reading passes within this fraction of the stored one: the channel's own drift over
+# supply and temperature is within 5 %, and a pump or channel fault moves it further.
+SELF_TEST_WINDOW = 0.10
 
 
 def swing_of_code(code: int) -> float:
@@ -107,12 +121,15 @@ def raw_reading(n_clocks: int, sign: int, t_dead: float = T_DEAD_NOM) -> float:
 
 @dataclass(frozen=True)
 class Trim:
-    """The constants a part stores: a tap code and a gain per polarity, and the zero reading."""
+    """The constants a part stores: a tap code and a gain per polarity, the zero reading, and
+    the TEST reading of each polarity at 27 C and 1.8 V (None until stored)."""
     code_p: int
     code_n: int
     g_p: float
     g_n: float
     i_0: float
+    test_p: float | None = None
+    test_n: float | None = None
 
     def reading(self, n_clocks: int, sign: int) -> float:
         """I = sign G(sign) Cf_nom 0.3 V / (N T_clk - t_d,nom) - I_0 (an infinity when overrange)."""
@@ -145,9 +162,10 @@ def read_period(n_clocks: int, sign: int, trim: Trim | None = None) -> Reading:
 class Reader:
     """Readings from one channel's latches, fed in the order they come.
 
-    The first latch after RST_N only starts a period. Its own period began at the reset
-    release, where the counter starts from 0 a few clocks later than a regular period's ramp
-    would, so it reads high (0.5 % at 10 nA); call reset() whenever RST_N has been low."""
+    The first latch after RST_N or PD only starts a period. Its own period began at the release,
+    where the counter starts from 0 a few clocks later than a regular period's ramp would, so it
+    reads high (0.5 % at 10 nA); call reset() whenever RST_N has been low or PD high. Without it,
+    the first latch after a power-down of 0.1 s would read about 3 pA at 10 nA (DR-26)."""
 
     def __init__(self, trim: Trim | None = None):
         self.trim = trim
@@ -168,6 +186,16 @@ class Reader:
         if ovf:
             return Reading(0.0, sign, None, underrange=True)
         return read_period(period_clocks(count, prev, wraps), sign, self.trim)
+
+
+def self_test(reading: float, stored: float | None, window: float = SELF_TEST_WINDOW) -> bool:
+    """True when a TEST reading is within `window` of the stored one of its polarity, with the
+    same sign. A missing stored reading, an overrange or an underrange reading fails."""
+    if stored is None or not (math.isfinite(stored) and stored != 0):
+        return False
+    if not math.isfinite(reading) or reading == 0 or (reading > 0) != (stored > 0):
+        return False
+    return abs(reading / stored - 1.0) <= window
 
 
 def read_latches(latches, trim: Trim | None = None):

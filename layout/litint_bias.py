@@ -15,6 +15,9 @@ MP3_W, MP3_L = 1.6, 1       # VCP self-cascode
 MP3B_W, MP3B_L = 0.42, 3
 MN5_W, MN5_L = 2, 4         # VBN diode
 MN4_W, MN4_L, MN4_NF = 25.6, 2, 4   # VTR replica
+SW_W, SW_L = 0.42, 0.5      # power-down switches XSW1 to XSW6
+SW0_W = 1                   # XSW0, on IBIAS
+PI_WN, PI_WP = 0.42, 0.84   # PD's inverter XPI1, XPI2
 
 # ---- unit rows, left to right (D: dummy); VBP's units split evenly about each row's centre,
 # the single units in the middle
@@ -28,7 +31,8 @@ start("litint_bias")
 
 # ======================================================================================
 # floorplan: the NMOS row in its p-tap ring at the bottom, the PMOS row in its n-well ring
-# above it, and the small NMOS devices in a p-tap ring of their own right of the n-well.
+# above it, the small NMOS devices and the NMOS power-down switches in a p-tap ring of their own
+# right of the n-well, and the PMOS switches in a small n-well ring beyond that.
 # Wiring is met1 down the strips, met2 along the rows and met3 between them.
 tracks = {}                 # net -> y of its met2 track
 spans = {}                  # net -> [x_min, x_max] of what sits on its track
@@ -97,6 +101,8 @@ box("nwell", pring[0] - 0.4, pring[1] - 0.4, pring[2] + 0.4, pring[3] + 0.4)
 y_vdd = pring[3] - TAP / 2
 tracks.update({"VBP": YP - GB - GBH / 2, "VBN": YP + TRACK, "VCN": YP + 2 * TRACK,
                "VTR": YP + 3 * TRACK, "VBPC": YP + 4 * TRACK, "VCP": YP + 5 * TRACK})
+# PD and PDB over the switches only, PDB low enough to clear the small ring's top strip
+tracks.update({"PD": YP + 5.85 * TRACK, "PDB": YP + 6.75 * TRACK})
 
 for name, m in punits:
     m.strip(0, y_vdd)
@@ -129,7 +135,12 @@ mn2b = Mos(x, YS, "n", MN2B_W, MN2B_L, contact="r")
 mn2 = Mos(mn2b.right + DG, YS, "n", MN2_W, MN2_L, contact="r")
 mn5 = Mos(mn2.right + DG, YS, "n", MN5_W, MN5_L, contact="r")
 mn4 = Mos(mn5.right + DG, YS, "n", MN4_W / MN4_NF, MN4_L, nf=MN4_NF)
-sring = (sring_x, pring_y, mn4.right + MARGIN + TAP, mn4.gate_edge + MARGIN + TAP)
+switches_n = []
+x = mn4.right + DG
+for net, w in (("VBN", SW_W), ("VCN", SW_W), ("VTR", SW_W), ("IBIAS", SW0_W), ("PDB", PI_WN)):
+    switches_n.append((net, Mos(x, YS, "n", w, SW_L, contact="l")))
+    x = switches_n[-1][1].right + DG
+sring = (sring_x, pring_y, x - DG + MARGIN + TAP, mn4.gate_edge + MARGIN + TAP)
 tap_ring(*sring, "p")
 y_vss_s = sring[1] + TAP / 2
 assert sring[2] <= nring[2] and sring[3] <= pring[3]
@@ -150,6 +161,37 @@ for i in range(1, MN4_NF + 1, 2):
     mn4.strip(i, mn4.gate[2])
     tie("VTR", mn4.sx(i))
 
+# power-down NMOS
+for net, m in switches_n:
+    m.strip(0, y_vss_s)
+    tie("PD", m.gate[0], m.gate[2])
+    if net == "IBIAS":
+        # its track lies below, in the NMOS ring
+        y = YP + 0.3                # between the VBP and VBN tracks
+        stack(m.sx(1), y, 1, 3)
+        stack(m.sx(1), tracks["IBIAS"], 2, 3)
+        wire("met3", m.sx(1), y, m.sx(1), tracks["IBIAS"], 0.3)
+        on_track("IBIAS", m.sx(1))
+    else:
+        tie(net, m.sx(1), m.at(0.5))
+
+# ---- power-down PMOS in their own n-well ring, hanging from its top strip as the PMOS row does
+dring_x = sring[2] + 0.4 + 1.0
+x = dring_x + TAP + MARGIN
+switches_p = []
+for net, w in (("VBP", SW_W), ("VBPC", SW_W), ("VCP", SW_W), ("PDB", PI_WP)):
+    switches_p.append((net, Mos(x, yp_top - w, "p", w, SW_L, flip=True, contact="l")))
+    x = switches_p[-1][1].right + DG
+dring = (dring_x, pring_y, x - DG + MARGIN + TAP, pring[3])
+tap_ring(*dring, "n")
+box("nwell", dring[0] - 0.4, dring[1] - 0.4, dring[2] + 0.4, dring[3] + 0.4)
+wire("met1", pring[2] - TAP / 2, y_vdd, dring[0] + TAP / 2, y_vdd, 0.32)    # VDD over the small ring
+assert dring[2] <= nring[2]
+for net, m in switches_p:
+    m.strip(0, y_vdd)
+    tie("PD" if net == "PDB" else "PDB", m.gate[0], m.gate[2])
+    tie(net, m.sx(1), m.at(0.5))
+
 # the small ring's VSS down to the NMOS ring
 for x in (sring[0] + TAP / 2, sring[2] - TAP / 2):
     wire("met1", x, y_vss_s, x, nring[3] - TAP / 2, 0.5)
@@ -162,7 +204,7 @@ join_tracks(nunits[13][1].right + DG / 2, "VBP_N", "VBP")
 
 # ---- tracks, ports at the right edge
 x_edge = nring[2]
-ports = ["IBIAS", "VBP", "VBN", "VCN", "VTR", "VBPC", "VCP"]
+ports = ["IBIAS", "VBP", "VBN", "VCN", "VTR", "VBPC", "VCP", "PD"]
 for net in ports:
     on_track(net, x_edge - 0.3)
 for net, (xa, xb) in spans.items():

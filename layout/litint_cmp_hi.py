@@ -10,6 +10,7 @@ PAIR_W, PAIR_L = 25, 4                  # XM1, XM2: two fingers each
 TAIL_W, TAIL_L = 2, 4                   # XM3A, XM3B, XM7
 MIR_W, MIR_L = 3, 3                     # XM4, XM5, XM6
 INV_WN, INV_WP, INV_L = 0.42, 0.84, 1   # XM8 to XM11
+SW_W, PD_WN, PD_WP, PD_L = 0.42, 0.42, 0.84, 0.5   # XM14, XM15; XM12, XM13
 MARGIN = 0.6                            # device to ring
 WM2 = 0.32                              # met2 wires
 
@@ -19,6 +20,7 @@ start("litint_cmp_hi")
 # ======================================================================================
 # floorplan, bottom to top: in the p-tap ring the tail row and the input pair (output inverters'
 # NMOS on the right), then in the n-well ring the mirror row (inverters' PMOS on the right).
+# The power-down devices sit in the right-hand column, XM14 above XM5's drain.
 # Horizontal wiring on met2, vertical on met3.
 dummy_length = PAIR_L + 2 * SD
 pair_length = 4 * PAIR_L + 5 * SD
@@ -33,7 +35,8 @@ y_pair_top = y_pair + PAIR_W
 y_ptop = y_pair_top + GB + GBH + MARGIN                       # p-ring top strip, inner edge
 y_nring = y_ptop + TAP + 0.5 + 0.4                            # n-ring, outer bottom
 y_mirror = y_nring + TAP + MARGIN + GB + GBH
-y_ntop = y_mirror + MIR_W + MARGIN                            # n-ring top strip, inner edge
+y_sw = y_mirror + MIR_W + 0.65                                # XM14, clear of the mirror
+y_ntop = y_sw + SW_W + GB + GBH + MARGIN                      # n-ring top strip, inner edge
 
 # ---- input pair: A B B A (A = XM2 on INM, B = XM1 on INP), a dummy finger at each end
 # XM1 takes the inner fingers, so X is the one middle strip and the two outer strips, with the
@@ -141,6 +144,42 @@ wire("met2", m10.gate[0], m10.gate[2], m11.gate[0], m11.gate[2], WM2)
 wire("met2", m8.sx(1), y_between, m10.gate[0], y_between, WM2)
 wire("met2", m10.sx(1), y_between, x_right, y_between, WM2)
 label("met2", x_right - 0.25, y_between, "CMP")
+
+# ---- power-down NMOS, under the output inverters
+# XM15 (Y) and XM12 (PDB) share one diffusion and its middle VSS strip.
+m15 = Mos(m8.x, y_inv_n - 2.6, "n", PD_WN, PD_L, nf=2)
+y_pd = m15.gate[2]
+y_sw_mid = m15.at(0.5)
+via1(m15.sx(0), y_sw_mid)
+wire("met2", x_y, y_sw_mid, m15.sx(0), y_sw_mid, WM2)
+stack(x_y, y_sw_mid, 2, 3)
+y_sw_vss = m15.y - 0.45
+m15.strip(1, y_sw_vss)
+wire("met1", m15.sx(1), y_sw_vss, x_right - TAP / 2, y_sw_vss, 0.26)
+x_pd = m15.gate[0]
+via1(x_pd, y_pd)
+wire("met2", x_pd, y_pd, x_right, y_pd, WM2)
+label("met2", x_right - 0.25, y_pd, "PD")
+
+# XM13 above the inverters' PMOS, with PD and PDB brought up on met3
+m13 = Mos(m15.sx(1) - SD / 2, y_mirror + INV_WP + 0.9, "p", PD_WP, PD_L, flip=True)
+m13.strip(0, y_nring_top)
+x_pdb = m15.sx(2)
+y_pdb_n, y_pdb_p = m15.at(0.5), m13.at(0.5)
+via1(x_pdb, y_pdb_n)
+via1(x_pdb, y_pdb_p)
+riser(x_pdb, y_pdb_n, y_pdb_p)
+riser(x_pd, y_pd, m13.gate[2])
+via1(x_pd, m13.gate[2])
+wire("met1", x_pd, m13.gate[2], m13.gate[0], m13.gate[2], 0.23)
+
+# XM14 sits on XM5's drain strip, so that X gains only a short strip and XM14's own drain.
+m14 = Mos(m5.sx(1) + SD / 2 - (PD_L + 2 * SD), y_sw, "p", SW_W, PD_L, contact="r")
+wire("met1", m5.sx(1), y_mirror + MIR_W, m5.sx(1), y_sw + SW_W / 2, 0.26)
+m14.strip(0, y_nring_top)
+via1(m14.gate[0], m14.gate[2])
+wire("met2", x_pdb, y_pdb_p, x_pdb, m14.gate[2], WM2)
+wire("met2", m14.gate[0], m14.gate[2], x_pdb, m14.gate[2], WM2)
 
 # ---- n-tap ring (VDD) in its n-well
 tap_ring(0, y_nring, x_right, y_ntop + TAP, "n")

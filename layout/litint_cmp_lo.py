@@ -3,13 +3,14 @@
 import sys
 
 from primitives import (DG, GB, GBH, SD, TAP, Mos, box, diff_pair, label, riser, row, stack, start,
-                        tap_ring, tap_strip, tie_off, via1, wire, write)
+                        tap_ring, tap_strip, tie_off, via1, via2, wire, write)
 
 # ---- device sizes, equal to spice/litint_cmp_lo.spice (um)
 PAIR_W, PAIR_L = 25, 4                  # XM1, XM2: two fingers each
 TAIL_W, TAIL_L = 8, 8                   # XM3A, XM3B, XM7
 MIR_W, MIR_L = 0.5, 8                   # XM4, XM5, XM6
 INV_WN, INV_WP, INV_L = 0.42, 0.84, 1   # XM8, XM9
+SW_W, PD_WN, PD_WP, PD_L = 0.42, 0.42, 0.84, 0.5   # XM10, XM11; XM12, XM13
 MARGIN = 0.6                            # device to ring
 WM2 = 0.32                              # met2 wires
 
@@ -19,14 +20,16 @@ start("litint_cmp_lo")
 # ======================================================================================
 # floorplan, bottom to top: in the p-tap ring the mirror row (the inverter's NMOS on the right),
 # then in the n-well ring the input pair (the inverter's PMOS on the right) and the tail row.
-# Horizontal wiring on met2, vertical on met3.
+# The power-down NMOS hang under the mirror row, XM10 below XM5's drain; their PMOS sit right
+# of the pair. Horizontal wiring on met2, vertical on met3.
 dummy_length = PAIR_L + 2 * SD
 pair_length = 4 * PAIR_L + 5 * SD
 row_length = 5 * (TAIL_L + 2 * SD) + 4 * DG                  # tail and mirror rows alike
 x_row = TAP + MARGIN
 xc = x_row + row_length / 2                                   # the rows' common centre
 
-y_mirror = TAP + MARGIN + 0.2
+y_sw = TAP + MARGIN + GB + GBH                                # XM10 and XM12, gate bars below
+y_mirror = y_sw + SW_W + 0.65                                 # clear of their poly
 y_ptop = y_mirror + MIR_W + GB + GBH + MARGIN                 # p-ring top strip, inner edge
 y_nring = y_ptop + TAP + 0.5 + 0.4                            # n-ring, outer bottom
 y_pair = y_nring + TAP + MARGIN + GB + GBH
@@ -35,6 +38,7 @@ y_tap = y_pair_top + GB + GBH + 0.85                          # n-tap strip betw
 y_tail = y_tap + TAP + 0.85 + GB + GBH
 y_ntop = y_tail + TAIL_W + MARGIN                             # n-ring top strip, inner edge
 y_between = y_ptop + TAP + 0.45
+y_side = y_pair + 5.0                                         # VDD ties right and left of the pair
 
 # ---- input pair: A B B A (A = XM2 on INM, B = XM1 on INP), a dummy finger at each end
 # XM1 takes the inner fingers, so X is the one middle strip and the two outer strips, with the
@@ -117,6 +121,40 @@ wire("met2", m8.sx(1), m8.at(0.5), m9.sx(1), m9.at(0.5), WM2)
 wire("met2", m8.sx(1), y_between, x_right, y_between, WM2)
 label("met2", x_right - 0.25, y_between, "CMP")
 
+# ---- power-down NMOS under the mirror row, PD along the bottom to the right edge
+# XM10 sits under XM5's drain strip, so that X gains only a short strip and XM10's own drain.
+m10 = Mos(m5.sx(1) + SD / 2 - (PD_L + 2 * SD), y_sw, "n", SW_W, PD_L, flip=True, contact="r")
+wire("met1", m5.sx(1), y_sw + SW_W / 2, m5.sx(1), y_mirror, 0.26)
+x_pdb = x_y + 2.45
+m12 = Mos(x_pdb + SD / 2 - (PD_L + 2 * SD), y_sw, "n", PD_WN, PD_L, flip=True, contact="r")
+for m in (m10, m12):
+    m.strip(0, TAP / 2)
+    via1(m.gate[0], m.gate[2])
+y_pd = m10.gate[2]
+wire("met2", m10.gate[0], y_pd, x_right, y_pd, WM2)
+label("met2", x_right - 0.25, y_pd, "PD")
+
+# XM11 under the VDD tie right of the pair, XM13 over it, PD and PDB up on met3
+m11 = Mos(x_y + 0.5, y_side - 0.5 - SW_W, "p", SW_W, PD_L, flip=True)
+m13 = Mos(m12.x, y_side + 0.5, "p", PD_WP, PD_L)
+m11.strip(1, y_side)
+m13.strip(0, y_side)
+y_y = m11.at(0.5)
+via1(m11.sx(0), y_y)
+wire("met2", x_y, y_y, m11.sx(0), y_y, WM2)
+stack(x_y, y_y, 2, 3)
+y_pdb_n, y_pdb_p = m12.at(0.5), m13.at(0.5)
+via1(x_pdb, y_pdb_n)
+via1(x_pdb, y_pdb_p)
+riser(x_pdb, y_pdb_n, y_pdb_p)
+via1(m11.gate[0], m11.gate[2])
+wire("met2", m11.gate[0], m11.gate[2], x_pdb, m11.gate[2], WM2)
+via2(x_pdb, m11.gate[2])
+x_pd = x_pdb + 0.8
+riser(x_pd, y_pd, m13.gate[2])
+via1(x_pd, m13.gate[2])
+wire("met1", m13.gate[0], m13.gate[2], x_pd, m13.gate[2], 0.23)
+
 # ---- p-tap ring (VSS)
 tap_ring(0, 0, x_right, y_ptop + TAP, "p")
 label("met1", TAP / 2, TAP / 2, "VSS")
@@ -128,7 +166,6 @@ tap_strip(TAP, y_tap, x_right - TAP, y_tap + TAP, "n")
 box("met1", TAP / 2, y_tap + TAP / 2 - 0.16, x_right - TAP / 2, y_tap + TAP / 2 + 0.16)
 box("nwell", -0.4, y_nring - 0.4, x_right + 0.4, y_ntop + TAP + 0.4)
 label("met1", TAP / 2, y_ntop + TAP / 2, "VDD")
-y_side = y_pair + 5.0
 wire("met1", TAP / 2, y_side, dummy_left.sx(0), y_side, 0.26)
 wire("met1", dummy_right.sx(1), y_side, x_right - TAP / 2, y_side, 0.26)
 height = y_ntop + TAP + 0.4

@@ -2,7 +2,7 @@
 # litint_integ layout (sky130A), drawn with klayout.db
 import sys
 
-from primitives import (CAP_GAP, DG, GB, GBH, SD, TAP, Mos, box, label, mim_array, stack,
+from primitives import (CAP_GAP, DG, GB, GBH, SD, TAP, Mos, box, cut, label, mim_array, stack,
                         start, tap_ring, tap_strip, via1, via2, via3, wire, write)
 
 
@@ -11,7 +11,8 @@ XM1_W, XM1_L, XM1_NF = 640, 2, 64       # input device
 XM2_W, XM2_L, XM2_NF = 40, 1, 4         # NMOS cascode
 XM3_W, XM3_L, XM3_NF = 80, 1, 8         # PMOS cascode
 XM4_W, XM4_L, XM4_NF = 200, 8, 20       # PMOS load
-DRV_WN, DRV_WP, DRV_L = 0.42, 1, 0.15   # phase driver inverters
+DRV_WN, DRV_WP = 0.42, 1                # phase driver inverters
+DRV_LN, DRV_LP = 0.15, 0.18
 SA_W, SA_L = 1, 0.5                     # XSA1, XSA2
 SA3_W, SA3_L = 0.42, 0.5                # XSA3
 SAD_W = 0.5                             # XSAD
@@ -24,6 +25,10 @@ FBD_WN, FBD_WP = 4, 4
 ZA_WN, ZA_WP, ZA_L = 4, 4, 0.15             # S_azc
 BS_W, BS_L = 0.84, 0.15                   # XBS, the load's bias sample switch
 BSD_W = 0.42                              # XBSD
+TI_W, TID_W, TR_W = 0.84, 0.42, 0.84      # self-test pump: XTI1, its dummy XTID, XTR1
+TBD_W, TRD_W = 0.42, 0.42                 # plate B's dummies XTBD, XTRD
+TA_WN, TA_WP = 0.42, 0.84                 # plate-A inverter XTA2, XTA1
+PUMP_L = 0.15
 
 # ---- capacitors (cap_mim_m3_1 units)
 CF_SIDE = 21.69
@@ -31,6 +36,7 @@ CS_SIDE, CS_UNITS, CS_COLS = 24.85, 100, 10
 CL_SIDE, CL_UNITS, CL_COLS = 24.85, 10, 4
 CA_SIDE, CA_UNITS, CA_COLS = 24.85, 100, 10
 CB_SIDE, CB_UNITS, CB_COLS = 24.85, 32, 4
+CT_SIDE = 1.5
 
 start("litint_integ")
 
@@ -84,8 +90,8 @@ def up_to_track(net, x, y):
 
 def inverter(x, net_in, net_out):
     # NMOS in the NMOS row, PMOS above it, gate and drain joined by met1 across the channel
-    n = Mos(x, YN, "n", DRV_WN, DRV_L, contact="l")
-    p = Mos(x, YPT - DRV_WP, "p", DRV_WP, DRV_L, flip=True, contact="l")
+    n = Mos(x, YN, "n", DRV_WN, DRV_LN, contact="l")
+    p = Mos(x, YPT - DRV_WP, "p", DRV_WP, DRV_LP, flip=True, contact="l")
     n.strip(0, YS + 0.25)
     p.strip(0, YVD + 0.25)
     wire("met1", n.gate[0], n.gate[2], p.gate[0], p.gate[2], 0.26)
@@ -117,16 +123,18 @@ ring_margin = 0.6
 yi = YN + 1.6                              # devices in wells and rings
 
 
-def pwell_island(x, specs):
+def pwell_island(x, specs, y=yi, y_vdd=None):
     """NMOS devices side by side in an isolated p-well: a p-tap ring (the well's net) inside a
-    deep n-well whose n-well ring is tapped to VDD; x is the n-well's outer left edge.
-    specs: (w, l, lvt) for each device, left to right. Returns devices, p-ring, n-ring, outer edge."""
+    deep n-well whose n-well ring is tapped to VDD; x is the n-well's outer left edge, y the
+    devices' diffusion bottom, y_vdd the VDD line the n-well ring rises to (the rail by default).
+    specs: (w, l, lvt) for each device, left to right, with an optional fourth item for the
+    gate contact's side ("l" by default). Returns devices, p-ring, outer edge."""
     xi = x + 0.4 + 1.1 + 0.4 + TAP + ring_margin
     devices = []
-    for w, l, lvt in specs:
-        devices.append(Mos(xi, yi, "n", w, l, lvt=lvt, contact="l"))
+    for w, l, lvt, *side in specs:
+        devices.append(Mos(xi, y, "n", w, l, lvt=lvt, contact=side[0] if side else "l"))
         xi = devices[-1].right + DG
-    ring = (devices[0].x - ring_margin - TAP, yi - ring_margin - TAP,
+    ring = (devices[0].x - ring_margin - TAP, y - ring_margin - TAP,
             devices[-1].right + ring_margin + TAP,
             max(m.gate_edge for m in devices) + ring_margin + TAP)
     tap_ring(*ring, "p")
@@ -141,10 +149,11 @@ def pwell_island(x, specs):
     nring = (hole[0] - 0.45 - TAP, hole[1] - 0.45 - TAP, hole[2] + 0.45 + TAP, hole[3] + 0.45 + TAP)
     tap_ring(*nring, "n")
     # the n-well ring's VDD: met3 up to the rail
+    y_vdd = YVD + 0.25 if y_vdd is None else y_vdd
     xv = nring[0] + TAP / 2
     stack(xv, nring[3] - TAP / 2, 1, 3)
-    wire("met3", xv, nring[3] - TAP / 2, xv, YVD + 0.25, 0.3)
-    stack(xv, YVD + 0.25, 1, 3)
+    wire("met3", xv, nring[3] - TAP / 2, xv, y_vdd, 0.3)
+    stack(xv, y_vdd, 1, 3)
     return devices, ring, outer
 
 
@@ -474,6 +483,171 @@ stack(x_shield, YS + TAP / 2, 1, 3)
 to_bus("SHIELD", x_shield, YS + TAP / 2)
 for net in BUS:
     wire("met2", 0.5, BUS_Y[net], bus_end[net], BUS_Y[net], 0.4)
+
+# ======================================================================================
+# self-test pump above Cf: the switches in an isolated p-well at VREF, phase lines over its
+# top, the drivers and XTA1 above them, and the pump's own port lines at the top. Ct sits
+# beside the well. IN drops straight onto Cf's top plate.
+PUMP_TRACKS = ["PIB", "PIT", "PRB", "PRT", "PAB"]
+PUMP_BUS = ["VRH", "PUMP_A", "PUMP_REF", "PUMP_IN"]
+x_pump = 4.2                               # the well's outer left edge
+yp = cf[3] + 2.0 + 3.0                     # the switches' diffusion bottom
+y_pump_track = {net: yp + 1.9 + 0.7 * k for k, net in enumerate(PUMP_TRACKS)}
+y_pump_vss = yp + 5.0                      # p-tap strip under the drivers
+y_pump_n = y_pump_vss + 1.2                # driver NMOS row, diffusion bottom
+y_pump_out = y_pump_n + 1.2                # the drivers' output vias
+# the n-well clears the deep n-well by 4.5 um
+y_pump_p = yp + 9.0                        # driver PMOS row, diffusion bottom
+y_pump_vdd = y_pump_p + DRV_WP + 0.6       # n-tap strip
+y_pump_bus = {net: y_pump_vdd + 1.85 + 1.0 * k for k, net in enumerate(PUMP_BUS)}
+
+
+def small_mim(x, y, side):
+    """A cap_mim_m3_1 too small for mim()'s 5 x 5 via3 array: capm with four via3 at its centre
+    and a met4 pad just over them (the caller draws the met3 plate). Returns the capm box."""
+    box("capm", x, y, x + side, y + side)
+    cx, cy = x + side / 2, y + side / 2
+    for i in (-1, 1):
+        for j in (-1, 1):
+            cut("via3", cx + 0.2 * i, cy + 0.2 * j, 0.2)
+    box("met4", cx - 0.365, cy - 0.365, cx + 0.365, cy + 0.365)
+    return x, y, x + side, y + side
+
+
+def pump_riser(x, y_from, y_to):
+    # met1 point to met2 line through met3
+    stack(x, y_from, 1, 3)
+    wire("met3", x, y_from, x, y_to, 0.3)
+    via2(x, y_to)
+
+
+def pump_inverter(x):
+    # NMOS on the pump's VSS strip, PMOS from its VDD strip, gates and drains joined in met1
+    n = Mos(x, y_pump_n, "n", DRV_WN, DRV_LN, contact="l")
+    p = Mos(x, y_pump_p, "p", DRV_WP, DRV_LP, flip=True, contact="l")
+    n.strip(0, y_pump_vss + 0.25)
+    p.strip(0, y_pump_vdd + 0.25)
+    wire("met1", n.gate[0], n.gate[2], p.gate[0], p.gate[2], 0.26)
+    wire("met1", n.sx(1), n.at(0.5), p.sx(1), p.at(0.5), 0.26)
+    return n, p
+
+
+# Plate B's devices sit together in the middle. Each phase line must couple to plate B about as
+# much as its partner does (PIT as PRT, PIB as PRB), since the difference reaches IN every
+# cycle: 0.06 fC on the extracted block before this was done. So XTI1's gate is contacted over
+# its plate-B side as XTR1's is, B's via stack sits under PIT's driver output, and B's feed to
+# Ct runs below the gates.
+(tid, ti1, tbd, trd, tr1, ta2), tring, t_outer = pwell_island(
+    x_pump, [(TID_W, PUMP_L, True), (TI_W, PUMP_L, True, "r"), (TBD_W, PUMP_L, True),
+             (TRD_W, PUMP_L, True), (TR_W, PUMP_L, True), (TA_WN, PUMP_L, True)],
+    y=yp, y_vdd=y_pump_vdd + 0.25)
+y_bar = yp + 0.21
+# IN: the dummy's strips and XTI1's drain on one met1 bar, then down to Cf's top plate
+wire("met1", tid.sx(0), y_bar, ti1.sx(0), y_bar, 0.26)
+x_in_pump = tid.right + DG / 2
+stack(x_in_pump, y_bar, 1, 4)
+wire("met4", x_in_pump, y_bar, x_in_pump, cf[3], 0.6)
+# plate B: XTI1's source, both dummies and XTR1's drain on one bar, up to Ct's top plate in met4
+wire("met1", ti1.sx(1), y_bar, tr1.sx(0), y_bar, 0.26)
+x_ctb = ti1.right + DG / 2
+y_ctb = yp - 0.38                          # clear of the gates' end caps
+wire("met1", x_ctb, y_ctb, x_ctb, y_bar, 0.26)
+stack(x_ctb, y_ctb, 1, 4)
+# VREF sides down to the ring
+tr1.strip(1, tring[1] + TAP / 2)
+ta2.strip(0, tring[1] + TAP / 2)
+# VREF from the ring's lower left corner, met3 down the left edge to S_rin's well
+x_vref_pump = tring[0] + TAP / 2
+stack(x_vref_pump, tring[1] + TAP / 2, 1, 3)
+wire("met3", x_vref_island, tring[1] + TAP / 2, x_vref_pump, tring[1] + TAP / 2, 0.3)
+wire("met3", x_vref_island, ring[1] + TAP / 2, x_vref_island, tring[1] + TAP / 2, 0.3)
+# gates up to the phase lines
+pump_vias = {}                             # net -> x of each via on its phase line
+for m, net in ((tid, "PIB"), (ti1, "PIT"), (tbd, "PIB"), (trd, "PRB"), (tr1, "PRT"), (ta2, "PAB")):
+    stack(m.gate[0], m.gate[2], 1, 3)
+    # a riser shorter than a micron is as wide as its via pads, which leaves no notch
+    riser_w = 0.5 if y_pump_track[net] - m.gate[2] < 1.0 else 0.3
+    wire("met3", m.gate[0], m.gate[2], m.gate[0], y_pump_track[net], riser_w)
+    pump_vias.setdefault(net, []).append(m.gate[0])
+
+# ---- drivers: complement and true for PUMP_IN and PUMP_REF, complement for PUMP_A, then XTA1
+# at the switches' pitch, each output riser midway between two gate risers
+pitch = ti1.x - tid.x
+x_drv = tid.gate[0] + pitch / 2 - (SD + DRV_LN + SD / 2)
+inverters = [pump_inverter(x_drv + pitch * k) for k in range(5)]
+ta1 = Mos(x_drv + pitch * 5, y_pump_p, "p", TA_WP, PUMP_L, flip=True, contact="l")
+# complement to the next gate on met1
+for (n, _), (m, _) in ((inverters[0], inverters[1]), (inverters[2], inverters[3])):
+    wire("met1", n.sx(1), y_pump_out, m.gate[0], y_pump_out, 0.26)
+n5 = inverters[4][0]
+wire("met1", n5.sx(1), y_pump_out, ta1.gate[0], y_pump_out, 0.26)
+wire("met1", ta1.gate[0], y_pump_out, ta1.gate[0], ta1.gate[2], 0.26)
+# outputs down to the phase lines
+for k, net in ((0, "PIB"), (1, "PIT"), (2, "PRB"), (3, "PRT"), (4, "PAB")):
+    n = inverters[k][0]
+    stack(n.sx(1), y_pump_out, 1, 3)
+    wire("met3", n.sx(1), y_pump_out, n.sx(1), y_pump_track[net], 0.3)
+    pump_vias[net].append(n.sx(1))
+for net, xs in pump_vias.items():
+    xs.sort()
+    wire("met2", xs[0], y_pump_track[net], xs[-1], y_pump_track[net], 0.3)
+    # XTI1's gate riser and its driver's output meet in met3 alone, too close for two via2
+    placed = []
+    for x in xs:
+        if not placed or x - placed[-1] >= 0.4:
+            via2(x, y_pump_track[net])
+            placed.append(x)
+    # neighbouring vias are joined in met3 too, where their pads are closer than the spacing
+    for xa, xb in zip(xs, xs[1:]):
+        if xb - xa < 1.0:
+            wire("met3", xa, y_pump_track[net], xb, y_pump_track[net], 0.5)
+# inputs up to the pump's port lines
+pump_end = {}
+for k, net in ((0, "PUMP_IN"), (2, "PUMP_REF"), (4, "PUMP_A")):
+    p = inverters[k][1]
+    pump_riser(p.gate[0], p.gate[2], y_pump_bus[net])
+    pump_end[net] = p.gate[0]
+# XTA1's source on VRH
+pump_riser(ta1.sx(0), ta1.at(0.5), y_pump_bus["VRH"])
+pump_end["VRH"] = ta1.sx(0)
+
+# ---- Ct beside the well, bottom plate on CTA (met3), top plate on CTB (met4)
+# The plates are kept small and the two feeds apart: every fF between CTA and CTB adds to
+# the packet, whose budget is 1 % of a ramp. CTB comes in low in met4, CTA from above in met3.
+x_ct = t_outer[2] + 0.3
+y_ct = y_ctb - CT_SIDE / 2
+ct = small_mim(x_ct, y_ct, CT_SIDE)
+ct_plate = (ct[0] - 0.14, ct[1] - 0.14, ct[2] + 0.14, ct[3] + 0.14)
+box("met3", *ct_plate)
+x_ct_mid = (ct[0] + ct[2]) / 2
+wire("met4", x_ctb, y_ctb, x_ct_mid, y_ctb, 0.4)
+# plate A: XTA2's drain up past its gate bar, then met2 over the ring and met3 down onto the plate
+y_cta = ta2.gate_edge + 0.55
+ta2.strip(1, y_cta)
+via1(ta2.sx(1), y_cta)
+wire("met2", ta2.sx(1), y_cta, x_ct_mid, y_cta, 0.32)
+via2(x_ct_mid, y_cta)
+wire("met3", x_ct_mid, y_cta, x_ct_mid, ct_plate[3] - 0.25, 0.5)
+# and XTA1's drain down onto the same met2 line
+ta1.strip(1, y_pump_out)
+stack(ta1.sx(1), y_pump_out, 1, 3)
+wire("met3", ta1.sx(1), y_pump_out, ta1.sx(1), y_cta, 0.3)
+via2(ta1.sx(1), y_cta)
+
+# ---- the pump's rails, well and port lines
+ps_left, ps_right = 0.4, ta1.right + 0.8
+tap_strip(ps_left, y_pump_vss, ps_right, y_pump_vss + TAP, "p")
+tap_strip(ps_left, y_pump_vdd, ps_right, y_pump_vdd + TAP, "n")
+box("nwell", ps_left - 0.4, y_pump_p - 0.5, ps_right + 0.4, y_pump_vdd + 0.9)
+# VSS and VDD up the left edge from the band's rails
+wire("met3", x_shield, YS + TAP / 2, x_shield, y_pump_vss + 0.25, 0.6)
+stack(x_shield, y_pump_vss + 0.25, 1, 3)
+x_vdd_pump = outer[0] + 0.8                 # S_rin's n-well ring riser
+wire("met3", x_vdd_pump, YVD + 0.25, x_vdd_pump, y_pump_vdd + 0.25, 0.3)
+stack(x_vdd_pump, y_pump_vdd + 0.25, 1, 3)
+for net in PUMP_BUS:
+    wire("met2", 0.5, y_pump_bus[net], pump_end[net], y_pump_bus[net], 0.4)
+    label("met2", 1.2, y_pump_bus[net], net)
 
 if __name__ == "__main__":
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/litint_integ.gds"

@@ -7,8 +7,8 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice", "gen"))
 from litint_ladder import HI0, LO0, N, W, L  # noqa: E402  (the netlist generator's constants)
 
-from primitives import (CAP_GAP, SD, Mos, box, cut, label, mim, stack, start, tap_strip,  # noqa: E402
-                        via1, via2, wire, write)
+from primitives import (CAP_GAP, GB, GBH, SD, Mos, box, cut, label, mim, stack, start,  # noqa: E402
+                        tap_strip, via1, via2, wire, write)
 
 # ---- string of res_high_po units (the kit's PCell geometry for w = 1.41)
 ROW_UNITS = 31                  # odd, so that a row ends on the other head from its start
@@ -23,10 +23,14 @@ RING = 1.2                      # resistor marker to substrate ring
 
 # ---- transmission-gate cells and inverters (spice/litint_ladder.spice)
 TG_WN, TG_WP, TG_L = 1, 2, 0.15
-INV_WN, INV_WP = 0.42, 0.84
+INV_WN, INV_WP, INV_LP = 0.42, 0.84, 0.18
 PAIR = PX - 0.44                # second device of a cell, so that its inputs sit one unit apart
 LINE = 0.6                      # pitch of gate lines and tracks
 INV_PITCH = 2.4
+
+# ---- bottom switch and PD's inverter, above the right array
+SB_W, SB_L, SB_NF = 12, 0.15, 4
+PI_WN, PI_WP, PI_L = 0.42, 0.84, 0.5
 
 # ---- decaps: seven 30 x 30 um plates an output
 MIM_SIDE, MIM_COLS, MIM_ROWS = 30, 5, 3
@@ -163,11 +167,6 @@ for r in range(ROWS):
             x1, x2 = x_unit(a, -1), x_unit(a, p_end) - PAD - 0.35
         shield(x1, x2, y)
 
-# the string's foot on the dummy row above it
-a, s = slot(0)
-p = position(0, 0)
-box("met1", x_unit(a, p) - PAD, y_unit(s) + L / 2, x_unit(a, p) + PAD, y_unit(s + 1))
-
 # the left array's last row into the right array's first, in met2
 a, s, p = row_end[ROWS_A * ROW_UNITS]
 b, t = slot(ROWS_A)
@@ -221,9 +220,9 @@ class Tree:
         via1(x1, self.y(v))
         via1(x2, self.y(v))
 
-    def mos(self, x, v1, kind, w, bar_in):
+    def mos(self, x, v1, kind, w, bar_in, l=TG_L):
         # diffusion from v1 to v1 + w; its gate bar toward the string (bar_in) or away from it
-        return Mos(x, self.y(v1 + w), kind, w, TG_L, flip=not bar_in, contact="c")
+        return Mos(x, self.y(v1 + w), kind, w, l, flip=not bar_in, contact="c")
 
     @staticmethod
     def row(v0, lines_p, lines_n):
@@ -277,7 +276,7 @@ class Tree:
         return pins
 
     def inverter(self, m, x, s, sb):
-        p = self.mos(x, m["p"], "p", INV_WP, True)
+        p = self.mos(x, m["p"], "p", INV_WP, True, INV_LP)
         n = self.mos(x, m["n"] + TG_WN - INV_WN, "n", INV_WN, False)
         v_p, v_n = m["p"] + INV_WP / 2, m["n"] + TG_WN - INV_WN / 2
         wire("met1", p.sx(1), self.y(v_p), n.sx(1), self.y(v_n), 0.26)
@@ -418,6 +417,50 @@ label("met2", x_vdd, y_bottom + 0.5, "VDD")
 # VRH out to the right edge
 wire("met2", x_vrh, y_vrh, x_right, y_vrh, 0.4)
 label("met2", x_right - 0.3, y_vrh, "VRH")
+
+# ======================================================================================
+# bottom switch above the right array, its sources on that ring's top strip
+# The string's foot (SB, the first unit's top head) reaches it over the gap between the arrays
+# in 13 um of wide met2, about 3 Ohm.
+a, s = slot(0)
+p = position(0, 0)
+y_ring = rings[1][3] - 0.25
+x_sb = rings[1][0] + 0.8
+xsb = Mos(x_sb, y_ring + 1.0, "n", SB_W / SB_NF, SB_L, nf=SB_NF)
+for i in range(0, SB_NF + 1, 2):
+    xsb.strip(i, y_ring)
+y_sb = xsb.at(0.5)
+x_gap = (rings[0][2] + rings[1][0]) / 2
+via1(x_unit(a, p), head_y(s, True))
+wire("met2", x_unit(a, p), head_y(s, True), x_gap, head_y(s, True), 0.6)
+wire("met2", x_gap, head_y(s, True), x_gap, y_sb, 0.6)
+wire("met2", x_gap, y_sb, xsb.sx(SB_NF - 1), y_sb, 0.4)
+for i in range(1, SB_NF, 2):
+    via1(xsb.sx(i), y_sb)
+
+# PD's inverter right of it, its PMOS in a small n-well above the NMOS, drains joined on the
+# left and gates on the right
+x_pi = xsb.right + 1.0
+pi_n = Mos(x_pi, xsb.y, "n", PI_WN, PI_L, contact="r")
+pi_p = Mos(x_pi, pi_n.gate_edge + 0.8 + GB + GBH, "p", PI_WP, PI_L, flip=True, contact="r")
+pi_n.strip(1, y_ring)
+y_ntap = pi_p.y + PI_WP + 0.6
+tap_strip(x_pi + 0.5, y_ntap, x_pi + 2.5, y_ntap + 0.5, "n")
+box("nwell", x_pi - 0.5, pi_n.gate_edge + 0.05, x_pi + 2.9, y_ntap + 0.9)
+pi_p.strip(1, y_ntap + 0.25)
+wire("met1", pi_n.gate[0], pi_n.gate[2], pi_p.gate[0], pi_p.gate[2], 0.26)
+y_pdb = xsb.gate[2]
+wire("met1", pi_n.sx(0), pi_n.at(0.5), pi_n.sx(0), y_pdb, 0.26)
+wire("met1", xsb.gate[1], y_pdb, pi_n.sx(0), y_pdb, 0.23)
+
+# PD out to the right edge, VDD from the left edge's rail over the left array's dummy row
+y_pd = (pi_n.gate[2] + pi_p.gate[2]) / 2
+via1(pi_n.gate[0], y_pd)
+wire("met2", pi_n.gate[0], y_pd, x_right, y_pd, 0.3)
+label("met2", x_right - 0.3, y_pd, "PD")
+for dx in (0.75, 1.75):
+    via1(x_pi + dx, y_ntap + 0.25)
+wire("met2", x_vdd, y_ntap + 0.25, x_pi + 1.75, y_ntap + 0.25, 0.5)
 
 # ======================================================================================
 # decaps over the whole block: the bottom plates one met3 sheet on VSS, the top plates

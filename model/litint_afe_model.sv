@@ -5,7 +5,9 @@
 // so the 1 GOhm sensor resistor feeds back a current that grows along the ramp. Each comparator
 // fires one delay after OUT passes its threshold plus offset; the delay follows OUT's slope.
 // The reset phases come from the sequencer's PHI_AZ, PHI_RST and PHI_INT, and every event is
-// computed at its exact time, so the counts land on the same 32 MHz clock as on the chip.
+// computed at its exact time, so the counts land on the same 32 MHz clock as on the chip. The
+// self-test pump adds a packet step to the ramp's charge whenever plate A moves while plate B is
+// on IN, and PD holds OUT as the reset does with both comparators forced low.
 
 `timescale 1ns / 1ps
 
@@ -13,6 +15,9 @@ module litint_afe_model (
   input  logic       phi_az,
   input  logic       phi_rst,
   input  logic       phi_int,
+  input  logic       pd,
+  input  logic       pump_in,
+  input  logic       pump_a,
   input  logic [4:0] tp,
   input  logic [4:0] tn,
   output logic       cmp_hi,
@@ -51,6 +56,10 @@ module litint_afe_model (
   // Input
   real i_in = 0.0;             // A, sensor current into IN
 
+  // Self-test pump
+  real q_t    = 2.45e-15;      // C, one packet, Ct (VRH - VREF)
+  real q_pump = 0.0;           // C, packets into IN since the ramp started
+
   // Trajectory of OUT: constant, or a ramp with charge
   //   q(t) = q_base + b (t - t_base) + a ((t - t_ramp)^2 - (t_base - t_ramp)^2),  t >= t_base
   // and OUT = out_start - q / cf (cf of the ramp's polarity); before t_ramp, OUT = out_start.
@@ -66,6 +75,7 @@ module litint_afe_model (
   // Last threshold crossing, for benches: time (s), and 1 for cmp_lo, 0 for cmp_hi
   real t_cross   = -1.0;
   bit  cross_lo  = 0;
+  bit  cross_step = 0;         // it was a packet's step, which no later plan moves
 
   real hi_due = -1.0, lo_due = -1.0;     // s, pending output change; below 0: none
   event replan;
@@ -97,7 +107,7 @@ module litint_afe_model (
   function automatic real out_at(input real t);
     real q;
     if (!ramping) return out_const;
-    q = charge(t) + q_noise;
+    q = charge(t) + q_noise + q_pump;
     return out_start - q / ((q >= 0.0) ? cf_p : cf_n);
   endfunction
 
@@ -149,7 +159,7 @@ module litint_afe_model (
     end
     a = walk_a();
     d = t_base - t_ramp;
-    u = first_root(a, (i_in + i_off) + 2.0 * a * d, q_base + q_noise - q_target);
+    u = first_root(a, (i_in + i_off) + 2.0 * a * d, q_base + q_noise + q_pump - q_target);
     return (u < 0.0) ? -1.0 : t_base + u;
   endfunction
 
@@ -168,6 +178,14 @@ module litint_afe_model (
     bit  level;
     t = now_s();
 
+    // power-down: both comparators held low
+    if (pd === 1'b1) begin
+      hi_due = -1.0;
+      lo_due = -1.0;
+      ->replan;
+      return;
+    end
+
     // a level that changed at this event (a phase step) clears after the fast ramp's delay
 
     level = hi_level(t);
@@ -179,8 +197,10 @@ module litint_afe_model (
         tx = time_of_charge(-cf_n * (vth_hi() + off_hi - out_start), t);
         if (tx >= 0.0) begin
           hi_due = tx + lag(slope_mv_us(tx), lag_hi_1, lag_hi_10);
-          t_cross = tx;
-          cross_lo = 0;
+          if (!cross_step) begin
+            t_cross = tx;
+            cross_lo = 0;
+          end
         end
       end
     end
@@ -194,7 +214,7 @@ module litint_afe_model (
         tx = time_of_charge(cf_p * (out_start - vth_lo() - off_lo), t);
         if (tx >= 0.0) begin
           lo_due = tx + lag(slope_mv_us(tx), lag_lo_1, lag_lo_10);
-          if (hi_due < 0.0 || tx < t_cross) begin
+          if (!cross_step && (hi_due < 0.0 || tx < t_cross)) begin
             t_cross = tx;
             cross_lo = 1;
           end
@@ -239,10 +259,10 @@ module litint_afe_model (
   endtask
 
   // Reset phases
-  always @(phi_az or phi_rst or phi_int) begin
+  task automatic follow_phases();
     real t;
     t = now_s();
-    if (phi_az) begin
+    if (phi_az || pd === 1'b1) begin
       ramping = 0;
       out_const = vref + dv_az;
     end else if (phi_rst && !phi_int) begin
@@ -258,12 +278,51 @@ module litint_afe_model (
       t_ramp    = t + ((i_in + i_off >= 0.0) ? loop_p : loop_n);
       t_base    = t_ramp;
       q_base    = 0.0;
+      q_pump    = 0.0;
       t_cross   = -1.0;
+      cross_step = 0;
       draw_noise();
     end
     // in the gap (every phase low) S_fb is open and OUT goes on the way it ramped
     plan();
+  endtask
+
+  always @(phi_az or phi_rst or phi_int) follow_phases();
+
+  // Power-down: the comparators' tails go off at once, and OUT is held as in the reset
+  always @(pd) begin
+    if (pd === 1'b1) begin
+      cmp_hi = 1'b0;
+      cmp_lo = 1'b0;
+    end
+    follow_phases();
   end
+
+  // A packet steps the ramp's charge. A threshold crossed by the step is taken at the step and
+  // fires after the fast ramp's delay, as a phase step does; between packets OUT keeps the
+  // sensor's slope, so a crossing there takes the usual delay.
+  task automatic packet(input real dq);
+    real t;
+    bit  hi_step, lo_step;
+    if (pd === 1'b1 || !ramping) return;
+    t = now_s();
+    hi_step = !hi_level(t) && !cmp_hi;
+    lo_step = !lo_level(t) && !cmp_lo;
+    q_pump = q_pump + dq;
+    hi_step = hi_step && hi_level(t);
+    lo_step = lo_step && lo_level(t);
+    if (hi_step) hi_due = t + lag_hi_10;
+    if (lo_step) lo_due = t + lag_lo_10;
+    plan();
+    if (hi_step || lo_step) begin
+      t_cross    = t;
+      cross_lo   = lo_step;
+      cross_step = 1;
+    end
+  endtask
+
+  always @(pump_a)
+    if (pump_in === 1'b1 && !$isunknown(pump_a)) packet(pump_a ? q_t : -q_t);
 
   initial begin
     cmp_hi = 1'b0;

@@ -11,15 +11,19 @@ module litint_model_run;
   logic       rst_n = 1'b0;
   logic [4:0] tp = 5'd16, tn = 5'd16;
   logic       phi_az, phi_rst, phi_int, settle, sign, valid, ovf, cmp_hi, cmp_lo;
+  logic       pump_in, pump_ref, pump_a;
   logic [15:0] count;
   logic [9:0]  wraps;
 
+  // PD and TEST held off
   litint_seq seq (
-    .clk, .rst_n, .cmp_hi, .cmp_lo, .phi_az, .phi_rst, .phi_int, .settle,
-    .sign, .valid, .ovf, .count, .wraps
+    .clk, .rst_n, .pd(1'b0), .test(2'b00), .cmp_hi, .cmp_lo, .phi_az, .phi_rst, .phi_int, .settle,
+    .pump_in, .pump_ref, .pump_a, .sign, .valid, .ovf, .count, .wraps
   );
 
-  litint_afe_model afe (.phi_az, .phi_rst, .phi_int, .tp, .tn, .cmp_hi, .cmp_lo);
+  litint_afe_model afe (
+    .phi_az, .phi_rst, .phi_int, .pd(1'b0), .pump_in, .pump_a, .tp, .tn, .cmp_hi, .cmp_lo
+  );
 
   // 32 MHz
   always #15.625 clk = ~clk;

@@ -60,7 +60,7 @@ def head(title: str, temp, vdd) -> str:
 def afe(code_p: int, code_n: int) -> str:
     """The channel's instance, with the tap codes on its pins."""
     return f"""* TP sets VTH_HI, the negative input's threshold, and TN sets VTH_LO, the positive input's
-Xafe vdd 0 in vref vrh ibias paz prst pint settle {' '.join(bits(code_n))} {' '.join(bits(code_p))} chi clo litint_afe"""
+Xafe vdd 0 in vref vrh ibias paz prst pint settle {' '.join(bits(code_n))} {' '.join(bits(code_p))} chi clo pd pump_in pump_ref pump_a litint_afe"""
 
 
 def deck(title: str, segments, code_p: int, code_n: int, *, temp=None, vdd=None,
@@ -89,6 +89,9 @@ Vseg nseg 0 pwl({' '.join(cur)})
 Vbst nbst 0 pwl({' '.join(bst)})
 Bsen vref in I = 1e-9 * v(nseg) * ((v(nbst) > 0.5 && v(first) < 0.5 * v(vdd)) ? 10 : 1)
 Vrst rst_n_s 0 pwl({' '.join(rst)})
+Vpd pd 0 0
+Vt0 test0 0 0
+Vt1 test1 0 0
 {afe(code_p, code_n)}
 .option klu
 .control
@@ -175,6 +178,9 @@ def program_deck(title: str, entries, code_p: int, code_n: int, *, temp=None, vd
 * IN's junctions, and ngspice then needs source stepping to find the point.
 Bsen vref in I = 1e-9 * (v(rst_n) > 0.5 * v(vdd) ? {current} : 0)
 Vrst rst_n_s 0 pwl(0 0 {T_RESET:.9g} 0 {T_RESET + 2e-9:.9g} {{vdd}})
+Vpd pd 0 0
+Vt0 test0 0 0
+Vt1 test1 0 0
 {afe(code_p, code_n)}
 .option klu
 .control

@@ -18,7 +18,7 @@ RTL = ROOT / "rtl" / "litint_seq.sv"
 MODULE = ROOT / "host" / "litint_seq_params.py"
 TABLE = ROOT / "benches" / "reset_table.inc"
 REQUIRED = ("N_GAP", "N_AZ", "N_HOLD", "N_PRESET", "N_SETTLE", "N_SAMPLE", "K_ARM", "COUNT_WIDTH",
-            "WRAPS_WIDTH")
+            "WRAPS_WIDTH", "N_PUMP", "N_WAKE")
 
 
 def parse(text: str) -> dict[str, int]:

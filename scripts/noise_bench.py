@@ -248,7 +248,7 @@ Vaz paz 0 {vdd}
 Vrs prst 0 {vdd}
 Vin pint 0 0
 Vset settle 0 %s
-Xafe vdd 0 in vref vrh ibias paz prst pint settle 0 0 0 0 one 0 0 0 0 one chi clo litint_afe
+Xafe vdd 0 in vref vrh ibias paz prst pint settle 0 0 0 0 one 0 0 0 0 one chi clo 0 0 vdd 0 litint_afe
 """
 
 # the held gate's level from the transient: VBP plus the held offset, through 1 TOhm
@@ -305,9 +305,9 @@ echo "op_dv = $&r_dv"
 def comparator(folder: Path, which: str):
     """Comparator's input noise (output noise over its DC gain) and its threshold's noise."""
     cell, bias, thr = ("litint_cmp_lo", "vbpc", "vthl") if which == "lo" else ("litint_cmp_hi", "vbn", "vthh")
-    body = SUPPLIES + f"""Xb vdd 0 ibias vbn vbp vcn vcp vtr vbpc litint_bias
-Xl vdd 0 vrh 0 0 0 0 one 0 0 0 0 one vthh vthl litint_ladder
-Xc vdd 0 inp {thr} {bias} cmp {cell}
+    body = SUPPLIES + f"""Xb vdd 0 ibias vbn vbp vcn vcp vtr vbpc 0 litint_bias
+Xl vdd 0 vrh 0 0 0 0 one 0 0 0 0 one vthh vthl 0 litint_ladder
+Xc vdd 0 inp {thr} {bias} cmp 0 {cell}
 Ccmp cmp 0 10f
 * slow servo: holds INP where the first stage's output X equals its mirror node D (the trip)
 Bsrv srv 0 V = v({thr}) + 10*(v(xc.x) - v(xc.d))

@@ -54,7 +54,7 @@ Rin pint_s pint 1k
 Rset settle_s settle 1k
 Vone one_s 0 {{vdd}}
 Rone one_s one 1k
-Xafe vdd 0 in vref vrh ibias paz prst pint settle {b} {b} chi clo litint_afe
+Xafe vdd 0 in vref vrh ibias paz prst pint settle {b} {b} chi clo 0 0 vdd 0 litint_afe
 Cchi chi 0 10f
 Cclo clo 0 10f
 .control

@@ -1,7 +1,7 @@
 * litint_bias: mirror bias from the 1 uA IBIAS pin (not self-biased), sky130A
 * Units: one PMOS unit is pfet_01v8 W=8 L=8 at 1 uA (VBP, VBPC), one NMOS unit nfet_01v8 W=2 L=4
 * (VBN). Single-finger diffusions: ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
-.subckt litint_bias VDD VSS IBIAS VBN VBP VCN VCP VTR VBPC
+.subckt litint_bias VDD VSS IBIAS VBN VBP VCN VCP VTR VBPC PD
 
 * reference diode; L = 20 for its flicker
 XMN0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -37,4 +37,20 @@ XMN5 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=
 * the S_az T-switch's middle node and the isolated p-well near X (DR-4)
 XMP4 VTR VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMN4 VTR VTR VSS VSS sky130_fd_pr__nfet_01v8 w=25.6 l=2 ad=7.42 as=7.42 pd=51.78 ps=51.78
+
+* Power-down (PD high): the reference's gate line IBIAS to VSS (the chip's 1 uA then flows to VSS
+* through XSW0, and every NMOS copy is off), PMOS gate lines to VDD, NMOS gate lines to VSS, so no
+* copy draws current and the integrator's cascodes (VCN, VCP) and the comparators' tails (VBN,
+* VBPC) are off. L = 0.5 throughout: off, each leaks into its line a thousandth of the leg's
+* current or less at ff_hot, and speed does not matter.
+XSW0 IBIAS PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSW1 VBP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSW2 VCN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSW3 VCP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSW4 VTR PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSW5 VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSW6 VBPC PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* PD's complement, a block's own; L = 0.5 so that it leaks little while static
+XPI1 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPI2 PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends litint_bias

@@ -2,7 +2,7 @@
 * A 5-transistor OTA with a low-Vt NMOS pair at 1.2 V and a 2 uA tail, then an inverter whose
 * pull-up copies the mirror diode and whose pull-down is a 1 uA bias unit, so it trips at stage 1's
 * balance; two small inverters square the edge for the synchroniser.
-.subckt litint_cmp_hi VDD VSS INP INM VBN CMP
+.subckt litint_cmp_hi VDD VSS INP INM VBN CMP PD
 * Input pair: 200 um2 each, L = 4 for the first stage's gain, which sets the input noise
 * (kT / (C_X A0): 54 uV at L = 2, 40 uV now). W/L = 12.5 puts 1 uA in weak inversion
 * (gm ~ 25 uS), which sets the thermal noise; low Vt, whose flicker is lower than the
@@ -29,4 +29,12 @@ XM8 Z Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=
 XM9 Z Y VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XM10 CMP Z VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XM11 CMP Z VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* Power-down (PD high; the bias block takes VBN, so the tail and stage 2's pull-down, to VSS):
+* X to VDD turns stage 2's pull-up off, Y to VSS forces CMP low, and no inverter input is left
+* floating mid-rail. L = 0.5: off, XM14 adds under 1 fF to X and leaks little into it.
+XM14 X PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM15 Y PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* PD's complement, the block's own
+XM12 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM13 PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends litint_cmp_hi

@@ -2,7 +2,7 @@
 * A 5-transistor OTA with a low-Vt PMOS pair at 0.6 V and a 2 uA tail (from VBPC), then an inverter
 * whose pull-down copies the mirror diode and whose pull-up is a 1 uA bias unit, so it trips at
 * stage 1's balance; a small inverter restores the sense.
-.subckt litint_cmp_lo VDD VSS INP INM VBP CMP
+.subckt litint_cmp_lo VDD VSS INP INM VBP CMP PD
 * Input pair: low Vt, since a regular-Vt PMOS (V_SG ~ 1.15 V at ss_cold) at 0.6 V common
 * mode leaves the tail no headroom at 1.62 V. 200 um2 each, L = 4 for the first stage's gain:
 * the input noise goes as kT / (C_X A0), and L = 2 gave 61 uV against 48 uV now; W/L = 12.5
@@ -26,4 +26,12 @@ XM7 Y VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16
 * (ff_hot) while Y passes mid-supply, and it still drives 10 fF in ns.
 XM8 CMP Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XM9 CMP Y VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* Power-down (PD high; the bias block takes VBPC, so the tail and stage 2's pull-up, to VDD):
+* X to VSS turns stage 2's pull-down off, Y to VDD forces CMP low. L = 0.5: off, XM10 adds under
+* 1 fF to X and leaks little into it.
+XM10 X PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM11 Y PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* PD's complement, the block's own
+XM12 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM13 PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends litint_cmp_lo

@@ -3,8 +3,8 @@
 `timescale 1ns/1ps
 
 // One channel (sequencer and model) with its own clock, monitor and directed run. PROGRAM 0 is
-// the sequencer as built. PROGRAM 1 has a 4-bit counter and the full 10-bit WRAPS, so that OVF
-// comes after 2^14 clocks and a 100 pA period overflows.
+// the sequencer as built, with PD and the self-test pump. PROGRAM 1 has a 4-bit counter and the
+// full 10-bit WRAPS, so that OVF comes after 2^14 clocks and a 100 pA period overflows.
 module litint_channel_harness #(
   parameter int PROGRAM     = 0,
   parameter int COUNT_WIDTH = 16,
@@ -18,26 +18,27 @@ module litint_channel_harness #(
   // Design values
   localparam int     N_GAP = 4, N_AZ = 384, N_HOLD = 4, N_PRESET = 64;
   localparam int     N_SETTLE = 128, N_SAMPLE = 160;
+  localparam int     N_WAKE = 384;                                  // settle step after PD
   localparam int     N_DEAD = N_GAP + N_AZ + N_HOLD + N_PRESET;    // 456
-  localparam int     N_RELEASE = 1 + N_SETTLE + N_AZ + N_HOLD + N_PRESET;  // PHI_RST falls here
-  // The first period counts from the counter's 0, one clock into the settle step, where a
-  // regular one counts from its gap.
-  localparam int     N_FIRST_LONG = N_SETTLE - 1 - N_GAP;          // 123
+  localparam int     N_RELEASE = 1 + N_AZ + N_HOLD + N_PRESET;      // and the settle step
   localparam int     N_OVERRANGE = 64;                              // integrate at 1 uA, clocks
   localparam real    TCLK = 31.25;                                  // ns, 32 MHz
   localparam real    TOL = 0.001;                                   // ns, see the bound below
   localparam longint M = longint'(1) << COUNT_WIDTH;
   localparam longint WRAPS_TOP = (longint'(1) << WRAPS_WIDTH) - 1;
-  localparam int     MAX_LATCHES = 64;
+  localparam int     MAX_LATCHES = 128;
+  localparam int     N_PUMP = 16, PUMP_RISE = 8;                   // pump_in's rise in a period
 
   // Phase codes {phi_int, phi_az, phi_rst}
   localparam logic [2:0] P_INT = 3'b100, P_GAP = 3'b000, P_AZ = 3'b011,
                          P_HOLD = 3'b001, P_PRE = 3'b101;
 
   logic                   clk = 1'b0;
-  logic                   rst_n;
+  logic                   rst_n, pd;
+  logic [1:0]             test = 2'b00;
   logic [4:0]             tp = 5'd16, tn = 5'd16;
   logic                   phi_az, phi_rst, phi_int, settle, sign, valid, ovf, cmp_hi, cmp_lo;
+  logic                   pump_in, pump_ref, pump_a;
   logic [COUNT_WIDTH-1:0] count;
   logic [WRAPS_WIDTH-1:0] wraps;
 
@@ -47,14 +48,21 @@ module litint_channel_harness #(
     litint_seq #(.COUNT_WIDTH(COUNT_WIDTH), .WRAPS_WIDTH(WRAPS_WIDTH)) dut (.*);
   end
 
-  litint_afe_model afe (.phi_az, .phi_rst, .phi_int, .tp, .tn, .cmp_hi, .cmp_lo);
+  litint_afe_model afe (.phi_az, .phi_rst, .phi_int, .pd, .pump_in, .pump_a, .tp, .tn, .cmp_hi,
+                        .cmp_lo);
 
   // The clock stops when the run is done, so a harness that finishes first costs nothing.
   initial while (!done) #(TCLK / 2) clk = ~clk;
 
   // Set in an initial block, not in the declaration: Icarus raises no event for a declared
   // value, so the asynchronous reset would only act at the first clock edge.
-  initial rst_n = 1'b0;
+  initial begin
+    rst_n = 1'b0;
+    pd    = 1'b0;
+  end
+
+  // RST_N low or PD high: the sequencer holds the channel the same way for either
+  wire held = !rst_n || pd;
 
   // Bookkeeping
   longint edge_n = 0;                  // index of the latest rising edge
@@ -83,6 +91,26 @@ module litint_channel_harness #(
     afe.set_input(a);
   endtask
 
+  // Packets as the pump's pins show them (plate A moving while plate B is on IN)
+  int     n_packets = 0;
+  real    packet_t = -1.0;                       // ns, the latest
+  int     packet_sign = 0;
+
+  always @(pump_a)
+    if (pump_in === 1'b1 && !$isunknown(pump_a)) begin
+      n_packets++;
+      packet_t = $realtime;
+      packet_sign = pump_a ? 1 : -1;
+    end
+
+  // Input current at time t (ns): the sensor's, and the pump's mean while its packets come
+  function automatic real net_current(input real t);
+    real pump;
+    pump = afe.q_t / (N_PUMP * TCLK * 1e-9);
+    if (packet_t >= 0.0 && t - packet_t <= 1.5 * N_PUMP * TCLK) return amps + packet_sign * pump;
+    return amps;
+  endfunction
+
   // Comparator delay, the model's law at a straight ramp's slope
   function automatic real lag_ns(input real a, input bit lo);
     real i_eff, slope, x, lag_1, lag_10, d;
@@ -101,7 +129,7 @@ module litint_channel_harness #(
   longint                 p_since = 0;           // edge at which the current step began
   bit                     valid_prev = 0, ovf_prev = 0, settle_prev = 1;
   bit                     resync = 1;            // a reset moved the phases without an edge
-  longint                 rel_edge = -1;         // first edge after the latest rst_n release
+  longint                 rel_edge = -1;         // first edge after the latest release
   bit                     released = 0;
   bit                     have_prev = 0;         // a latch since the latest release
   longint                 lat_edge = -1;
@@ -113,6 +141,9 @@ module litint_channel_harness #(
   // Latest comparator edge, taken by the next latch
   bit                     cmp_pending = 0;
   real                    cmp_t;                 // ns, the model's crossing plus the comparator delay
+  real                    cmp_tcross;            // ns, the crossing
+  real                    cmp_cross;             // ns, the crossing after the ramp's start
+  bit                     cmp_step;              // the crossing was a packet's step
   bit                     prev_cmp = 0;          // the previous latch had its comparator edge
   real                    prev_cmp_t;
 
@@ -120,14 +151,27 @@ module litint_channel_harness #(
   int                     lat_n = 0;
   longint                 lat_period[MAX_LATCHES];      // edges since the previous latch
   bit                     lat_first[MAX_LATCHES];       // first latch after a release
+  int                     lat_settle[MAX_LATCHES];      // the release's settle step
   longint                 lat_wraps[MAX_LATCHES];
+  real                    lat_cross[MAX_LATCHES];       // ns, crossing after the ramp's start
+  bit                     lat_step[MAX_LATCHES];        // crossed by a packet
 
-  always @(negedge rst_n) begin
+  // A release after PD starts with the longer settle step, unless RST_N was low at an edge
+  // after PD fell.
+  bit wake = 0;
+  int rel_settle = N_SETTLE;            // settle step of the latest release
+
+  always @(posedge pd) wake = 1;
+  always @(posedge clk) if (rst_n === 1'b0 && pd === 1'b0) wake = 0;
+
+  always @(posedge held) begin
     resync = 1; released = 0; have_prev = 0; ramp_known = 0; cmp_pending = 0;
     prev_cmp = 0;
   end
-  always @(posedge rst_n) begin
+  always @(negedge held) begin
     @(tick); rel_edge = edge_n; released = 1;
+    rel_settle = wake ? N_WAKE : N_SETTLE;
+    wake = 0;
   end
 
   // The counter leaves reset at the second edge after release and counts from the third:
@@ -147,27 +191,37 @@ module litint_channel_harness #(
   always @(posedge cmp_lo) comparator_edge(1'b1);
   always @(posedge cmp_hi) comparator_edge(1'b0);
 
+  // A crossing made by a packet's step fires after the fast ramp's delay, and a packet only
+  // crosses the threshold of its own sign.
   task automatic comparator_edge(input bit lo);
-    real t_cross;
+    real t_cross, lag;
     if (!released) return;
     check(!cmp_pending, "a second comparator edge before the latch");
     check(phi_int === 1'b1 && phi_rst === 1'b0, "comparator edge outside integrate");
     check(afe.cross_lo == lo, $sformatf("model's latest crossing is of cmp_%0s, edge on cmp_%0s",
                                         afe.cross_lo ? "lo" : "hi", lo ? "lo" : "hi"));
-    t_cross = afe.t_cross * 1e9;
-    cmp_t = t_cross + lag_ns(amps, lo);
+    t_cross  = afe.t_cross * 1e9;
+    cmp_step = packet_t >= 0.0 && abs_real(t_cross - packet_t) <= TOL;
+    if (cmp_step) begin
+      check(lo == (packet_sign > 0), "a packet crossed the threshold of the other sign");
+      lag = (lo ? afe.lag_lo_10 : afe.lag_hi_10) * 1e9;
+    end else
+      lag = lag_ns(amps, lo);
+    cmp_t = t_cross + lag;
+    cmp_tcross = t_cross;
+    cmp_cross = ramp_known ? t_cross - ramp_t0 : -1.0;
     cmp_pending = 1;
     check(abs_real($realtime - cmp_t) <= TOL,
           $sformatf("comparator edge at %.4f ns, crossing %.4f ns plus delay %.4f ns",
-                    $realtime, t_cross, lag_ns(amps, lo)));
+                    $realtime, t_cross, lag));
     if (ramp_known)
       check(t_cross > ramp_t0 && t_cross < $realtime,
             $sformatf("crossing at %.4f ns, outside this ramp", t_cross));
   endtask
 
-  // The monitor runs 1 ns after any output or rst_n moves (outputs move only on edges and at
-  // reset), so long periods cost it nothing.
-  always @(phi_az, phi_rst, phi_int, settle, sign, valid, ovf, count, wraps, rst_n) begin
+  // The monitor runs 1 ns after any output, rst_n or pd moves (outputs move only on edges and
+  // at reset), so long periods cost it nothing.
+  always @(phi_az, phi_rst, phi_int, settle, sign, valid, ovf, count, wraps, held) begin
     #1 monitor_step();
   end
 
@@ -175,9 +229,12 @@ module litint_channel_harness #(
     logic [2:0] p;
     longint dur, fall_want;
     p = {phi_int, phi_az, phi_rst};
-    if (!rst_n) check(settle === 1'b1, "SETTLE not high with rst_n low");
-    if (!rst_n || resync) begin
-      resync = !rst_n;
+    if (held) begin
+      check(reset_outputs(), "outputs not autozero, SETTLE and 0 while held");
+      if (pd) check(cmp_hi === 1'b0 && cmp_lo === 1'b0, "a comparator high in PD");
+    end
+    if (held || resync) begin
+      resync = held;
       p_prev = p; p_since = edge_n; valid_prev = valid; ovf_prev = ovf; settle_prev = settle;
       return;
     end
@@ -188,7 +245,7 @@ module litint_channel_harness #(
       if (settle === 1'b1)
         check(p_prev == P_INT && p == P_GAP, $sformatf("SETTLE rose in step %b -> %b", p_prev, p));
       else begin
-        fall_want = have_prev ? p_since + N_SAMPLE : rel_edge + 1 + N_SETTLE + N_SAMPLE;
+        fall_want = have_prev ? p_since + N_SAMPLE : rel_edge + 1 + rel_settle + N_SAMPLE;
         check(p == P_AZ && p_prev == P_AZ && edge_n == fall_want,
               $sformatf("SETTLE fell in step %b at edge %0d, want autozero at edge %0d", p,
                         edge_n, fall_want));
@@ -212,9 +269,9 @@ module litint_channel_harness #(
         if (have_prev)
           check(dur == N_AZ, $sformatf("autozero %0d clocks, want %0d", dur, N_AZ));
         else   // settle step from the internal release (2nd edge), then a whole autozero
-          check(edge_n == rel_edge + 1 + N_SETTLE + N_AZ,
+          check(edge_n == rel_edge + 1 + rel_settle + N_AZ,
                 $sformatf("autozero after release ends at edge %0d, want %0d",
-                          edge_n - rel_edge, 1 + N_SETTLE + N_AZ));
+                          edge_n - rel_edge, 1 + rel_settle + N_AZ));
       end else if (p_prev == P_HOLD) begin
         check(p == P_PRE, $sformatf("hold -> %b, want preset", p));
         check(dur == N_HOLD, $sformatf("hold %0d clocks, want %0d", dur, N_HOLD));
@@ -226,9 +283,9 @@ module litint_channel_harness #(
                 $sformatf("PHI_RST fell %0d clocks after the latch edge, want %0d",
                           edge_n - lat_edge, N_DEAD));
         else
-          check(edge_n - rel_edge == N_RELEASE,
+          check(edge_n - rel_edge == N_RELEASE + rel_settle,
                 $sformatf("PHI_RST fell on edge %0d after release, want %0d",
-                          edge_n - rel_edge, N_RELEASE));
+                          edge_n - rel_edge, N_RELEASE + rel_settle));
         ramp_t0 = edge_t;
         ramp_known = 1;
       end else
@@ -279,7 +336,13 @@ module litint_channel_harness #(
     if (!ovf_want)
       check(n_words == n_edges,
             $sformatf("N = %0d from WRAPS/COUNT, %0d edges between latches", n_words, n_edges));
-    check(sign === (amps > 0.0), $sformatf("SIGN %b at %g A", sign, amps));
+    // SIGN follows the input current where the ramp crossed, the pump's included
+    if (cmp_pending)
+      check(sign === (net_current(cmp_tcross) > 0.0),
+            $sformatf("SIGN %b at %g A and the pump's %g A", sign, amps,
+                      net_current(cmp_tcross) - amps));
+    else
+      check(sign === (amps > 0.0), $sformatf("SIGN %b at %g A", sign, amps));
 
     // Against the model's crossing
     check(cmp_pending, "latch without a comparator edge");
@@ -298,7 +361,10 @@ module litint_channel_harness #(
     if (lat_n < MAX_LATCHES) begin
       lat_period[lat_n] = n_edges;
       lat_first[lat_n]  = !have_prev;
+      lat_settle[lat_n] = rel_settle;
       lat_wraps[lat_n]  = wraps;
+      lat_cross[lat_n]  = cmp_pending ? cmp_cross : -1.0;
+      lat_step[lat_n]   = cmp_pending && cmp_step;
     end
     prev_cmp = cmp_pending; prev_cmp_t = cmp_t; cmp_pending = 0;
     lat_edge = edge_n; lat_count = count; lat_ovf = ovf; have_prev = 1;
@@ -311,8 +377,10 @@ module litint_channel_harness #(
            ovf === 1'b0 && sign === 1'b0 && count === '0 && wraps === '0;
   endfunction
 
-  task automatic release_reset();
-    @(tick); #(TCLK / 3) rst_n = 1'b1;
+  task automatic release_reset(input bit by_pd = 0);
+    @(tick);
+    #(TCLK / 3);
+    if (by_pd) pd = 1'b0; else rst_n = 1'b1;
   endtask
 
   // A new current is set in autozero, so that no ramp sees two currents.
@@ -324,17 +392,23 @@ module litint_channel_harness #(
     end
     first = lat_n;
     wait (lat_n >= first + latches);
+    steady_periods(first, latches, what);
+  endtask
 
-    // Steady periods, the first after a release N_FIRST_LONG clocks long
+  // Steady periods. The first after a release counts from the counter's 0, one clock into the
+  // settle step, where a regular one counts from its gap, so it is that much longer.
+  task automatic steady_periods(input int first, input int latches, input string what);
+    int k, longer;
     for (k = first; k < first + latches && k < MAX_LATCHES; k++) begin
+      longer = lat_settle[k] - 1 - N_GAP;
       $display("%0s %0s: period %0d clocks, WRAPS %0d%0s", PROGRAM == 0 ? "full" : "short-count",
                what, lat_period[k], lat_wraps[k], lat_first[k] ? " (first after release)" : "");
       if (k + 1 < first + latches) begin
         if (lat_first[k])
-          check(lat_period[k] - lat_period[k + 1] >= N_FIRST_LONG - 1 &&
-                lat_period[k] - lat_period[k + 1] <= N_FIRST_LONG + 1,
-                $sformatf("%s: first period %0d, next %0d, want it %0d clocks long", what,
-                          lat_period[k], lat_period[k + 1], N_FIRST_LONG));
+          check(lat_period[k] - lat_period[k + 1] >= longer - 1 &&
+                lat_period[k] - lat_period[k + 1] <= longer + 1,
+                $sformatf("%s: first period %0d, next %0d, want it %0d clocks longer", what,
+                          lat_period[k], lat_period[k + 1], longer));
         else
           check(lat_period[k + 1] - lat_period[k] >= -1 && lat_period[k + 1] - lat_period[k] <= 1,
                 $sformatf("%s: periods %0d and %0d", what, lat_period[k], lat_period[k + 1]));
@@ -344,19 +418,105 @@ module litint_channel_harness #(
     end
   endtask
 
-  // Reset in the middle of a ramp
-  task automatic reset_mid_ramp(input int clocks_into_ramp, input int clocks_low);
+  // RST_N or PD in the middle of a ramp
+  task automatic reset_mid_ramp(input int clocks_into_ramp, input int clocks_low,
+                                input bit by_pd = 0);
     int k;
+    string what;
+    what = by_pd ? "PD mid-ramp" : "reset mid-ramp";
     wait ({phi_int, phi_az, phi_rst} === P_INT);
     repeat (clocks_into_ramp) @(tick);
-    check(phi_int === 1'b1 && phi_rst === 1'b0 && !cmp_pending, "mid-ramp reset: not in a ramp");
-    #(TCLK / 4) rst_n = 1'b0;
+    check(phi_int === 1'b1 && phi_rst === 1'b0 && !cmp_pending, {what, ": not in a ramp"});
+    #(TCLK / 4);
+    if (by_pd) pd = 1'b1; else rst_n = 1'b0;
     #1;
-    check(reset_outputs(), "reset mid-ramp: outputs not autozero, SETTLE and 0 at once");
+    check(reset_outputs(), {what, ": outputs not autozero, SETTLE and 0 at once"});
     for (k = 0; k < clocks_low; k++) begin
       @(tick); #1;
-      check(reset_outputs(), $sformatf("reset mid-ramp: outputs not autozero and 0 at clock %0d", k));
+      check(reset_outputs(), $sformatf("%s: outputs not autozero and 0 at clock %0d", what, k));
+      if (by_pd) check(!cmp_hi && !cmp_lo && !afe.ramping, {what, ": channel not held"});
     end
+  endtask
+
+  // PD between a comparator edge and its latch: no VALID, and the comparator low at once
+  task automatic pd_at_comparator_edge(input bit lo);
+    int n0, k;
+    if (lo) @(posedge cmp_lo); else @(posedge cmp_hi);
+    n0 = lat_n;
+    #(TCLK / 2) pd = 1'b1;
+    #1 check(cmp_hi === 1'b0 && cmp_lo === 1'b0, "PD at a comparator edge: comparator not low");
+    for (k = 0; k < 8; k++) begin
+      @(tick); #1;
+      check(reset_outputs(), "PD at a comparator edge: outputs not held");
+    end
+    check(lat_n == n0, "PD at a comparator edge: latched");
+  endtask
+
+  // TEST set in autozero with no sensor current. The ramp is made of packets alone, so each
+  // crossing is the packet that takes OUT past its threshold, on a clock edge known by hand,
+  // and the reading is the pump's own current, q_t over N_PUMP clocks.
+  task automatic self_test(input logic [1:0] mode, input int latches, input string what);
+    int  first, k, n;
+    bit  lo;
+    real q, t_want, lag, t_ramp, i_pump, i_read;
+    lo = (mode == 2'b01);
+    wait (phi_az === 1'b1);
+    set_current(0.0);
+    test = mode;
+    first = lat_n;
+    wait (lat_n >= first + latches);
+    if (lo) q = afe.cf_p * (afe.vref + afe.dv_start_p - afe.vth_lo() - afe.off_lo);
+    else    q = afe.cf_n * (afe.vth_hi() + afe.off_hi - afe.vref - afe.dv_start_n);
+    n      = $ceil(q / afe.q_t);
+    t_want = (PUMP_RISE + 1 + N_PUMP * (n - 1)) * TCLK;
+    lag    = (lo ? afe.lag_lo_10 : afe.lag_hi_10) * 1e9;
+    i_pump = afe.q_t / (N_PUMP * TCLK * 1e-9);
+    steady_periods(first, latches, what);
+    for (k = first; k < first + latches && k < MAX_LATCHES; k++) begin
+      t_ramp = (lat_period[k] - N_DEAD - 2.5) * TCLK - lag;
+      i_read = q / (t_ramp * 1e-9);
+      $display("%0s %0s: crossing %.3f ns into the ramp (packet %0d), reading %.3f nA, pump %.3f nA",
+               PROGRAM == 0 ? "full" : "short-count", what, lat_cross[k], n, i_read * 1e9,
+               i_pump * 1e9);
+      check(lat_step[k] && abs_real(lat_cross[k] - t_want) <= TOL,
+            $sformatf("%s: crossing %.3f ns into the ramp, want packet %0d at %.3f ns", what,
+                      lat_cross[k], n, t_want));
+      check(abs_real(i_read / i_pump - 1.0) <= 0.02,
+            $sformatf("%s: reading %.3f nA, pump %.3f nA", what, i_read * 1e9, i_pump * 1e9));
+    end
+  endtask
+
+  // TEST switched on and then off in the middle of ramps of a steady sensor current. Every
+  // pulse has the sign of the current where its ramp crossed (the latch checks it), and the
+  // second reading after the switch-off is the sensor's own again.
+  task automatic test_mid_ramp(input real a, input logic [1:0] mode, input string what);
+    int     first;
+    longint steady;
+    wait (phi_az === 1'b1);
+    test = 2'b00;
+    convert(a, 2, {what, ", sensor alone"});
+    steady = lat_period[lat_n - 1];
+
+    wait ({phi_int, phi_az, phi_rst} === P_INT);
+    repeat (1000) @(tick);
+    @(negedge clk) test = mode;
+    first = lat_n;
+    wait (lat_n >= first + 2);
+    $display("%0s %0s: TEST %b on mid-ramp, periods %0d and %0d, SIGN %b",
+             PROGRAM == 0 ? "full" : "short-count", what, mode, lat_period[first],
+             lat_period[first + 1], sign);
+
+    wait ({phi_int, phi_az, phi_rst} === P_INT);
+    repeat (300) @(tick);
+    @(negedge clk) test = 2'b00;
+    first = lat_n;
+    wait (lat_n >= first + 2);
+    $display("%0s %0s: TEST off mid-ramp, periods %0d and %0d, the sensor's %0d",
+             PROGRAM == 0 ? "full" : "short-count", what, lat_period[first],
+             lat_period[first + 1], steady);
+    check(lat_period[first + 1] - steady >= -1 && lat_period[first + 1] - steady <= 1,
+          $sformatf("%s: second period after TEST off %0d, the sensor's %0d", what,
+                    lat_period[first + 1], steady));
   endtask
 
   // Directed runs
@@ -400,6 +560,35 @@ module litint_channel_harness #(
       release_reset();
       convert(10e-9, 4, "+10 nA after the reset");
       convert(-10e-9, 2, "-10 nA after the reset");
+
+      // PD holds the channel as RST_N does and restarts it the same way: the first period
+      // after its release is counted from the release, with the longer settle step.
+      convert(10e-9, 1, "+10 nA before PD");
+      reset_mid_ramp(300, 12, 1);
+      release_reset(1);
+      convert(10e-9, 3, "+10 nA after PD");
+      pd_at_comparator_edge(1);
+      release_reset(1);
+      convert(-10e-9, 3, "-10 nA after PD at a comparator edge");
+      pd_at_comparator_edge(0);
+      release_reset(1);
+      convert(-10e-9, 3, "-10 nA after PD at a comparator edge");
+
+      // Self-test with no sensor current, and PD while the pump runs
+      self_test(2'b01, 3, "TEST 01");
+      self_test(2'b10, 3, "TEST 10");
+      reset_mid_ramp(700, 6, 1);
+      release_reset(1);
+      first = lat_n;
+      wait (lat_n >= first + 3);
+      steady_periods(first, 3, "TEST 10 after PD");
+      check(n_packets > 0 && afe.q_pump < 0.0, "TEST 10 after PD: no packet in the ramp");
+
+      // TEST on and off mid-ramp, with and against the sensor's current
+      test_mid_ramp(2e-9, 2'b01, "+2 nA, TEST 01");
+      test_mid_ramp(2e-9, 2'b10, "+2 nA, TEST 10");
+      test_mid_ramp(-2e-9, 2'b10, "-2 nA, TEST 10");
+      test_mid_ramp(-2e-9, 2'b01, "-2 nA, TEST 01");
     end else begin
       set_current(1e-9);
       release_reset();

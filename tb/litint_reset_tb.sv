@@ -1,33 +1,41 @@
 // litint_reset_tb: unknown outputs of the sequencer with the channel model, from power-on reset
+// and around RST_N and PD
 
 `timescale 1ns/1ps
 
 module litint_reset_tb;
 
   localparam real    TCLK = 31.25;                 // ns, 32 MHz
-  localparam int     N_OUTPUTS = 9;
+  localparam int     N_OUTPUTS = 12;
   localparam int     LATCHES = 3;                  // conversions after each release
-  localparam longint WATCHDOG_CLOCKS = 20_000;
+  localparam longint WATCHDOG_CLOCKS = 40_000;
 
   logic        clk = 1'b0;
-  logic        rst_n;
+  logic        rst_n, pd;
+  logic [1:0]  test;
   logic [4:0]  tp = 5'd16, tn = 5'd16;
   logic        phi_az, phi_rst, phi_int, settle, sign, valid, ovf, cmp_hi, cmp_lo;
+  logic        pump_in, pump_ref, pump_a;
   logic [15:0] count;
   logic [9:0]  wraps;
 
   litint_seq dut (.*);
-  litint_afe_model afe (.phi_az, .phi_rst, .phi_int, .tp, .tn, .cmp_hi, .cmp_lo);
+  litint_afe_model afe (.phi_az, .phi_rst, .phi_int, .pd, .pump_in, .pump_a, .tp, .tn, .cmp_hi,
+                        .cmp_lo);
 
   always #(TCLK / 2) clk = ~clk;
 
   // Power-on: low from time 0. Set in an initial block, not in the declaration: Icarus raises
   // no event for a declared value, so the asynchronous reset would only act at the first edge.
-  initial rst_n = 1'b0;
+  initial begin
+    rst_n = 1'b0;
+    pd    = 1'b0;
+    test  = 2'b00;
+  end
 
   // Samples of each output, at every clock edge and at every change after time 0
   string names[N_OUTPUTS] = '{"phi_az", "phi_rst", "phi_int", "sign", "valid", "ovf", "count",
-                              "wraps", "settle"};
+                              "wraps", "settle", "pump_in", "pump_ref", "pump_a"};
   int    samples = 0;
   int    output_samples[N_OUTPUTS];
   bit    [N_OUTPUTS-1:0] unknown = '0;
@@ -53,6 +61,9 @@ module litint_reset_tb;
     sample(6, $isunknown(count));
     sample(7, $isunknown(wraps));
     sample(8, $isunknown(settle));
+    sample(9, $isunknown(pump_in));
+    sample(10, $isunknown(pump_ref));
+    sample(11, $isunknown(pump_a));
   endtask
 
   always @(clk)     sample_all();
@@ -65,6 +76,9 @@ module litint_reset_tb;
   always @(count)   sample(6, $isunknown(count));
   always @(wraps)   sample(7, $isunknown(wraps));
   always @(settle)  sample(8, $isunknown(settle));
+  always @(pump_in)  sample(9, $isunknown(pump_in));
+  always @(pump_ref) sample(10, $isunknown(pump_ref));
+  always @(pump_a)   sample(11, $isunknown(pump_a));
 
   int latches = 0;
   always @(posedge clk) if (valid === 1'b1) latches++;
@@ -91,6 +105,26 @@ module litint_reset_tb;
     repeat (10) @(posedge clk);
     #(TCLK / 3) rst_n = 1'b1;
     convert(LATCHES);
+
+    // PD some 700 clocks into a ramp with the self-test pump running (TEST set in the reset
+    // sequence), TEST changed and PD released between edges, then PD raised and released
+    // again within one clock
+    wait (phi_az === 1'b1);
+    afe.set_input(0.0);
+    test = 2'b01;
+    wait (phi_int === 1'b1 && phi_rst === 1'b0 && valid === 1'b0);
+    repeat (700) @(posedge clk);
+    #(TCLK / 4) pd = 1'b1;
+    repeat (5) @(posedge clk);
+    #(TCLK / 2) test = 2'b10;
+    repeat (5) @(posedge clk);
+    #(TCLK / 3) pd = 1'b0;
+    convert(LATCHES);
+    wait (phi_int === 1'b1 && phi_rst === 1'b0 && valid === 1'b0);
+    repeat (500) @(posedge clk);
+    #(TCLK / 4) pd = 1'b1;
+    #(TCLK / 3) pd = 1'b0;
+    convert(LATCHES);
     repeat (10) @(posedge clk);
 
     // A run that sampled nothing, or missed an output or a conversion, has no result.
@@ -101,8 +135,8 @@ module litint_reset_tb;
     if (samples == 0 || sampled_outputs != N_OUTPUTS)
       $fatal(1, "litint_reset_tb: %0d samples, %0d of %0d outputs sampled", samples,
              sampled_outputs, N_OUTPUTS);
-    if (latches != 2 * LATCHES)
-      $fatal(1, "litint_reset_tb: %0d conversions, want %0d", latches, 2 * LATCHES);
+    if (latches != 4 * LATCHES)
+      $fatal(1, "litint_reset_tb: %0d conversions, want %0d", latches, 4 * LATCHES);
     $display("logic.x_outputs = %0d", $countones(unknown));
     $finish;
   end

@@ -339,3 +339,51 @@ def test_reader_garbled_latch_fails(bad):
     reader.latch(0, 0, 1)
     with pytest.raises(ValueError):
         reader.latch(*bad)
+
+
+def test_first_latch_after_power_down_is_dropped():
+    # +10 nA: a period of about 1462 clocks; PD for 0.1 s lands mid-period, and the sequencer
+    # restarts its counter at PD's release, so the words after it do not continue the old count
+    n = 1462
+    reader = h.Reader()
+    assert reader.latch(100, 0, 1) is None
+    assert reader.latch(100 + n, 0, 1).current == pytest.approx(h.raw_reading(n, 1))
+    reader.reset()                                   # PD was high
+    assert reader.latch(40 + 1600, 0, 1) is None     # counted from the release
+    assert reader.latch(40 + 1600 + n, 0, 1).current == pytest.approx(h.raw_reading(n, 1))
+
+
+def test_first_latch_after_power_down_without_reset_reads_wrong():
+    # DR-26: read across the power-down, the first latch's period spans it
+    reader = h.Reader()
+    reader.latch(100, 0, 1)
+    reader.latch(1562, 0, 1)
+    across = reader.latch(1640, 48, 1)               # 0.1 s is 3.2e6 clocks, 48 wraps
+    assert across.current < 5e-12
+
+
+def test_self_test_against_the_stored_reading():
+    stored = 4.9e-9
+    assert h.self_test(stored * 1.09, stored)
+    assert h.self_test(stored * 0.91, stored)
+    assert not h.self_test(stored * 1.11, stored)
+    assert not h.self_test(stored * 0.89, stored)
+    assert h.self_test(-stored * 1.05, -stored)
+    assert not h.self_test(-stored, stored)           # wrong sign
+    assert not h.self_test(math.inf, stored)          # overrange
+    assert not h.self_test(0.0, stored)               # underrange (OVF)
+    assert not h.self_test(stored, None)              # nothing stored
+    assert h.SELF_TEST_WINDOW == 0.10
+
+
+def test_trim_stores_test_readings():
+    trim = h.Trim(16, 16, 1.0, 1.0, 0.0, test_p=4.9e-9, test_n=-4.9e-9)
+    assert h.self_test(5.0e-9, trim.test_p) and h.self_test(-5.0e-9, trim.test_n)
+    assert h.Trim(16, 16, 1.0, 1.0, 0.0).test_p is None
+
+
+def test_test_current_nominal():
+    # one packet of Ct (VRH - VREF) every N_PUMP clocks of 32 MHz
+    assert h.F_TEST == pytest.approx(32e6 / h.seq.N_PUMP)
+    assert h.I_TEST_NOM == pytest.approx(h.Q_TEST_NOM * h.F_TEST)
+    assert h.Q_TEST_NOM <= 0.01 * h.K_NOM                # a packet at most 1 % of a ramp

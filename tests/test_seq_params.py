@@ -23,7 +23,9 @@ HEADER = """module litint_seq #(
   parameter int N_SAMPLE    = 24,
   parameter int K_ARM       = 16,
   parameter int COUNT_WIDTH = 16,
-  parameter int WRAPS_WIDTH = 10
+  parameter int WRAPS_WIDTH = 10,
+  parameter int N_PUMP      = 16,
+  parameter int N_WAKE      = 96
 ) (
   input  logic clk
 );
@@ -47,7 +49,7 @@ def test_check_runs_from_the_command_line():
 def test_parse_known_answer():
     assert gen.parse(HEADER) == {"N_GAP": 4, "N_AZ": 80, "N_HOLD": 4, "N_PRESET": 64,
                                  "N_SETTLE": 32, "N_SAMPLE": 24, "K_ARM": 16, "COUNT_WIDTH": 16,
-                                 "WRAPS_WIDTH": 10}
+                                 "WRAPS_WIDTH": 10, "N_PUMP": 16, "N_WAKE": 96}
 
 
 def table_params(text):

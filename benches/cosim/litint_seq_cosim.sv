@@ -1,11 +1,11 @@
 // litint_seq_cosim: bench-only wrapper that puts litint_seq into ngspice's d_cosim
 // (simulation="ivlng"). ivlng takes the ports of the one top module in order and
-// each vector MSB first: the first node of the d_cosim input list is din[3], the
-// last is din[0]; the first node of the output list is dout[6].
+// each vector MSB first: the first node of the d_cosim input list is din[6], the
+// last is din[0]; the first node of the output list is dout[9].
 //
-//   din[0] clk   din[1] cmp_hi   din[2] cmp_lo   din[3] rst_n
+//   din[0] clk   din[1] cmp_hi   din[2] cmp_lo   din[3] rst_n   din[4] pd   din[6:5] test
 //   dout[0] phi_az  dout[1] phi_rst  dout[2] phi_int  dout[3] sign  dout[4] valid
-//   dout[5] ovf     dout[6] settle
+//   dout[5] ovf     dout[6] settle   dout[7] pump_in  dout[8] pump_ref  dout[9] pump_a
 //
 // Pulse log: at each CLK edge where VALID is 1 (the edge after the latch edge) one line
 //   <time_ns> <count> <wraps> <sign> <ovf>
@@ -16,20 +16,22 @@
 `timescale 1ns / 1ps
 
 module litint_seq_cosim (din, dout);
-  input  wire [3:0] din;
-  output wire [6:0] dout;
+  input  wire [6:0] din;
+  output wire [9:0] dout;
 
   wire        phi_az, phi_rst, phi_int, settle, sign, valid, ovf;
+  wire        pump_in, pump_ref, pump_a;
   wire [15:0] count;
   wire [9:0]  wraps;
 
   litint_seq u_seq (
-    .clk(din[0]), .rst_n(din[3]), .cmp_hi(din[1]), .cmp_lo(din[2]),
+    .clk(din[0]), .rst_n(din[3]), .pd(din[4]), .test(din[6:5]), .cmp_hi(din[1]), .cmp_lo(din[2]),
     .phi_az(phi_az), .phi_rst(phi_rst), .phi_int(phi_int), .settle(settle),
+    .pump_in(pump_in), .pump_ref(pump_ref), .pump_a(pump_a),
     .sign(sign), .valid(valid), .ovf(ovf), .count(count), .wraps(wraps)
   );
 
-  assign dout = {settle, ovf, valid, sign, phi_int, phi_rst, phi_az};
+  assign dout = {pump_a, pump_ref, pump_in, settle, ovf, valid, sign, phi_int, phi_rst, phi_az};
 
   integer   fd;
   reg [8*256-1:0] fname;

@@ -30,6 +30,8 @@ Montanaro), section II for the integrator and its reset and equation 1 for the r
 | TRIM_N[4:0] | digital in, static | CMOS | tap code of VTH_LO = VREF - swing, which ends a positive input's ramp |
 | CLK | digital in | CMOS, 32 MHz | count and sequencer clock |
 | RST_N | digital in | CMOS, low active | asserted asynchronously, released through two flops |
+| PD | digital in | CMOS, high active | power-down: asserted asynchronously, released through two flops (Power-down) |
+| TEST[1:0] | digital in | CMOS | self-test pump: 00 off, 01 into IN, 10 out of IN, 11 off (Self-test) |
 | COUNT[15:0] | digital out | CMOS | the free-running counter as it stood at the latch |
 | WRAPS[9:0] | digital out | CMOS | counter wraps in the period that the latch ends |
 | SIGN | digital out | CMOS | 1 for a positive input (cmp_lo pulse), 0 for a negative one |
@@ -109,6 +111,87 @@ reading errors in %, positive minus negative the larger in size of the 1 nA and 
 The worst point is ff at 1.62 V and 85 C, where the negative polarity reads about 1 % low at
 10 nA. The gain stage's A over the upper half of the swing is lowest there (What is not met).
 The trim codes were 15/14 (tt), 4/3 (ss) and 28/27 (ff), positive/negative input.
+
+## Power-down
+
+PD high holds the channel as RST_N low does: the sequencer stops in its settle step with the
+integrator in autozero and IN held at VREF through S_rin, and it sends no VALID. PD also turns the
+analog blocks off. The bias block pulls IBIAS to VSS (so the 1 uA that the chip sources into the pin
+flows to VSS), its PMOS gate lines to VDD and its NMOS gate lines to VSS. The integrator's
+cascodes are then off, and the load's held gate follows VBP up through the sample switch. Both
+comparators force their outputs low, and the ladder opens the switch at the foot of its string, so
+the string and both thresholds float up to VRH. No switch was added on IN, X, F or VBPF.
+
+What remains is leakage. With every trim bit at 1, the leakiest code, the current from VDD and VRH
+in power-down is 0.09 nA at tt, 0.003 nA at ss_cold and 41 nA at ff_hot (limit 500 nA, the pd
+bench on the extracted leaves).
+
+PD's release restarts the counter, WRAPS, OVF and arming, as RST_N's release does. The settle
+step after a power-down lasts 12 us (N_WAKE, 384 clocks) instead of 4 us, because the bias lines
+and the load's held gate come back from the rails. The first ramp starts about 26.2 us after PD
+falls. The host drops the first latch after PD, as it does after RST_N. Without that rule the
+first period would span the power-down (0.1 s of PD would read about 3 pA at 10 nA).
+
+| figure (wake bench, every leaf extracted) | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| first reading after a wake at +/-10 nA against the next | +/-2 % | | | |
+| PD falling to the second latch at +/-10 nA | 80 us (not met) | | | |
+| V(IN) - V(VREF) in power-down, from 2 us after PD rises | 5 mV | 0.10 mV | 0.94 mV | 0.03 mV |
+
+The 80 us for the second latch cannot be met within the reset's own timing. Even with no settle
+step the first ramp would start 14.2 us after PD falls, and the second latch comes one 30 us ramp
+and one whole 45.7 us period at 10 nA later, at about 90 us (What is not met).
+
+PD's rise late in a ramp kicks IN by no more than a normal reset does. The pd bench on the
+extracted leaves gives these largest excursions of IN from VREF:
+
+| event | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| normal reset | 43 mV | 23 mV | 9.6 mV |
+| PD rising late in a ramp | 8.2 mV | 5.2 mV | 8.8 mV |
+| wake | 5.2 mV | 9.7 mV | 5.8 mV |
+
+## Self-test
+
+TEST[1:0] = 01 or 10 runs a charge pump in the integrator core. Ct (1.5 x 1.5 um, 5.4 fF) is charged
+to VRH - VREF (0.45 V) and emptied into IN once every 16 clocks, only while a ramp runs. That is
+about 2.45 fC a packet, under 1 % of the ramp's 300 fC, and about 4.9 nA: into IN for 01, as a
+positive sensor current, and out of IN for 10. The sequencer takes TEST at the start of each
+16-clock pump period, so a change of TEST moves whole packets only. The pump's switch on IN sits
+in an isolated p-well at VREF with half-size dummies, as S_rin does. With TEST at 00 or 11, plate B
+is held at VREF and the switch on IN stays open, so the offset, noise and virtual-ground figures
+hold as before.
+
+Ct's absolute value moves by 15 to 20 % with the process, so a TEST reading cannot be judged
+against a fixed window. The trim therefore stores one more pair of readings:
+
+5. With the chosen codes and no sensor current, take one period with TEST = 01 and one with
+   TEST = 10 and store their readings, R_T0+ and R_T0-, with the trim's constants.
+
+In service, the host takes a TEST reading of each polarity with the sensor dark and compares it
+with the stored one. The self-test passes when each reading has the stored reading's sign and is
+within 10 % of it (SELF_TEST_WINDOW in host/litint_host.py). The channel's own drift of the TEST
+reading over supply and temperature stays within 5 % (the rows below), so the window leaves
+room for the sensor's dark current and for the reading's own spread.
+
+| figure (selftest bench, every leaf extracted, untrimmed) | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| TEST 01 reading at the corner against 27 C, 1.8 V | +/-5 % | | | |
+| TEST 10 reading at the corner against 27 C, 1.8 V | +/-5 % | | | |
+| TEST 01 / 10 readings at 27 C, 1.8 V | | | | |
+
+The selftest bench drives the pump's phases on the sequencer's timing from smooth sources (each
+edge about 2 ns, cheaper to simulate than the co-simulated sequencer's) and takes each reading
+from the ramp's length, as the host would read the period the sequencer latches. At
+tt the corner's supply and temperature are 27 C and 1.8 V, so its figure compares one reading with
+itself. Switching TEST on and off in the middle of a ramp moves whole packets only. In the wake
+bench, TEST is switched against the 10 nA sensor for 8 us of the first ramp after the wake, whose
+latch the host drops, and the reading after it is the sensor's again:
+
+| figure (wake bench, every leaf extracted) | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| first reading after the wake (and after TEST's window) against the next | +/-2 % | | | |
+| wrong-sign pulses | 0 | | | |
 
 ## Performance
 

@@ -547,3 +547,71 @@ or /tmp that are not committed where a note says so.
     about 5 minutes together. An earlier run of 40a21a7 took 3,756 s while `make trim` and
     `make characterise` ran on the other six cores, and failed only the ladder's tap row, whose
     figure signoff took for a missing unit prefix (0.0016 mV); the bench prints it in uV now.
+
+## Power-down and self-test
+
+88. **The phase drivers leaked most of the power-down budget.** Each driver pair of the core has
+    one PMOS off whatever its input, and at L = 0.15 a 1 um PMOS leaks 57 nA at ff_hot: 0.40 uA
+    for the core's eight pairs (schematic op, ff_hot, PD high). Each code bit at 1 added 37 nA
+    through the ladder's bit inverters, 0.37 uA at code 31. The PMOS of both are now L = 0.18
+    (1.4 nA each): 15 nA in all at ff_hot and code 16 on the schematic.
+89. **The wake bench's operating point had every switch open.** The co-simulated sequencers'
+    outputs are 0 at the operating point (their first events come after it), so S_rin was open
+    and +10 nA pushed IN to 1.48 V through its junctions; when PHI_RST then came up, X was kicked
+    to -0.1 V through Cs. The held levels (PHI_AZ, PHI_RST, SETTLE, PUMP_REF) are now switched to
+    VDD for the operating point and the first 0.2 us. A B-source max() of the two did the same
+    but made ngspice take ns steps wherever both inputs were 0, from the end of the first
+    autozero on (8 CPU-minutes at ff_hot without a latch); voltage-controlled switches have no
+    such corner.
+90. **The first autozero after a wake did not settle.** In power-down VBP and the load's held gate
+    (67 pF with C_B) sit at VDD, and VBP's ten 1 uA units take about 9 us to bring them down, so
+    the bias was back only 9 us after PD fell. With the 4 us settle step of RST_N, X was still
+    slewing when the autozero ended, and cmp_hi fired 1.3 us into the first ramp on both copies
+    (a wrong-sign first latch at +10 nA; wake bench, tt, schematic). On PWL phases with the
+    autozero held on, X settles within 0.1 mV about 17 us after PD falls at tt and at ss_cold.
+    The settle step after a power-down is now N_WAKE = 384 clocks (12 us), which puts the end of
+    the first autozero 24 us after PD falls. RST_N keeps its 4 us, since the startup row (60 us)
+    has 6.6 us of margin at ss_cold.
+91. **PD falling to the second latch within 80 us: three attempts, out of reach.** (1) The 4 us
+    settle step: 63.9 us, but only through the false first latch of item 90. (2) N_WAKE = 256:
+    96.5 us (tt, schematic). (3) N_WAKE = 384, as built: 100.6 us at tt on the schematic (the
+    extracted figures are in the README). Even with no settle step at all, the first ramp starts
+    454 clocks (14.2 us) after PD falls, ends 30.2 us later at 10 nA, and the second latch comes one
+    whole period (45.7 us) after the first: about 90 us. The 80 us can only be met by a shorter
+    reset or a smaller ramp charge, which the locked rows rest on, so the row stays on
+    signoff/pending with its figure.
+92. **The self-test current is 4.9 nA, not 1 nA, and its bench drives the pump with smooth
+    edges.** A packet must be 1 % of the ramp or less, so a ramp takes about 120 packets whatever
+    the current, and each packet is six switch edges that ngspice must step through. Driven
+    through the co-simulated sequencer, a TEST ramp on the extracted leaves at ff_hot cost about
+    4.7 CPU-s per us against 0.6 s for a sensor's ramp, each pump edge being a digital event; the
+    trim bench with four TEST periods a corner would have added about 40 CPU-minutes to CI. PWL
+    pulses on the sequencer's timing still cost 2.5 times as much as smooth edges (a tanh of a
+    cosine, about 2 ns wide), since each PWL corner is a breakpoint after which the step starts
+    small again: 36 s against 90 s for the first 40 us at ss_cold. Both copies in one transient
+    cost 3.6 times one copy, so the selftest bench runs each polarity in a transient of its own,
+    two at a time, and reads each TEST period from the ramp's length as the host would. At 1 nA a
+    TEST ramp would be five times longer for the same packets; 4.9 nA also sits beside the trim's
+    5 nA.
+93. **The pump's switches left charge on plate B.** Each of B's switches leaves half its channel
+    charge on B as it opens, and B then hands it to IN or to VREF: 0.20, 0.20 and 0.23 fC a cycle
+    at tt, ss_cold and ff_hot (schematic, IN held by a source), a +0.4 nA offset on both
+    polarities (TEST 01 read 5.38 nA and TEST 10 4.40 nA in the trim bench at tt). Half-size
+    dummies on B for both switches (XTR1 widened to 0.84 um so that its dummy can be a legal
+    0.42) bring it to -0.03, -0.02 and -0.01 fC. In the layout, the first Ct had a met4 pad the
+    size of the plate and B's feed over A's: 0.50 fF between the plates, 9 % of Ct; it is now
+    0.29 fF.
+94. **pump_in stayed high into the gap.** The pump's flops took the state before the edge, so
+    when a ramp ended inside a dump, pump_in stayed high one clock after PHI_INT fell (14 ramps in
+    the sequencer's testbench). The pump now goes to rest on the pulse's own clock. Entering
+    RST_N or PD moves all three pump phases at once, not break before make; S_rin then holds IN,
+    and the first latch after the release is dropped.
+95. **The model lost a crossing made by a packet.** When the sensor and the pump had opposite
+    signs, the other comparator's next plan replaced the crossing that a packet's step had made,
+    and the logic bench saw an edge on the wrong comparator. A crossing made by a packet is now
+    kept until the next ramp starts, and fires after the fast (10 mV/us) comparator delay.
+96. **The ladder's tap row moved with the bottom switch.** The switch's 63 Ohm (63 to 64 Ohm at
+    the three corners, extracted) drops 0.32 mV at 5 uA and lifts tap k by that times
+    (1 - k/465): 170 to 212 uV against the 1,450 uV row (1.4 to 1.6 uV before). The swing at code
+    16 moves by 0.2 mV or less. In cmp_hi, XM14 first sat 0.6 um above the mirror and broke
+    psdm.1 (0.35 um against 0.38 um); it is 0.65 um away now, and X gained 0.1 fF of wire.

@@ -22,12 +22,17 @@ The count clock is 32 MHz (31.25 ns), and every step is a parameter in clocks.
 |---|---|---|---|
 | clk | in | 1 | count clock, 32 MHz |
 | rst_n | in | 1 | reset, low active, asserted asynchronously and released through two flops |
+| pd | in | 1 | power-down, high active: holds the channel as rst_n low does, released the same way |
+| test | in | 2 | self-test pump: 01 into IN, 10 out of IN, 00 and 11 off |
 | cmp_hi | in | 1 | litint_cmp_hi, high when OUT is above VTH_HI (negative input current) |
 | cmp_lo | in | 1 | litint_cmp_lo, high when OUT is below VTH_LO (positive input current) |
 | phi_az | out | 1 | S_az closed (X tied to OUT) |
 | phi_rst | out | 1 | S_rin and S_rf closed (IN and F held at VREF) |
 | phi_int | out | 1 | S_fb closed (Cf in the loop) |
 | settle | out | 1 | the load's gate sampled from VBP |
+| pump_in | out | 1 | the pump's plate B on IN (0 at rest) |
+| pump_ref | out | 1 | the pump's plate B on VREF (1 at rest) |
+| pump_a | out | 1 | the pump's plate A on VRH, else on VREF (0 at rest) |
 | sign | out | 1 | 1 for a cmp_lo pulse, 0 for a cmp_hi pulse |
 | valid | out | 1 | high for exactly one clock after each latch edge |
 | ovf | out | 1 | the period in progress has overflowed WRAPS |
@@ -44,10 +49,12 @@ while VALID is high. Every output is a flop, so no decode glitch reaches the swi
 | N_HOLD | 4 | hold, clocks |
 | N_PRESET | 64 | preset, clocks |
 | N_SETTLE | 128 | settle step after a reset, clocks |
+| N_WAKE | 384 | settle step after a power-down, clocks |
 | N_SAMPLE | 160 | clocks of each autozero with SETTLE high; at most N_AZ / 2, checked at elaboration |
 | K_ARM | 16 | reads after integrate starts in which a 1 counts without arming |
 | COUNT_WIDTH | 16 | counter and COUNT width |
 | WRAPS_WIDTH | 10 | WRAPS width |
+| N_PUMP | 16 | pump period, clocks; 16 or more, checked at elaboration |
 
 ## Reset sequence
 
@@ -164,6 +171,37 @@ clock into the settle step, where a regular period starts at its gap, so the fir
 therefore takes no reading from the first latch after RST_N and only uses its COUNT to start the
 next period.
 
+## Power-down
+
+pd high holds the channel exactly as rst_n low does: it is combined with rst_n into the
+asynchronous reset of the same two-flop synchroniser, so the outputs go to their reset levels at
+once and pd's release restarts the counter, WRAPS, OVF and arming as rst_n's does. The host
+drops the first latch after pd as after rst_n. One flop remembers that the hold came from pd (it
+is set asynchronously by pd and cleared by rst_n low or at the end of the settle step). The
+settle step after a power-down then lasts N_WAKE (384) clocks instead of N_SETTLE, because the
+bias lines and the load's held gate come back from the rails; PHI_RST falls on the 838th edge
+after pd falls.
+
+## Self-test pump
+
+With test at 01 or 10 the pump moves one packet every N_PUMP clocks, only in integrate. Its
+period counter restarts at the first clock of each ramp, and test (through two flops) is taken
+only at the start of each pump period, so a change of test reaches IN as whole packets. From the
+ramp's start, in clocks of each 16-clock period:
+
+| edge | pump_ref | pump_in | pump_a, test 01 | pump_a, test 10 |
+|---|---|---|---|---|
+| 7 | falls | | | |
+| 8 | | rises | | |
+| 9 | | | rises (packet into IN) | falls (packet out of IN) |
+| 14 | | falls | | |
+| 15 | rises | | | |
+| 16 | | | falls | rises |
+
+pump_in and pump_ref are never both high, and pump_a moves only on an edge where plate B stays
+where it is. On the pulse's own clock the pump goes to rest (0, 1, 0) over three clocks in the
+same order. Entering rst_n or pd moves all three at once; S_rin then holds IN.
+
 ## Verification
 
 `make tb` runs the self-checking testbench in Icarus. It checks every step's length and order,
@@ -172,7 +210,12 @@ autozero, the whole first autozero after the settle step, VALID and OVF timing, 
 the latencies, arming, overrange and sign, periods of 2^16 - 1, 2^16 + 1 and 2^17 + 1 clocks,
 and wraps on and one edge before the latch edge. A second sequencer with a 4-bit counter and the
 full 10-bit WRAPS shows 1023 wraps without OVF and 1024 with it in 16 k clocks, since 2^26
-clocks would take Icarus several minutes. `make cosim-smoke` runs the sequencer inside ngspice
+clocks would take Icarus several minutes. It also checks pd against rst_n (the outputs and
+the words after a pd pulse against those after an rst_n pulse, less the longer settle step) and
+the pump: one pump_in pulse each N_PUMP clocks in integrate with test at 01 or 10 and none
+otherwise, the break-before-make order, pump_a's level in each mode, a change of test reaching
+the pump only at a period's start, and the pump at rest within 3 clocks of a pulse or of rst_n
+or pd. `make cosim-smoke` runs the sequencer inside ngspice
 through d_cosim and checks that PHI_RST falls t_rst (14.25 us) and SETTLE t_gap + t_sample
 (5.125 us) after VALID, both taken from the reset table.
 
@@ -182,5 +225,6 @@ testbench (tb/litint_channel_tb.sv) converts currents of both signs from 100 pA 
 every step, SIGN against the input, the latch 2 to 3 clocks after the model's comparator edge,
 N against the edges between latches and against the time between the model's crossings, a
 counter wrap, OVF with a 4-bit counter, a reset in the middle of a ramp, SETTLE as above and the
-first periods after a release. The reset test (tb/litint_reset_tb.sv) holds RST_N low from time
+first periods after a release, pd in the middle of a ramp, TEST 01 and 10 without a sensor,
+and TEST switched on and off in the middle of a ramp. The reset test (tb/litint_reset_tb.sv) holds RST_N low from time
 zero and counts the outputs, SETTLE among them, that are ever unknown from their first sample on.
