@@ -90,8 +90,9 @@ The trim runs at 27 C and 1.8 V, one part at a time, at the process of the part:
 `make trim` runs these steps on transistors (every leaf extracted) at each process corner, then
 reads +/-1 nA and +/-10 nA with the stored constants at the corner's own supply and temperature
 and at 1.62 and 1.98 V, each at -40 and 85 C. The trim holds at all twelve points: every reading
-error is within +/-2 % and every polarity mismatch within +/-1 % (`make trim` of this release,
-reading errors in %, positive minus negative the larger in size of the 1 nA and 10 nA pairs):
+error is within +/-2 % and every polarity mismatch within +/-1 % (`make trim` of commit d427a26,
+before the power-down and self-test devices were added, and not run again since; reading errors
+in %, positive minus negative the larger in size of the 1 nA and 10 nA pairs):
 
 | process | supply, temperature | +1 nA | -1 nA | +10 nA | -10 nA | positive minus negative |
 |---|---|---|---|---|---|---|
@@ -287,7 +288,8 @@ The five blocks come to 0.263 mm2 before the top's wiring.
 ## Long records on the model
 
 These run on the model outside CI (`make model-records`), with the parameters that the model
-bench extracted at the corner (`make model-records` of this release).
+bench extracted at the corner (`make model-records` of commit d427a26, not run again since the
+modes were added; the model's behaviour with PD low and the pump at rest is unchanged).
 
 | record | tt | ff_hot |
 |---|---|---|
