@@ -70,7 +70,10 @@ Cclo clo 0 10f
 
 .control
 save vdd vref in i(vdd) i(vrhs) i(vib) xafe.out chi clo
-tran 5n $&at_end
+* steps of 25 ns at most: the phase edges are breakpoints, so the kicks are stepped finely
+* without a 5 ns ceiling over the ramps (a third of the time; kicks and IN's hold within 10 uV of
+* the 5 ns run at each corner, design notes 98)
+tran 5n $&at_end 0 25n
 meas tran idd avg i(vdd) from=0.5u to=$&at_w
 meas tran irh avg i(vrhs) from=0.5u to=$&at_w
 meas tran iib avg i(vib) from=0.5u to=$&at_w

@@ -14,9 +14,12 @@
 *    10 us, are injected at IN from the ramp start to 160 us and read back from OUT by a lock-in
 *    over 50 to 150 us: H = V(OUT)/I(IN), G = H / (-1/(j w Cf)), with
 *    Cf taken from the lowest tone, and T = G / (1 - G). benches/stab_post.py does the sums.
-* 3. A: the gain from X to OUT over ramps of +10 nA (OUT 0.85 to 0.6 V, 165 to 205 us) and -10 nA
-*    (0.95 to 1.2 V, from 205 us to the end),
-*    A = |dOUT / dX|, the smaller of the two halves.
+*    This transient ends at 160 us and keeps a 10 ns step for the 3.2 MHz tone.
+* 3. A: the gain from X to OUT over ramps of +10 nA (OUT 0.85 to 0.6 V, from t_up) and -10 nA
+*    (0.95 to 1.2 V, from t_dn = t_up + 40 us), A = |dOUT / dX|, the smaller of the two halves.
+*    A second transient after a reset of its own, with no tones and ramps from 16 us: the ramps
+*    move 10 mV a us, so its step may be 50 ns. (Before, the ramps followed the tones in one
+*    transient at 10 ns, and the bench took twice as long for the same A; design notes 98.)
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/spice/litint_afe.spice
@@ -31,13 +34,15 @@ Rrh vrhs vrh 100
 Ib vdd ibias dc 1u ac 0
 * reset table: one reset from rest, integrate from t_rst_az
 .include $ROOT/benches/reset_table.inc
-* sensor and stimuli: the tones (from the ramp start to 160 us), then the two ramps
+* sensor and stimuli: the tones (from the ramp start to t_ton), the two ramps from t_up and t_dn;
+* the control block sets them for each transient
+.param t_ton=160u t_up=1 t_dn=2
 Cdet in vref 20p
 Rdet in vref 1G
-Bton vref in I = (time > {t_rst_az} && time < 160u) ? 20p*(sin(1.256637e5*(time-10u)) + 2.5*sin(1.256637e5*2.5*(time-10u))
+Bton vref in I = (time > {t_rst_az} && time < {t_ton}) ? 20p*(sin(1.256637e5*(time-10u)) + 2.5*sin(1.256637e5*2.5*(time-10u))
 + + 5*sin(1.256637e5*5*(time-10u)) + 10*sin(1.256637e5*10*(time-10u)) + 20*sin(1.256637e5*20*(time-10u))
 + + 40*sin(1.256637e5*40*(time-10u)) + 80*sin(1.256637e5*80*(time-10u)) + 160*sin(1.256637e5*160*(time-10u))) : 0
-Iramp vref in pwl(0 0 165u 0 165.1u 10n 205u 10n 205.1u -10n)
+Iramp vref in pwl(0 0 {t_up} 0 {t_up+0.1u} 10n {t_dn} 10n {t_dn+0.1u} -10n)
 * phases: autozero, hold, preset, then integrate from t_rst_az, held; SETTLE for the first
 * t_sample of autozero
 Vaz paz_s 0 pwl(0 {vdd} {t_az} {vdd} {t_az+2n} 0)
@@ -62,12 +67,20 @@ alter @vrefs[acmag] = 0
 alter @ib[acmag] = 1e-6
 ac dec 20 1k 300meg
 wrdata stab_ac_bias.txt v(xafe.out) v(xafe.xint.x)
-* 2. and 3. integrate: tones, then ramps
-tran 10n 300u
-meas tran tl1 when v(xafe.out)=0.85 fall=1 from=165u
-meas tran tl2 when v(xafe.out)=0.6 fall=1 from=165u
-meas tran th1 when v(xafe.out)=0.95 rise=1 from=205u
-meas tran th2 when v(xafe.out)=1.2 rise=1 from=205u
+* 2. integrate: the tones
+tran 10n 160u
+linearize v(xafe.out)
+wrdata stab_tones.txt v(xafe.out)
+* 3. integrate: the ramps, after a reset of their own
+alterparam t_ton=0
+alterparam t_up=16u
+alterparam t_dn=56u
+reset
+tran 50n 136u
+meas tran tl1 when v(xafe.out)=0.85 fall=1 from=16u
+meas tran tl2 when v(xafe.out)=0.6 fall=1 from=16u
+meas tran th1 when v(xafe.out)=0.95 rise=1 from=56u
+meas tran th2 when v(xafe.out)=1.2 rise=1 from=56u
 meas tran xl1 find v(xafe.xint.x) at=tl1
 meas tran xl2 find v(xafe.xint.x) at=tl2
 meas tran xh1 find v(xafe.xint.x) at=th1
@@ -80,7 +93,5 @@ echo "a_lo = $&r_alo"
 echo "a_hi = $&r_ahi"
 echo "a_min = $&r_amin"
 echo "a_min_db = $&r_adb"
-linearize v(xafe.out)
-wrdata stab_tones.txt v(xafe.out)
 .endc
 .end

@@ -615,3 +615,24 @@ or /tmp that are not committed where a note says so.
     (1 - k/465): 170 to 212 uV against the 1,450 uV row (1.4 to 1.6 uV before). The swing at code
     16 moves by 0.2 mV or less. In cmp_hi, XM14 first sat 0.6 um above the mirror and broke
     psdm.1 (0.35 um against 0.38 um); it is 0.65 um away now, and X gained 0.1 fF of wire.
+97. **Copy n's periods after a wake differ by up to 10 clocks.** In the wake bench of the CI run of
+    7da8e66 (every leaf extracted), copy p's first two periods after the wake are 1467 and 1467
+    clocks at tt, 1578 and 1579 at ss_cold, 1362 and 1362 at ff_hot; copy n's are 1472 and 1482,
+    1589 and 1589, 1381 and 1377. The row's figure at tt, +1.02 % against 2 %, is copy n's. The
+    cause was not traced.
+98. **CI went over 75 minutes with the modes, and two benches were shortened.** `taskset -c 0,1
+    bash .ci/run` on a clean clone of 7da8e66 (CI=true, empty HOME, the machine otherwise idle):
+    exit 0 in 4,545 s (75.7 minutes), SIGNOFF OPEN (wake_second_latch, item 91) and SIGNOFF PASS
+    on the five leaves. Summed run times: trim 2,514 s, model 995 s, conv 964 s, wake 600 s, stab
+    598 s, selftest 578 s, offset 427 s, startup 286 s, flow 284 s, vg 276 s, pd 234 s; the four
+    planted faults took 296 s, most of it the pd bench at three corners for the ladder's switch.
+    Against item 87 the benches that were there before the modes take 30 to 70 % longer (conv
+    611 to 964 s); the cause was not traced. Two fixes, each run at the three corners with every
+    leaf extracted: (1) benches/stab.sp gave A's ramps a transient of their own with a 50 ns
+    ceiling on the step, after the tones' 160 us at 10 ns (they had followed the tones at 10 ns
+    to 300 us): about 95 s a corner against 210 s, the same A (79.66, 77.72 and 79.79 dB) and
+    phase margins. (2) benches/pd.sp steps at 25 ns at most, not 5 ns: 24 to 29 s a corner against
+    about 80 s, every figure within 10 uV (IN's hold 96.4, 939.3 and 30.8 uV against 98.9, 940.2
+    and 31.9 uV). The wake bench was tried at tt with a 100 ns ceiling and failed: the
+    co-simulation's Icarus shim reported a time reversal (ngspice stepped back from 18.047 to
+    18.007 us, past a time that Icarus had already run), so the co-simulated benches keep 25 ns.
