@@ -80,7 +80,10 @@ Cchi chi 0 10f
 Cclo clo 0 10f
 .control
 save v(xafe.out) v(vref)
-tran 10n $&t_end
+* steps of 50 ns at most: the phase edges and the current's steps are breakpoints; against a
+* 10 ns ceiling the loop delays move by 0.08 ns or less and the start levels by 2 uV or less, in
+* a quarter of the time (design notes 98)
+tran 10n $&t_end 0 50n
 meas tran vr find v(vref) at=$&at_vr
 meas tran v_az find v(xafe.out) at=$&at_az
 meas tran v_pre find v(xafe.out) at=$&at_pre

@@ -636,3 +636,9 @@ or /tmp that are not committed where a note says so.
     and 31.9 uV). The wake bench was tried at tt with a 100 ns ceiling and failed: the
     co-simulation's Icarus shim reported a time reversal (ngspice stepped back from 18.047 to
     18.007 us, past a time that Icarus had already run), so the co-simulated benches keep 25 ns.
+    A second CI run (of e8cbaaa) found the machine itself 10 to 40 % slower on the same benches
+    (trim 2,800 s, conv 1,018 s), so the margin was too thin. (3) benches/loop.sp, which the model
+    bench runs at each corner, steps at 50 ns at most, not 10 ns: 32 to 40 s a corner against
+    about 125 s, the loop delays within 0.08 ns and the start levels within 2 uV, and the model
+    bench's rows unchanged (rate error 0.069, 0.009 and 0.066 %, nonlinearity 0.0965, 0.2673 and
+    0.3736 %; trim codes equal).
