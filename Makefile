@@ -35,8 +35,9 @@ host-test: setup
 
 rtl-test: tb cosim-smoke
 
-# The comparator deck at each corner (DR-10): OUT swept both ways; no row of the specification
-# holds its figures, so signoff run does not run it. Fails on a wrong-sense state or a missed edge.
+# The comparator deck at each corner (DR-10): OUT swept both ways. Fails on a wrong-sense state
+# or a missed edge. signoff run judges the same figures (rows cmp_sense and cmp_edges), so make
+# test no longer runs this target; it stays for printing the deck's figures while working.
 CORNERS := tt ss_cold ff_hot
 cmp-corners: setup layout
 	@mkdir -p build
@@ -108,7 +109,7 @@ crossings: setup layout
 signoff: setup cosim layout
 	@for c in $(CONFIGS); do echo "== $(SIGNOFF) run $$c"; $(SIGNOFF) run $$c || exit 1; done
 
-test: host-test rtl-test cmp-corners signoff
+test: host-test rtl-test signoff
 
 # Regenerates spice/litint_ladder.spice from its generator.
 ladder:
