@@ -9,7 +9,7 @@ to DR-23, which withdrew DR-13), and of Stages 5 and 6, the whole macro drawn an
 failing case, its severity, what was done, and the test or run that covers it with its result.
 
 Unless a row says otherwise, a figure is from ``signoff run signoff/litint.toml`` in the CI run of
-commit d427a26: every analog leaf extracted from its layout (capacitance only), at tt, ss_cold
+commit c08a294: every analog leaf extracted from its layout (capacitance only), at tt, ss_cold
 and ff_hot in that order. "Characterisation" is ``make characterise``
 and "staircase" is ``make staircase``; both are command benches of the same configuration, run
 outside CI. "Model" is the model bench of that run (the real-number model with its parameters
@@ -32,10 +32,10 @@ a wrong reading or a wrong figure in a special case.
      - serious
      - t_d,nom = 456 reset clocks + 2.5 sync clocks + 0.35 us (comparator) + 0.79 us (loop), one
        constant in host/, computed from the RTL's parameters (host/litint_seq_params.py, generated)
-     - Testbench: every step's length and order (864 checks, 0 failed). Logic bench: the same
+     - Testbench: every step's length and order (9,622 checks in all, 0 failed). Logic bench: the same
        around the model, the latch 2 to 3 clocks after each comparator edge and PHI_RST 456 clocks
-       after the latch (1,321 checks, 0 failed). Model: nonlinearity from the dead time at each
-       corner, 0.09, 0.28, 0.38 %. Characterisation (``make characterise`` on the drawn leaves),
+       after the latch (2,865 checks, 0 failed). Model: nonlinearity from the dead time at each
+       corner, 0.10, 0.27, 0.37 %. Characterisation (``make characterise`` on the drawn leaves),
        dead time minus t_d,nom (positive, negative), the bench's 30 ns included: +0.06/+0.06 us at
        tt, -0.08/-0.05 us at ss_cold, +0.16/+0.12 us at ff_hot; less the 30 ns, +0.03/+0.03,
        -0.11/-0.08 and +0.13/+0.09 us, within the 0.15 us budget at every corner
@@ -73,7 +73,7 @@ a wrong reading or a wrong figure in a special case.
      - serious
      - CLK at 32 MHz (DR-12)
      - staircase below; host test with a known period. The model counts the same 32 MHz clock, so
-       the staircase is in the model's nonlinearity (0.09, 0.28, 0.38 %)
+       the staircase is in the model's nonlinearity (0.10, 0.27, 0.37 %)
    * - DR-7
      - tt, 100 pA: the noise budget left out flicker
      - serious
@@ -90,13 +90,14 @@ a wrong reading or a wrong figure in a special case.
      - A zero-input period cannot be simulated in CI
      - serious
      - I_0 from the clock-stopped slope of OUT, converted to the count the tester would store
-     - trim: offsets 0.039, 0.031, 0.050 pA at 27 C; the zero-input period overflows at every
+     - trim: offsets 0.039, 0.031, 0.053 pA at 27 C; the zero-input period overflows at every
        corner, so I_0 = 0 (DR-17)
    * - DR-10
      - Any input: cmp_lo's sense read the wrong way
      - serious
      - Both comparators take INP = OUT
-     - ``make cmp-corners``: no wrong-sense state and no extra edge at tt, ss_cold and ff_hot
+     - cmp (rows cmp_sense and cmp_edges): no wrong-sense state and no extra edge at tt, ss_cold
+       and ff_hot
    * - DR-11
      - ss_cold, 1.62 V: S_rin settles slowly
      - serious
@@ -176,8 +177,8 @@ a wrong reading or a wrong figure in a special case.
      - VTR's NMOS follows the input device: W = 25.6, L = 2 at 1 uA against W = 640, L = 2 at
        25 uA
      - offset: VTR minus X at the end of autozero 0.91, 0.45 and 1.30 mV (VTR's replica drawn in four
-       fingers, design notes item 76), leakage into X 0.00, 0.00 and 0.03 pA, offset 0.039, 0.028,
-       0.178 pA
+       fingers, design notes item 76), leakage into X 0.00, 0.00 and 0.03 pA, offset 0.039, 0.025,
+       0.174 pA
    * - DR-23
      - ff_hot: a near-open pseudo-resistor lets leakage set the load's gate
      - serious
@@ -195,7 +196,7 @@ a wrong reading or a wrong figure in a special case.
      - The model takes each polarity's loop delay (benches/loop.sp) and each comparator's delay
        (benches/cmp.sp) at the corner, not the host's nominal
      - Model: loop delays 0.80/0.83, 0.67/0.69, 0.94/0.97 us (positive/negative), comparator
-       delays at 10 mV/us 0.30 to 0.38 us; nonlinearity 0.09, 0.28, 0.38 %. The loop's unity gain
+       delays at 10 mV/us 0.30 to 0.38 us; nonlinearity 0.10, 0.27, 0.37 %. The loop's unity gain
        from stab: 196, 236, 167 kHz, so 1/(2 pi f) is 0.81, 0.67 and 0.95 us
    * - Case 2
      - Polarity mismatch at 10 nA on one clock phase
@@ -222,9 +223,10 @@ a wrong reading or a wrong figure in a special case.
        0.8 % of the ramp (about 120 a ramp); the pump runs only in integrate and its period
        restarts at each ramp's start, so the reset loses no packet. Half-size dummies on IN and on
        plate B
-     - trim: TEST 01 / 10 readings at the corner against the stored ones, {SELFTEST} (limit 5 %;
-       at tt the corner's conditions are the trim's, so the stored reading is compared with
-       itself). Host tests: the window, the sign, overrange and underrange
+     - selftest: TEST 01 / 10 readings at the corner against the same part's at 27 C and
+       1.8 V, TEST 01 0.00, +0.42 and -0.45 %, TEST 10 0.00, +0.25 and -0.12 % (limit 5 %; at tt the corner's conditions are 27 C and 1.8 V, so the
+       reading is compared with itself). Host tests: the window, the sign, overrange and
+       underrange
    * - DR-25
      - PD rising late in a ramp kicks IN as a reset does; after a long idle X, OZ, VBPF and the
        well at VTR start from the rails, and the first autozero after the wake may not settle
@@ -233,11 +235,12 @@ a wrong reading or a wrong figure in a special case.
        power-down, where leakage leaves those nodes, and judges the first reading after the wake.
        The first autozero did not settle with the 4 us settle step of RST_N (a wrong-sign first
        latch at +10 nA, design notes 90): the settle step after a power-down is 12 us (N_WAKE)
-     - pd: V(IN) - V(VREF) from 2 us after PD rises {INPD} (limit 5 mV); kicks at PD's rise
-       {KPD} and at the wake {KWAKE} against a normal reset's {KRESET}. wake: first reading after
-       the wake at +/-10 nA against the next {WAKE1} (limit 2 %), no wrong-sign pulse, with TEST
+     - pd: V(IN) - V(VREF) from 2 us after PD rises 0.10, 0.94 and 0.03 mV (limit 5 mV); kicks at PD's rise
+       8.2, 5.2 and 8.8 mV and at the wake 5.2, 9.6 and 5.8 mV against a normal reset's 43, 22 and 9.6 mV. wake: first reading after
+       the wake at +/-10 nA against the next +1.02, +0.09 and -0.45 % (limit 2 %), no wrong-sign pulse, with TEST
        switched on and off against the sensor in the first ramp. PD falling to the second latch
-       {WAKE2} against 80 us: not met, on signoff/pending (design notes 91)
+       107.9, 116.1 and 101.0 us against 80 us: not met, out of reach after three recorded
+       attempts (docs/attempts), on signoff/pending (design notes 91)
    * - DR-26
      - Idle 0.1 s, wake into +10 nA: the first latch after the wake spans the power-down and
        reads about 3 pA
@@ -245,7 +248,7 @@ a wrong reading or a wrong figure in a special case.
      - PD's release restarts the counter, WRAPS, OVF and arming as RST_N's does; the host drops
        the first latch after PD (Reader.reset())
      - Sequencer testbench: the words after a PD pulse against those after an RST_N pulse
-       ({TBCHECKS} checks, 0 failed). Logic bench: PD mid-ramp, no VALID in power-down. Host
+       (9,622 checks, 0 failed). Logic bench: PD mid-ramp, no VALID in power-down. Host
        tests: the first latch after PD dropped, and read across PD it gives under 5 pA
    * - DR-28
      - The analog top fails LVS while its schematic holds the estimated wire loads between the

@@ -29,7 +29,7 @@ I || 20p || 1G|         |S_rin     |S_az      |S_rf  +--+-- litint_ladder -+----
         +------||Cf||----- F ------- S_fb --------+      C_L                                    |
                           (S_rf: F to VREF)    PHI_INT                                          |
 IBIAS 1 uA -> litint_bias -> VBN VBP VCN VCP VTR VBPC                                           |
-CLK 32 MHz, RST_N -> litint_seq (SystemVerilog) <-----------------------------------------------+
+CLK 32 MHz, RST_N, PD, TEST[1:0] -> litint_seq (SystemVerilog) <--------------------------------+
                     -> PHI_AZ PHI_RST PHI_INT SETTLE, COUNT[15:0] WRAPS[9:0] SIGN VALID OVF
 ```
 
@@ -46,38 +46,57 @@ CLK 32 MHz, RST_N -> litint_seq (SystemVerilog) <-------------------------------
 
 ## Results
 
-Every figure below is from `signoff run signoff/litint.toml` in the CI run of commit d427a26 (a
-clean clone on two cores), with every analog leaf extracted from its layout (capacitance only), at
-tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R
-and C). The source column says what was simulated: transistors (the whole channel with the five
-extracted leaves), the model (the real-number model with parameters from block benches at the
-corner), Icarus (the logic with the model) or the flow (ORFS on sky130hd, slow and fast
-Liberty). The noise is an estimate from .noise (ngspice has no periodic noise analysis). Every
-binding row is met and the verdict is SIGNOFF PASS; the stretch noise row (80 fA) is missed, as
-the floor of the 1 GOhm and the reset kT/C alone is 110 fA.
+Every figure below is from `signoff run signoff/litint.toml` in the CI run of commit c08a294 (a
+clean clone, run on eight cores; see Use for the two-core time), with every analog leaf
+extracted from its layout (capacitance only), at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
+high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The source column says what was
+simulated: transistors (the whole channel with the five extracted leaves), the model (the
+real-number model with parameters from block benches at the corner), Icarus (the logic with the
+model) or the flow (ORFS on sky130hd, slow and fast Liberty). The noise is an estimate from
+.noise (ngspice has no periodic noise analysis). Every row of the specification is met; the
+stretch noise row (80 fA) is missed, as the floor of the 1 GOhm and the reset kT/C alone is
+110 fA. Of the project's own rows for the modes, one is not met: PD falling to the second latch
+(80 us), out of reach after three recorded attempts and on `signoff/pending`, so the verdict is
+SIGNOFF OPEN.
 
 | row | source | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| convert_tt: untrimmed reading error at +/-1 nA, mid codes | transistors | +/-5 % at tt | -1.71 % | | | met |
-| convert: the same at every corner | transistors | +/-20 % | -1.71 % | -12.0 % | +11.5 % | met |
+| convert_tt: untrimmed reading error at +/-1 nA, mid codes | transistors | +/-5 % at tt | -1.74 % | | | met |
+| convert: the same at every corner | transistors | +/-20 % | -1.74 % | -12.0 % | +11.6 % | met |
 | convert_sign: wrong-sign pulses, +/-1 nA and +/-1 uA | transistors | 0 | 0 | 0 | 0 | met |
-| gain_p1n / gain_n1n after trim | transistors | +/-2 % | 0.19 / 0.16 % | 0.21 / 0.21 % | 0.19 / 0.04 % | met |
-| gain_p10n / gain_n10n after trim | transistors | +/-2 % | -0.05 / -0.05 % | 0.36 / 0.31 % | -0.36 / -0.42 % | met |
-| gain_pn_mismatch after trim | transistors | +/-1 % | 0.03 % | 0.05 % | 0.15 % | met |
-| gain_trim_mismatch, 5 mismatch samples at tt | transistors | 2 % | 0.16 to 0.19 % | | | met |
-| offset at zero input | transistors | +/-10 pA | 0.039 pA | 0.028 pA | 0.178 pA | met (stretch 3 pA at 85 C: 0.18 pA, met) |
-| offset_mismatch, 10 samples at tt | transistors | +/-10 pA | 0.036 to 0.040 pA | | | met |
+| gain_p1n / gain_n1n after trim | transistors | +/-2 % | 0.19 / 0.18 % | 0.20 / 0.24 % | 0.19 / 0.02 % | met |
+| gain_p10n / gain_n10n after trim | transistors | +/-2 % | -0.00 / -0.00 % | 0.42 / 0.37 % | -0.42 / -0.42 % | met |
+| gain_pn_mismatch after trim | transistors | +/-1 % | 0.01 % | 0.05 % | 0.17 % | met |
+| gain_trim_mismatch, 5 mismatch samples at tt | transistors | 2 % | 0.17 to 0.20 % | | | met |
+| offset at zero input | transistors | +/-10 pA | 0.039 pA | 0.025 pA | 0.174 pA | met (stretch 3 pA at 85 C: 0.17 pA, met) |
+| offset_mismatch, 10 samples at tt | transistors | +/-10 pA | 0.036 to 0.039 pA | | | met |
 | vg_excursion over full ramps | transistors | 2 mV | 0.39 mV | 0.38 mV | 0.45 mV | met |
 | noise of a one-period reading at 100 pA (estimate) | transistors | 150 fA | 139.6 fA | | | met (stretch 80 fA: missed) |
 | power, one period at +1 nA | transistors | 120 uW | 85.5 uW | | | met |
 | stability_integrate, phase margin | transistors | 60 deg | 89.5 deg | 89.4 deg | 89.5 deg | met |
 | stability_autozero, phase margin (estimate, see benches/stab.sp) | transistors | 45 deg | 80.5 deg | 83.8 deg | 96.8 deg | met |
-| startup, reset release to first right-sign pulse at +/-10 nA | transistors | 60 us | 49.9 us | 53.4 us | 46.7 us | met |
-| model_agreement, pulse rate at +1 nA | model against transistors | +/-2 % | 0.06 % | 0.04 % | 0.12 % | met |
-| nonlinearity, 10 pA to 10 nA after trim | model | 0.5 % | 0.09 % | 0.28 % | 0.38 % | met |
-| logic_bench / logic_checks / logic_reset | Icarus | 0 / >= 100 / 0 | 0 / 1,321 / 0 | | | met |
-| flow_setup / flow_hold, worst slack | flow | >= 0 ns | 4.259 / 0.088 ns | | | met |
+| startup, reset release to first right-sign pulse at +/-10 nA | transistors | 60 us | 50.0 us | 53.4 us | 46.7 us | met |
+| model_agreement, pulse rate at +1 nA | model against transistors | +/-2 % | 0.07 % | 0.01 % | 0.07 % | met |
+| nonlinearity, 10 pA to 10 nA after trim | model | 0.5 % | 0.10 % | 0.27 % | 0.37 % | met |
+| logic_bench / logic_checks / logic_reset | Icarus | 0 / >= 100 / 0 | 0 / 2,865 / 0 | | | met |
+| flow_setup / flow_hold, worst slack | flow | >= 0 ns | 3.988 / 0.084 ns | | | met |
 | flow_route / flow_derate | flow | 0 / >= 5 % | 0 / 5 % | | | met |
+
+The project's own rows in the same configuration (not locked): the comparators' delay budget of
+the plan on the drawn comparators, the comparator deck's sweep (DR-10), and the two modes
+(Stage 6 of the plan; datasheet, Power-down and Self-test):
+
+| row | source | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|
+| cmp_hi_delay / cmp_lo_delay at 10 mV/us | transistors | 0.5 us | 0.330 / 0.384 us | 0.339 / 0.376 us | 0.302 / 0.375 us | met |
+| cmp_sense / cmp_edges: wrong-sense states, extra edges | transistors | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
+| pd_supply_current, from VDD and VRH in power-down | transistors | 500 nA | 0.087 nA | 0.003 nA | 41.0 nA | met |
+| pd_in_held, V(IN) - V(VREF) from 2 us after PD rises | transistors | 5 mV | 0.096 mV | 0.939 mV | 0.031 mV | met |
+| pd_cmp_low: CMP_HI or CMP_LO high in power-down | transistors | 0 | 0 | 0 | 0 | met |
+| wake_first_reading at +/-10 nA against the next | transistors | +/-2 % | +1.02 % | +0.09 % | -0.45 % | met |
+| wake_second_latch: PD falling to the second latch | transistors | 80 us | 107.9 us | 116.1 us | 101.0 us | not met: out of reach (docs/attempts/) |
+| test_no_wrong_sign: TEST switched mid-ramp | transistors | 0 | 0 | 0 | 0 | met |
+| selftest_p / selftest_n: TEST reading against 27 C, 1.8 V | transistors | +/-5 % | 0.00 / 0.00 % | +0.42 / +0.25 % | -0.45 / -0.12 % | met |
 
 Each drawn leaf also has a configuration of its own, with rows that are the project's own (not
 locked), all met on the extracted block in the same CI run:
@@ -85,31 +104,32 @@ locked), all met on the extracted block in the same CI run:
 | configuration | block size | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | `signoff/litint_integ.toml` | 775.5 x 305.4 um | vg_excursion_core (bias from litint_bias's schematic, phases from the bench) | 2 mV | 0.35 mV | 0.33 mV | 0.41 mV |
-| `signoff/litint_cmp_hi.toml` | 36.9 x 40.3 um | firing delay at 10 mV/us | 0.5 us | 0.328 us | 0.335 us | 0.300 us |
-| `signoff/litint_cmp_lo.toml` | 51.5 x 43.8 um | firing delay at 10 mV/us (tail from VBPC) | 0.5 us | 0.381 us | 0.373 us | 0.372 us |
+| `signoff/litint_cmp_hi.toml` | 36.9 x 42.0 um | firing delay at 10 mV/us | 0.5 us | 0.330 us | 0.338 us | 0.302 us |
+| `signoff/litint_cmp_lo.toml` | 51.5 x 45.2 um | firing delay at 10 mV/us (tail from VBPC) | 0.5 us | 0.386 us | 0.374 us | 0.375 us |
 | `signoff/litint_bias.toml` | 322.4 x 20.4 um | VCN | 0.80 to 0.95 V | 0.877 V | 0.919 V | 0.837 V |
-| `signoff/litint_ladder.toml` | 157.1 x 103.9 um | swing_p / swing_n at code 16 | 299.0 to 304.8 mV | 301.5 / 302.2 mV | 301.5 / 302.1 mV | 301.4 / 302.2 mV |
-| | | every code against its tap's share of VRH | 1,450 uV | 1.6 uV | 1.4 uV | 1.6 uV |
+| `signoff/litint_ladder.toml` | 157.1 x 103.9 um | swing_p / swing_n at code 16 | 299.0 to 304.8 mV | 301.5 / 302.0 mV | 301.6 / 302.0 mV | 301.5 / 302.0 mV |
+| | | every code against its tap's share of VRH | 1,450 uV | 190 uV | 169 uV | 212 uV |
 
 Each passes DRC in KLayout and Magic and LVS in netgen (SIGNOFF PASS). The five leaves come to
-0.263 mm2, most of it the core's 300 pF of MIM; the analog top that joins them is not drawn yet
+0.264 mm2, most of it the core's 300 pF of MIM; the analog top that joins them is not drawn yet
 (signoff/pending).
 
 ![litint_integ as drawn](docs/litint_integ.png)
 
 ![litint_cmp_hi, litint_cmp_lo, litint_bias and litint_ladder as drawn, left to right](docs/litint_leaves.png)
 
-Other figures of the whole-channel run: gain stage A (X to OUT) 79.6, 77.7 and 79.8 dB (`stab`,
-the lower of the two halves of the swing); the integrating loop's unity gain at 196, 236 and
-167 kHz; OUT - VREF at the end of the preset -0.01, -0.10 and -0.01 mV (`offset`); trim codes
-(positive, negative) 15/14, 4/3 and 28/27; the model's loop delays 0.80/0.83, 0.67/0.69 and
+Other figures of the whole-channel run: gain stage A (X to OUT) 79.7, 77.7 and 79.8 dB (`stab`,
+the lower of the two halves of the swing); the integrating loop's unity gain at 195, 236 and
+167 kHz; OUT - VREF at the end of the preset -0.01, -0.09 and -0.01 mV (`offset`); trim codes
+(positive, negative) 15/14, 4/3 and 28/27; the model's loop delays 0.81/0.83, 0.67/0.69 and
 0.94/0.97 us (positive/negative, benches/loop.sp) and comparator lags at 10 mV/us 0.33/0.38,
-0.34/0.37 and 0.30/0.37 us (cmp_hi/cmp_lo). The comparator deck (`make cmp-corners`) finds no
-wrong-sense state or extra edge at any corner. Nine planted faults (`tests/faults/`) are each
-applied to a copy and caught: a slip in cmp_lo that the model's nonlinearity catches and one in
-the bias that the virtual-ground row catches (each in the schematic and the layout), one in the
-sequencer that the logic bench catches, and one in each drawn leaf's layout script that LVS
-catches.
+0.34/0.37 and 0.31/0.37 us (cmp_hi/cmp_lo); in power-down the largest kick on IN at PD's rise is
+8.2, 5.2 and 8.8 mV against a normal reset's 43, 22 and 9.6 mV (`pd`). Nine planted faults
+(`tests/faults/`) are each applied to a copy and caught: cmp_lo's tail a tenth of its width,
+which cmp_lo's delay row catches, a wiring slip in the bias that the virtual-ground row catches,
+and the ladder's bottom switch shorted, which the power-down current row catches (each in the
+schematic and the layout); one in the sequencer that the logic bench catches; and one in each
+drawn leaf's layout script that LVS catches.
 
 ## Use
 
@@ -121,14 +141,19 @@ Magic, netgen, OpenROAD, Yosys and OpenROAD-flow-scripts in `$FLOW_HOME`, the sk
     make          # the main job: draws the leaves, then the whole circuit at tt converting
                   # +1 nA and -1 nA (about 5 CPU-minutes); prints the periods and the readings
     make test     # the whole check: host and script tests, the sequencer's Icarus bench and
-                  # co-simulation smoke test, the comparator deck at each corner, then
-                  # `signoff run` on each configuration in signoff/
+                  # co-simulation smoke test, then `signoff run` on each configuration in
+                  # signoff/
 
 The project needs `signoff`, the sign-off tool of the machine image (`signoff help`). Its last line
 is the verdict; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-on the list `signoff/pending`, which CI prints. CI (`.ci/run`) on a clean clone of d427a26 with two
-cores and an empty HOME (`taskset -c 0,1 bash .ci/run`) took 52 minutes (3,141 s), within the
-75-minute bound; the trim bench is still the largest part (1,934 s summed over its eight runs).
+on the list `signoff/pending`, which CI prints. CI (`.ci/run`) on a clean clone of c08a294 with an
+empty HOME ends in SIGNOFF OPEN (exit 0): wake_second_latch, the project's own row, is out of
+reach and listed; the five leaves give SIGNOFF PASS. The last two-core measurement
+(`taskset -c 0,1 bash .ci/run`, of 7da8e66) took 75.7 minutes (4,545 s), over the 75-minute
+bound; the stab, pd and loop benches have been shortened since (design notes, item 98), and
+the run of c08a294 was made on eight cores (28 minutes) while the machine ran at about half its
+earlier speed, so the two-core time of this tree was not measured. The trim bench is the largest
+part of a run.
 
 Runs outside CI, each a make target whose results are recorded in `docs/design-notes.md`:
 
@@ -160,4 +185,5 @@ their output; `scripts/` the command benches (noise, trim, characterisation, sta
 logic, flow), the model's long records and the datasheet's plots;
 `signoff/` the configurations, the locked limits and the pending list; `tests/` tests, their
 inputs (`cases/`) and the planted faults (`faults/`); `docs/` the datasheet and its plots, design
-notes, the sequencer and the layout pictures; `doc/design_review.rst` the review table; `.ci/run` CI.
+notes, the records of the attempts at a row out of reach (`docs/attempts/`), the sequencer and the
+layout pictures; `doc/design_review.rst` the review table; `.ci/run` CI.

@@ -135,8 +135,8 @@ first period would span the power-down (0.1 s of PD would read about 3 pA at 10 
 
 | figure (wake bench, every leaf extracted) | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| first reading after a wake at +/-10 nA against the next | +/-2 % | | | |
-| PD falling to the second latch at +/-10 nA | 80 us (not met) | | | |
+| first reading after a wake at +/-10 nA against the next | +/-2 % | +1.02 % | +0.09 % | -0.45 % |
+| PD falling to the second latch at +/-10 nA | 80 us (not met) | 107.9 us | 116.1 us | 101.0 us |
 | V(IN) - V(VREF) in power-down, from 2 us after PD rises | 5 mV | 0.10 mV | 0.94 mV | 0.03 mV |
 
 The 80 us for the second latch cannot be met within the reset's own timing. Even with no settle
@@ -148,9 +148,9 @@ extracted leaves gives these largest excursions of IN from VREF:
 
 | event | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| normal reset | 43 mV | 23 mV | 9.6 mV |
+| normal reset | 43 mV | 22 mV | 9.6 mV |
 | PD rising late in a ramp | 8.2 mV | 5.2 mV | 8.8 mV |
-| wake | 5.2 mV | 9.7 mV | 5.8 mV |
+| wake | 5.2 mV | 9.6 mV | 5.8 mV |
 
 ## Self-test
 
@@ -177,9 +177,9 @@ room for the sensor's dark current and for the reading's own spread.
 
 | figure (selftest bench, every leaf extracted, untrimmed) | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| TEST 01 reading at the corner against 27 C, 1.8 V | +/-5 % | | | |
-| TEST 10 reading at the corner against 27 C, 1.8 V | +/-5 % | | | |
-| TEST 01 / 10 readings at 27 C, 1.8 V | | | | |
+| TEST 01 reading at the corner against 27 C, 1.8 V | +/-5 % | 0.00 % | +0.42 % | -0.45 % |
+| TEST 10 reading at the corner against 27 C, 1.8 V | +/-5 % | 0.00 % | +0.25 % | -0.12 % |
+| TEST 01 / 10 readings at 27 C, 1.8 V | | 4.92 / -5.00 nA | 5.47 / -5.54 nA | 4.40 / -4.49 nA |
 
 The selftest bench drives the pump's phases on the sequencer's timing from smooth sources (each
 edge about 2 ns, cheaper to simulate than the co-simulated sequencer's) and takes each reading
@@ -191,13 +191,13 @@ latch the host drops, and the reading after it is the sensor's again:
 
 | figure (wake bench, every leaf extracted) | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| first reading after the wake (and after TEST's window) against the next | +/-2 % | | | |
-| wrong-sign pulses | 0 | | | |
+| first reading after the wake (and after TEST's window) against the next | +/-2 % | +1.02 % | +0.09 % | -0.45 % |
+| wrong-sign pulses | 0 | 0 | 0 | 0 |
 
 ## Performance
 
 The figures come from `signoff run signoff/litint.toml` in the CI run of this release (commit
-d427a26), at three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and
+c08a294), at three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and
 ff_hot (ff, 1.98 V, 85 C, low R and C). "Transistors" is the whole channel in ngspice with every
 analog block extracted from its layout (capacitance only) and the sequencer co-simulated in
 Icarus. "Model" is the real-number model, whose parameters come from block benches of the same
@@ -206,25 +206,25 @@ periodic noise analysis and its devices are silent in a transient.
 
 | parameter | source | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| reading error after trim, +1 nA / -1 nA | transistors | +/-2 % | 0.19 / 0.16 % | 0.21 / 0.21 % | 0.19 / 0.04 % |
-| reading error after trim, +10 nA / -10 nA | transistors | +/-2 % | -0.05 / -0.05 % | 0.36 / 0.31 % | -0.36 / -0.42 % |
-| positive minus negative gain error after trim | transistors | +/-1 % | 0.03 % | 0.05 % | 0.15 % |
-| nonlinearity, 10 pA to 10 nA, % of reading | model | 0.5 % | 0.09 % | 0.28 % | 0.38 % |
-| model against transistors, pulse rate at +1 nA | model | +/-2 % | 0.06 % | 0.04 % | 0.12 % |
-| offset current at zero input, before subtraction | transistors | +/-10 pA | 0.039 pA | 0.028 pA | 0.178 pA |
+| reading error after trim, +1 nA / -1 nA | transistors | +/-2 % | 0.19 / 0.18 % | 0.20 / 0.24 % | 0.19 / 0.02 % |
+| reading error after trim, +10 nA / -10 nA | transistors | +/-2 % | -0.00 / -0.00 % | 0.42 / 0.37 % | -0.42 / -0.42 % |
+| positive minus negative gain error after trim | transistors | +/-1 % | 0.01 % | 0.05 % | 0.17 % |
+| nonlinearity, 10 pA to 10 nA, % of reading | model | 0.5 % | 0.10 % | 0.27 % | 0.37 % |
+| model against transistors, pulse rate at +1 nA | model | +/-2 % | 0.07 % | 0.01 % | 0.07 % |
+| offset current at zero input, before subtraction | transistors | +/-10 pA | 0.039 pA | 0.025 pA | 0.174 pA |
 | virtual-ground excursion over full ramps | transistors | 2 mV | 0.39 mV | 0.38 mV | 0.45 mV |
 | noise of one reading at 100 pA (estimate) | transistors | 150 fA rms | 139.6 fA | | |
 | analog power, one period at +1 nA | transistors | 120 uW | 85.5 uW | | |
-| untrimmed reading error at +/-1 nA, codes 16 | transistors | +/-20 % | -1.71 % | -12.0 % | +11.5 % |
+| untrimmed reading error at +/-1 nA, codes 16 | transistors | +/-20 % | -1.74 % | -12.0 % | +11.6 % |
 | wrong-sign pulses at +/-1 nA and +/-1 uA | transistors | 0 | 0 | 0 | 0 |
-| reset release to the first pulse at +/-10 nA | transistors | 60 us | 49.9 us | 53.4 us | 46.7 us |
+| reset release to the first pulse at +/-10 nA | transistors | 60 us | 50.0 us | 53.4 us | 46.7 us |
 | phase margin, integrating loop / autozero loop | transistors | 60 / 45 deg | 89.5 / 80.5 deg | 89.4 / 83.8 deg | 89.5 / 96.8 deg |
-| gain stage A, worse half of the swing | transistors | | 79.6 dB | 77.7 dB | 79.8 dB |
+| gain stage A, worse half of the swing | transistors | | 79.7 dB | 77.7 dB | 79.8 dB |
 | trim codes, positive / negative input | transistors | | 15 / 14 | 4 / 3 | 28 / 27 |
 
-With five mismatch samples at tt, each trimmed on its own, the largest reading error was 0.16 to
-0.19 %; with ten, the offset was 0.036 to 0.040 pA. At 85 C the offset stays under 0.18 pA on every
-process corner. The sequencer was routed on sky130hd with 4.26 ns of setup and 0.088 ns of hold
+With five mismatch samples at tt, each trimmed on its own, the largest reading error was 0.17 to
+0.20 %; with ten, the offset was 0.036 to 0.039 pA. At 85 C the offset stays under 0.18 pA on every
+process corner. The sequencer was routed on sky130hd with 3.99 ns of setup and 0.084 ns of hold
 slack at the slow and fast corners with a 5 % derate, and no route violation.
 
 ### Noise at 100 pA
@@ -274,12 +274,12 @@ are still open.
 | block | size | area | matching |
 |---|---|---|---|
 | litint_integ | 775.5 x 305.4 um | 236,790 um2 | switches beside their half-size dummies, guard rings on IN and X, 300 pF of MIM |
-| litint_cmp_hi | 36.9 x 40.3 um | 1,488 um2 | input pair A B B A with end dummies, mirror and tail rows with dummies |
-| litint_cmp_lo | 51.5 x 43.8 um | 2,257 um2 | as litint_cmp_hi, PMOS pair |
+| litint_cmp_hi | 36.9 x 42.0 um | 1,547 um2 | input pair A B B A with end dummies, mirror and tail rows with dummies |
+| litint_cmp_lo | 51.5 x 45.2 um | 2,329 um2 | as litint_cmp_hi, PMOS pair |
 | litint_bias | 322.4 x 20.4 um | 6,571 um2 | 1 uA units in common-centroid rows, the reference diode at the NMOS row's centre |
 | litint_ladder | 157.1 x 103.9 um | 16,320 um2 | 465 identical res_high_po units with dummy units and rows, decaps over the string |
 
-The five blocks come to 0.263 mm2 before the top's wiring.
+The five blocks come to 0.264 mm2 before the top's wiring.
 
 ![litint_integ, the drawn integrator core](litint_integ.png)
 
@@ -317,3 +317,11 @@ to one clock of ramp (0.1 %) however many periods are averaged.
   polarity-mismatch budget assumes. The load and its cascode share 0.42 V above OUT = 1.2 V
   there, and the held load gate follows the load's drain through its C_gd. No row judges that
   crossing, and every supply-temperature point of `make trim` meets the gain and mismatch limits.
+- **Wake time**: PD falling to the second latch at +/-10 nA is 107.9, 116.1 and 101.0 us
+  (tt, ss_cold, ff_hot, the wake bench) against the project's own 80 us. Three settle steps after a power-down were
+  tried (4, 8 and 12 us; the records are in docs/attempts/). Even with none, the first ramp starts
+  14.2 us after PD falls and the second latch comes one ramp and one whole period later, at about
+  90 us. Only a shorter reset or a smaller ramp charge would meet it, and the specification's
+  noise, offset and gain rows rest on both. The row stays on the pending list with its figure.
+- **Self-test current**: the pump gives about 4.9 nA, not the plan's 1 nA, so that a TEST period
+  stays short enough to simulate at each corner in CI.

@@ -641,4 +641,13 @@ or /tmp that are not committed where a note says so.
     bench runs at each corner, steps at 50 ns at most, not 10 ns: 32 to 40 s a corner against
     about 125 s, the loop delays within 0.08 ns and the start levels within 2 uV, and the model
     bench's rows unchanged (rate error 0.069, 0.009 and 0.066 %, nonlinearity 0.0965, 0.2673 and
-    0.3736 %; trim codes equal).
+    0.3736 %; trim codes equal). The comparator deck's wrong-sense and extra-edge counts became
+    rows of signoff/litint.toml (cmp_sense, cmp_edges) on the cmp bench that signoff runs anyway,
+    and make test no longer runs `make cmp-corners`, which ran the same deck a second time.
+    A two-core CI of c08a294 was started and stopped after 29 minutes: the machine had slowed to
+    about half its earlier speed (the pd bench at tt, alone on a free core, took 49.8 s against
+    24.1 s two hours before), so its time would not have measured the tree. CI of c08a294 on a
+    clean clone on all eight cores: exit 0 in 1,700 s, SIGNOFF OPEN (wake_second_latch, now read
+    as out of reach from its three records) and SIGNOFF PASS on the five leaves. The two-core time
+    of this tree is not measured; at the speed of the 7da8e66 run the savings above come to about
+    7 minutes of the 75.7.
