@@ -34,8 +34,9 @@ Rrh vrhs vrh 100
 Ib vdd ibias dc 1u ac 0
 * reset table: one reset from rest, integrate from t_rst_az
 .include $ROOT/benches/reset_table.inc
-* sensor and stimuli: the tones (from the ramp start to t_ton), the two ramps from t_up and t_dn;
-* the control block sets them for each transient
+* sensor and stimuli: the tones (from the ramp start to t_ton), the two ramps from t_up and t_dn.
+* As written, the ramps start after the first transient ends (1 and 2 s), so it has the tones
+* alone; the control block then turns the tones off and moves the ramps to 16 and 56 us
 .param t_ton=160u t_up=1 t_dn=2
 Cdet in vref 20p
 Rdet in vref 1G
