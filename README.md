@@ -74,8 +74,8 @@ SIGNOFF OPEN.
 | noise of a one-period reading at 100 pA (estimate) | transistors | 150 fA | 139.6 fA | | | met (stretch 80 fA: missed) |
 | power, one period at +1 nA | transistors | 120 uW | 85.5 uW | | | met |
 | stability_integrate, phase margin | transistors | 60 deg | 89.5 deg | 89.4 deg | 89.5 deg | met |
-| stability_autozero, phase margin (estimate, see benches/stab.sp) | transistors | 45 deg | 80.5 deg | 83.8 deg | 96.8 deg | met |
-| startup, reset release to first right-sign pulse at +/-10 nA | transistors | 60 us | 50.0 us | 53.4 us | 46.7 us | met |
+| stability_autozero, phase margin: the two-excitation estimate of benches/stab.sp, which counts S_az's feed-forward from X to OUT and reads high | transistors | 45 deg | 80.5 deg | 83.8 deg | 96.8 deg | met |
+| startup, reset release after VDD is up (5 us after a 10 us supply ramp) to the first right-sign pulse at +/-10 nA | transistors | 60 us | 50.0 us | 53.4 us | 46.7 us | met |
 | model_agreement, pulse rate at +1 nA | model against transistors | +/-2 % | 0.07 % | 0.01 % | 0.07 % | met |
 | nonlinearity, 10 pA to 10 nA after trim | model | 0.5 % | 0.10 % | 0.27 % | 0.37 % | met |
 | logic_bench / logic_checks / logic_reset | Icarus | 0 / >= 100 / 0 | 0 / 2,865 / 0 | | | met |

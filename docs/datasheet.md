@@ -29,7 +29,7 @@ Montanaro), section II for the integrator and its reset and equation 1 for the r
 | TRIM_P[4:0] | digital in, static | CMOS | tap code of VTH_HI = VREF + swing, which ends a negative input's ramp |
 | TRIM_N[4:0] | digital in, static | CMOS | tap code of VTH_LO = VREF - swing, which ends a positive input's ramp |
 | CLK | digital in | CMOS, 32 MHz | count and sequencer clock |
-| RST_N | digital in | CMOS, low active | asserted asynchronously, released through two flops |
+| RST_N | digital in | CMOS, low active | asserted asynchronously, released through two flops; release it after VDD is up. When RST_N rises with the supply, the sequencer starts while the supply is still rising: the first pulses can be overrange or of the wrong sign, and the first right one can come later than 60 us |
 | PD | digital in | CMOS, high active | power-down: asserted asynchronously, released through two flops (Power-down) |
 | TEST[1:0] | digital in | CMOS | self-test pump: 00 off, 01 into IN, 10 out of IN, 11 off (Self-test) |
 | COUNT[15:0] | digital out | CMOS | the free-running counter as it stood at the latch |
@@ -217,8 +217,9 @@ periodic noise analysis and its devices are silent in a transient.
 | analog power, one period at +1 nA | transistors | 120 uW | 85.5 uW | | |
 | untrimmed reading error at +/-1 nA, codes 16 | transistors | +/-20 % | -1.74 % | -12.0 % | +11.6 % |
 | wrong-sign pulses at +/-1 nA and +/-1 uA | transistors | 0 | 0 | 0 | 0 |
-| reset release to the first pulse at +/-10 nA | transistors | 60 us | 50.0 us | 53.4 us | 46.7 us |
-| phase margin, integrating loop / autozero loop | transistors | 60 / 45 deg | 89.5 / 80.5 deg | 89.4 / 83.8 deg | 89.5 / 96.8 deg |
+| reset release after VDD is up (5 us after a 10 us supply ramp) to the first pulse at +/-10 nA | transistors | 60 us | 50.0 us | 53.4 us | 46.7 us |
+| phase margin, integrating loop | transistors | 60 deg | 89.5 deg | 89.4 deg | 89.5 deg |
+| phase margin, autozero loop: an estimate that counts S_az's feed-forward from X to OUT and reads high | transistors | 45 deg | 80.5 deg | 83.8 deg | 96.8 deg |
 | gain stage A, worse half of the swing | transistors | | 79.7 dB | 77.7 dB | 79.8 dB |
 | trim codes, positive / negative input | transistors | | 15 / 14 | 4 / 3 | 28 / 27 |
 

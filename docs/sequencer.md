@@ -116,7 +116,7 @@ installed. After a parameter change, run `make seq-params`; a test fails while t
 the reset table is stale, and the generator stops on a parameter that is missing or not a plain
 decimal.
 
-A period no longer than t_d,nom (370 clocks or fewer) has no integrating time left. The host
+A period no longer than t_d,nom (494 clocks or fewer) has no integrating time left. The host
 then returns an overrange reading of the pulse's sign instead of a current. At +/-1 uA the
 period is only some 20 clocks longer than the reset, so it reads as overrange.
 
