@@ -148,12 +148,12 @@ The project needs `signoff`, the sign-off tool of the machine image (`signoff he
 is the verdict; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the list `signoff/pending`, which CI prints. CI (`.ci/run`) on a clean clone of c08a294 with an
 empty HOME ends in SIGNOFF OPEN (exit 0): wake_second_latch, the project's own row, is out of
-reach and listed; the five leaves give SIGNOFF PASS. The last two-core measurement
-(`taskset -c 0,1 bash .ci/run`, of 7da8e66) took 75.7 minutes (4,545 s), over the 75-minute
-bound; the stab, pd and loop benches have been shortened since (design notes, item 98), and
-the run of c08a294 was made on eight cores (28 minutes) while the machine ran at about half its
-earlier speed, so the two-core time of this tree was not measured. The trim bench is the largest
-part of a run.
+reach and listed; the five leaves give SIGNOFF PASS. On two cores (`taskset -c 0,1 bash
+.ci/run` on a clean clone of 5766605 with an empty HOME, a tree that differs from c08a294 only in
+documents and a deck comment), CI took 90.4 minutes (5,424 s, of which make test 5,145 s), over
+the 75-minute bound and within the 120 minutes that CI has. The trim bench is the largest part of
+a run (2,905 s summed over its runs), then conv, model, wake and selftest (about 930 to 1,160 s
+each).
 
 Runs outside CI, each a make target whose results are recorded in `docs/design-notes.md`:
 
